@@ -1,0 +1,42 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl test unit rtl-test signoff demo ring_sweep clean
+
+all: rtl
+
+rtl: build/rtl/ctrl_cosim.vvp
+
+build/rtl/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/ctrl.sv rtl/ctrl_cosim.sv
+
+# unit tests of the measurement code, the controller test, then sign-off
+test: unit rtl-test signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	sh tests/rtl/run.sh
+
+signoff: rtl
+	@status=0; for config in $(RUN_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# whole circuit at the typical corner
+demo: rtl
+	signoff sim signoff/cunora.toml whole --corner tt
+
+# recorded sweeps, outside CI
+ring_sweep:
+	$(PYTHON) tools/ring_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import locked_run
+
+
+def test_figures_known_answer():
+    output = "noise\nidd_ua = 3.25\nfbb_v = 1e-3\nother = 7\n"
+    assert locked_run.parse_figures(output, ["idd_ua", "fbb_v"]) == {"idd_ua": 3.25, "fbb_v": 0.001}
+
+
+def test_sign_is_kept():
+    assert locked_run.parse_figures("fbb_v = -0.02\n", ["fbb_v"]) == {"fbb_v": -0.02}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError):
+        locked_run.parse_figures("idd_ua = 3.25\n", ["idd_ua", "fbb_v"])
+
+
+def test_empty_value_fails():
+    with pytest.raises(ValueError):
+        locked_run.parse_figures("idd_ua = \n", ["idd_ua"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        locked_run.parse_figures("idd_ua = 3.2.5\n", ["idd_ua"])
+
+
+def test_nan_fails():
+    with pytest.raises(ValueError):
+        locked_run.parse_figures("idd_ua = nan\n", ["idd_ua"])
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(ValueError):
+        locked_run.parse_figures("Error: no such vector\nidd_ua = 3\n", ["idd_ua"])
+
+
+def test_deck_has_header_then_netlist_then_body(tmp_path):
+    deck = locked_run.build_deck("title\n.include $ROOT/spice/x.sp\nr1 a 0 1k\n", "/h.spice", "/n.spice", Path("/p"))
+    assert deck.splitlines() == ["title", ".include /h.spice", ".include /n.spice", ".include /p/spice/x.sp", "r1 a 0 1k"]
+
+
+def test_deck_without_title_fails():
+    with pytest.raises(ValueError):
+        locked_run.build_deck("", "/h", "/n", Path("/p"))

@@ -1,0 +1,79 @@
+"""Runs one ngspice deck for a signoff command bench, one such run at a time.
+
+The deck is the bench text after its title line, with the corner's header and
+netlist included ahead of it. A lock file keeps the runs of one bench in series,
+because a deck with all 128 rings as transistors takes about 8 GB. The figures
+are the deck's 'name = number' lines; a missing figure, an ngspice error or a
+value that is not a number fails the run.
+"""
+import fcntl
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def build_deck(bench_text, header, netlist, root):
+    """The run's deck: title, header and netlist includes, then the bench body."""
+    lines = bench_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise ValueError("bench has no title line")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def parse_figures(output, names):
+    """The named figures from ngspice's output; raises if one is missing or not finite."""
+    if re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
+        raise ValueError("ngspice reported an error")
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"not a number: {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"not finite: {line.strip()!r}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"figures missing: {', '.join(missing)}")
+    return found
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: locked_run.py BENCH.sp FIGURE [FIGURE ...]")
+    bench = ROOT / argv[0]
+    names = argv[1:]
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    deck = build_deck(bench.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
+    (run_dir / "run.sp").write_text(deck)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    lock_dir = ROOT / "build" / "locks"
+    lock_dir.mkdir(parents=True, exist_ok=True)
+    with open(lock_dir / f"{bench.stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run_dir / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise ValueError(f"ngspice exit {result.returncode}")
+    for name, value in parse_figures(output, names).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError, KeyError) as error:
+        print(f"locked_run.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,280 @@
+"""The controller's trim search on pfd, cp and latch, then the pump's dc match in the same run."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import pump_match  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
+COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
+CELLS = ["pfd", "cp", "latch", "mux2"]
+
+# ring period at each corner, about 46, 30 and 57 MHz
+RING_PERIOD_NS = {"tt": 21.7, "ss_cold": 33.3, "ff_hot": 17.5}
+
+START_TIME = 10.52e-6
+STOP_TIME = 14.0e-6
+SWEEP = (0.6, 1.2, 0.01)
+CODES = range(16)
+
+# below this the pump was off or not forced (icp is about 10 ua)
+MIN_CURRENT = 2e-6
+
+# ngspice keeps going after these, so the log is searched for them
+FAILURES = ("simulation(s) aborted", "timestep too small", "singular matrix", "error:",
+            "no such vector", "fatal")
+
+VALUE = re.compile(r"^pump: (\w+) = (\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def render(template, fields):
+    """The deck with each {{NAME}} replaced; raises if one is left or unknown."""
+    text = template
+    for name, value in fields.items():
+        key = "{{" + name + "}}"
+        if key not in text:
+            raise BenchError(f"the deck template has no {key}")
+        text = text.replace(key, str(value))
+    left = re.findall(r"\{\{\w+\}\}", text)
+    if left:
+        raise BenchError(f"the deck template still holds {', '.join(sorted(set(left)))}")
+    return text
+
+
+def sweep_block(vdd):
+    """Control lines for the up-only and down-only dc sweeps at every code."""
+    start, stop, step = SWEEP
+    steering = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    lines = []
+    for code in CODES:
+        lines.append(f"* code {code}")
+        for bit in range(4):
+            level = vdd if code >> bit & 1 else 0
+            lines.append(f"alter vf{bit} dc = {level}")
+        for side, levels in steering.items():
+            for source, level in zip(("vfup", "vfupb", "vfdn", "vfdnb"), levels):
+                lines.append(f"alter {source} dc = {level}")
+            lines.append(f"dc vforce {start} {stop} {step}")
+            lines.append(f"wrdata {side}_{code}.txt i(vforce)")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def check_log(text):
+    """Raises on any ngspice failure message in the run's output."""
+    for line in text.splitlines():
+        lower = line.lower()
+        for failure in FAILURES:
+            if failure in lower:
+                raise BenchError(f"ngspice: {line.strip()}")
+
+
+def parse_values(text):
+    """Values printed as 'pump: NAME = NUMBER'; raises on a garbled or non-finite one."""
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("pump:"):
+            continue
+        found = VALUE.match(line.strip())
+        if not found:
+            raise BenchError(f"garbled line {line.strip()!r}")
+        name, field = found.groups()
+        try:
+            number = float(field)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {field!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite: {field!r}")
+        values[name] = number
+    return values
+
+
+def need(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"not measured: {', '.join(missing)}")
+
+
+def read_sweep(path):
+    """(vcp, current) rows of a two-column wrdata file; raises on a missing, empty or garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path.name}:{number}: expected 2 columns, got {line.strip()!r}")
+        try:
+            vcp, current = (float(x) for x in fields)
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: not a number in {line.strip()!r}") from None
+        if not (math.isfinite(vcp) and math.isfinite(current)):
+            raise BenchError(f"{path.name}:{number}: not finite in {line.strip()!r}")
+        rows.append((vcp, current))
+    if not rows:
+        raise BenchError(f"{path.name} is empty")
+    return rows
+
+
+def join_sweeps(up, down):
+    """Rows (vcp, i_up, i_dn) from the source current of the up-only and down-only sweeps.
+
+    The forcing source takes the up current in and gives the down current out, so i_dn is the
+    negative of its reading. The sweeps must span the output range on one grid, and a pump that
+    delivers less than MIN_CURRENT either way fails the run.
+    """
+    start, stop, step = SWEEP
+    expected = round((stop - start) / step) + 1
+    if len(up) != expected or len(down) != expected:
+        raise BenchError(f"expected {expected} sweep points, got {len(up)} up and {len(down)} down")
+    rows = []
+    for (vcp_up, i_up), (vcp_dn, i_dn) in zip(up, down):
+        if abs(vcp_up - vcp_dn) > step / 100:
+            raise BenchError(f"sweep grids differ at {vcp_up} and {vcp_dn}")
+        if min(i_up, -i_dn) < MIN_CURRENT:
+            raise BenchError(f"pump current {i_up:.3g} A up and {-i_dn:.3g} A down at {vcp_up} V")
+        rows.append((vcp_up, i_up, -i_dn))
+    if abs(rows[0][0] - start) > step / 100 or abs(rows[-1][0] - stop) > step / 100:
+        raise BenchError(f"sweep runs {rows[0][0]} to {rows[-1][0]} V, not {start} to {stop} V")
+    return rows
+
+
+def logic_bit(name, volts, vdd):
+    """1 or 0 from a logic level; raises on a level between the rails' tenths."""
+    if volts > 0.9 * vdd:
+        return 1
+    if volts < 0.1 * vdd:
+        return 0
+    raise BenchError(f"{name} sits at {volts:.3f} V, neither level")
+
+
+def trim_result(values, vdd):
+    """(code read at the end of the trim, vcp at each strobe, MSB first); raises on a broken search."""
+    names = ["t_ready", "t_trim_on", "t_trim_off", "t_strobe4", "t_window_on", "t_window_off"]
+    names += [f"vcp{k}" for k in range(1, 5)] + [f"dec{k}" for k in range(1, 5)]
+    names += [f"bit{k}" for k in range(4)]
+    need(values, names)
+    if values["t_ready"] >= START_TIME:
+        raise BenchError(f"ready came at {values['t_ready'] * 1e6:.2f} us, after start")
+    if not values["t_trim_on"] < values["t_strobe4"] < values["t_trim_off"]:
+        raise BenchError("the four trim strobes do not lie inside the trim")
+    window_clk = (values["t_window_off"] - values["t_window_on"]) / 20e-9
+    if not 30 < window_clk < 36:
+        raise BenchError(f"first trim window lasts {window_clk:.1f} clk")
+
+    code = sum(logic_bit(f"bit{k}", values[f"bit{k}"], vdd) << k for k in range(4))
+
+    # each strobe's decision clears (dec=1) or keeps its bit, MSB first
+    decided = sum((1 - logic_bit(f"dec{k}", values[f"dec{k}"], vdd)) << (4 - k) for k in range(1, 5))
+    if decided != code:
+        raise BenchError(f"code read {code} does not follow the latch decisions ({decided})")
+    return code, [values[f"vcp{k}"] for k in range(1, 5)]
+
+
+def figures(values, tables, vdd):
+    """The bench's figures in print order, from the ngspice values and the code's dc rows."""
+    code, vcps = trim_result(values, vdd)
+    missing = [c for c in CODES if c not in tables]
+    if missing:
+        raise BenchError(f"no dc sweep for codes {missing}")
+    best, _ = pump_match.best_code(tables)
+    result = {
+        "match_trimmed_pct": pump_match.match_pct(tables[code]),
+        "match_untrimmed_pct": pump_match.match_pct(tables[8]),
+        "trimmed_code": code,
+        "best_code": best,
+        "code_distance": abs(code - best),
+        "match_best_pct": pump_match.match_pct(tables[best]),
+    }
+    for bit, vcp in zip((3, 2, 1, 0), vcps):
+        result[f"vcp_trim{bit}"] = vcp
+    return result
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def includes(netlist):
+    """Include lines for what the netlist lacks: the ring-side buffer, and any listed cell left out."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = [f".include {ROOT / 'spice' / 'mux64.sp'}"]
+    for cell in CELLS:
+        if cell not in defined:
+            print(f"note: {cell} is not in the bench's netlist, its schematic is used",
+                  file=sys.stderr)
+            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}")
+    return "\n".join(lines)
+
+
+def run(env):
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in RING_PERIOD_NS:
+        raise BenchError(f"no ring period for corner {corner}")
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
+    vdd = float(env["SIGNOFF_VDD"])
+    work = Path(env["SIGNOFF_DIR"])
+
+    deck = render(TEMPLATE.read_text(), {
+        "HEADER": env["SIGNOFF_HEADER"],
+        "NETLIST": env["SIGNOFF_NETLIST"],
+        "INCLUDES": includes(env["SIGNOFF_NETLIST"]),
+        "RING_PERIOD": f"{RING_PERIOD_NS[corner]}n",
+        "START_TIME": f"{START_TIME * 1e6}u",
+        "STOP_TIME": f"{STOP_TIME * 1e6}u",
+        "COSIM": COSIM,
+        "HALF": vdd / 2,
+        "SWEEPS": sweep_block(vdd),
+    })
+    for stale in list(work.glob("up_*.txt")) + list(work.glob("dn_*.txt")):
+        stale.unlink()
+    (work / "pump.sp").write_text(deck)
+
+    done = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=work, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (work / "pump.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see pump.log")
+    check_log(output)
+    values = parse_values(output)
+    need(values, ["sweeps"])
+
+    tables = {code: join_sweeps(read_sweep(work / f"up_{code}.txt"),
+                                read_sweep(work / f"dn_{code}.txt")) for code in CODES}
+    return figures(values, tables, vdd)
+
+
+def main():
+    try:
+        result = run(environment())
+    except (BenchError, ValueError, OSError) as failure:
+        print(f"pump bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
