@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit rtl-test signoff demo ring_sweep clean
+.PHONY: all rtl test unit rtl-test signoff demo ring_sweep pair_mc array_address_full clean
 
 all: rtl
 
@@ -37,6 +37,12 @@ demo: rtl
 # recorded sweeps, outside CI
 ring_sweep:
 	$(PYTHON) tools/ring_sweep.py
+
+pair_mc:
+	signoff sim signoff/cunora.toml pair_mc --corner tt --samples 30 -j 4 --out build/pair_mc
+
+array_address_full:
+	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full
 
 clean:
 	rm -rf build

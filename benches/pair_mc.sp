@@ -15,6 +15,8 @@ rena enain ena 500
 venb enbin 0 pwl(0 0 100n 0 100.1n 1.8)
 renb enbin enb 500
 
+.include benches/lib/pair_nodeset.sp
+
 .control
 set num_threads=1
 option itl1=500

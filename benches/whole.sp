@@ -147,9 +147,10 @@ rlatch_clk o_latch_clk latch_clk 500
 .control
 set num_threads=1
 option itl1=500
+option trtol=1
 save v(vcp) v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(a) v(b)
-tran 0.1n 16.6u 0 20p
+tran 0.5n 16.6u
 
 let half = 0.5*v(vdd)[0]
 meas tran t_ready when v(ready)=half rise=1
@@ -177,11 +178,11 @@ meas tran c2 find v(cp2) at=t_on
 meas tran c1 find v(cp1) at=t_on
 meas tran c0 find v(cp0) at=t_on
 
-let bit0 = r1 > half
-let bit1 = r2 > half
-let bit_errors = (bit0 != 1) + (bit1 != 0)
+let bit0 = r1 gt half
+let bit1 = r2 gt half
+let bit_errors = (bit0 ne 1) + (bit1 ne 0)
 let idd_eval_ua = -i_eval*1e6
-let trim_code = 8*(c3 > half) + 4*(c2 > half) + 2*(c1 > half) + (c0 > half)
+let trim_code = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 let ready_us = t_ready*1e6
 echo "bit_errors = $&bit_errors"
 echo "idd_eval_ua = $&idd_eval_ua"

@@ -277,3 +277,12 @@ def test_command_without_environment(tmp_path):
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_includes_fill_what_the_netlist_lacks(tmp_path):
+    netlist = write(tmp_path, "cells.spice", ".subckt cp_inv a y\n.ends\n.SUBCKT cp a b\n.ends\n")
+    lines = pump_bench.includes(netlist).splitlines()
+    names = sorted(Path(line.split()[1]).name for line in lines)
+    assert names == ["latch.sp", "mux2.sp", "mux64.sp", "pfd.sp"]
+    full = write(tmp_path, "full.spice", "".join(f".subckt {c} a\n.ends\n" for c in pump_bench.CELLS))
+    assert [Path(line.split()[1]).name for line in pump_bench.includes(full).splitlines()] == ["mux64.sp"]

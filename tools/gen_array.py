@@ -269,8 +269,8 @@ def address_bench(addresses, title):
     trim_start = start + count * WINDOW_NS
     stop = trim_start + SETTLE_NS + RUN_NS
     out = [title, HEADER.rstrip("\n")]
-    out.append(".include spice/mux64.sp")
-    out.append(".include spice/array.sp\n")
+    out.append(".include $ROOT/spice/mux64.sp")
+    out.append(".include $ROOT/spice/array.sp\n")
     out.append(".param stretch = {vdd < 1.7 ? 1.6 : 1}")
     out.append(wrap(["xdut", *names("en", PAIRS), *SELECTS, "trim_mode", "a", "b", "vbulk", "vdd", "0", "array"]))
     out.append("\n* pfd input stand-ins, about 5 fF each")

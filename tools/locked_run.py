@@ -1,8 +1,8 @@
 """Runs one ngspice deck for a signoff command bench, one such run at a time.
 
 The deck is the bench text after its title line, with the corner's header and
-netlist included ahead of it. A lock file keeps the runs of one bench in series,
-because a deck with all 128 rings as transistors takes about 8 GB. The figures
+netlist included ahead of it. A lock file keeps these runs in series, because a
+deck with all 128 rings as transistors takes about 8 GB. The figures
 are the deck's 'name = number' lines; a missing figure, an ngspice error or a
 value that is not a number fails the run.
 """
@@ -60,7 +60,7 @@ def main(argv):
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     lock_dir = ROOT / "build" / "locks"
     lock_dir.mkdir(parents=True, exist_ok=True)
-    with open(lock_dir / f"{bench.stem}.lock", "w") as lock:
+    with open(lock_dir / "full_array.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
     output = result.stdout + result.stderr

@@ -1,0 +1,91 @@
+Cunora datasheet
+================
+
+Cunora is a 64-bit ring-oscillator PUF hard macro for SKY130, for a supply of
+1.62 to 1.98 V and a junction temperature of -40 to 125 C. Each response bit
+compares the frequencies of one fixed pair of 31-stage rings. The PMOS n-wells
+of all 128 rings share one bias, VBulk, whose forward bias fbb = VDD - VBulk
+rises with temperature, so the rings' drift over temperature is partly
+cancelled. A PFD and a charge pump integrate the phase difference of the
+selected pair for 64 clock cycles, and a StrongARM latch compares the pump
+output with a reference.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - vref
+     - in
+     - latch reference, 0.9 V, from a source of 1 kohm or less with 10 pF
+   * - vb_trim[3:0]
+     - in
+     - VBulk trim code, static pins set at production test
+   * - vbulk
+     - out
+     - VBulk monitor for the production trim, to be left unloaded in use
+   * - pd
+     - in
+     - power-down: wells tied to VDD, divider and pump bias off, controller
+       held in reset. The host holds clk low while pd is high.
+   * - clk
+     - in
+     - 50 MHz logic clock
+   * - rst_n
+     - in
+     - reset, active low, asserted at once and released on the second clk edge
+   * - start
+     - in
+     - starts one 64-bit evaluation, taken when ready is high and the macro
+       is idle, driven from clk
+   * - ready
+     - out
+     - high 502 clk edges after pd and rst_n are released
+   * - resp, resp_valid
+     - out
+     - response bit k and a one-clk strobe, pair 0 first
+   * - done
+     - out
+     - all 64 bits sent, held until the next start, pd or reset
+
+Operation
+---------
+
+After pd falls with clk running, the controller counts 500 clk for VBulk and the
+pump bias to settle, then raises ready. Each start runs the pump trim and then
+the 64 pairs.
+
+The trim runs ring A of pair 0 alone into both PFD inputs, with the PFD's long
+reset delay switched in, so both pump sources conduct for most of each cycle
+and the pump output drifts by their DC mismatch. The controller searches the
+4-bit balance code from the most significant bit: for each bit it resets the
+pump output to vref, runs 32 clk, strobes the latch, and clears the bit when
+the output rose (the up source was too strong). A trim step takes 39 clk.
+
+Each pair takes 71 clk. The PFD is held cleared and the pump output reset to
+vref while the pair address changes, then the PFD is enabled and one clk later
+both rings start together. After 64 clk the rings stop and the PFD is cleared
+in the same clk, the latch is strobed on the next, and the bit leaves on resp
+with resp_valid on the one after. resp is 1 when ring A is faster. One
+evaluation takes 4,700 clk, about 94 us.
+
+Production trim of VBulk
+------------------------
+
+At 25 C and 1.8 V, with the macro idle (rings off), the tester steps vb_trim
+through its 16 codes, reads the vbulk pin at each code, and programs the code
+whose forward bias VDD - vbulk is nearest 0.18 V. A higher code gives a larger
+forward bias. The ``osc_tc`` bench repeats this procedure inside each run
+before it measures the ring at the row's temperature and supply.
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS_TABLE
