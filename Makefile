@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit rtl-test signoff demo ring_sweep pair_mc array_address_full clean
+.PHONY: all rtl test unit rtl-test signoff demo ring_sweep pair_mc array_address_full plots clean
 
 all: rtl
 
@@ -17,6 +17,7 @@ build/rtl/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 test: unit rtl-test signoff
 
 unit:
+	$(PYTHON) tools/gen_array.py --check
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
@@ -46,3 +47,7 @@ array_address_full:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) tools/plots.py

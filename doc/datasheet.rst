@@ -85,6 +85,26 @@ whose forward bias VDD - vbulk is nearest 0.18 V. A higher code gives a larger
 forward bias. The ``osc_tc`` bench repeats this procedure inside each run
 before it measures the ring at the row's temperature and supply.
 
+Ring and well bias
+------------------
+
+Each ring is a NAND enable stage and 30 inverters with a two-stage output
+buffer. The inverter pmos is 0.42/0.8 and the nmos 0.84/0.3, so the pull-up is
+most of each stage delay and forward bias on the wells has leverage. The ring
+sweep (``make ring_sweep``, schematic, recorded in the ring sweep record) sets
+these lengths. At constant forward bias the ring drifts from 25 C to 125 C by
++3.3% at ss and 1.62 V, +0.2% at tt and 1.8 V, and -2.6% at ff and 1.98 V, and
+0.4 V of forward bias speeds it by 11 to 17%. Longer nmos (0.84/0.5 and 0.84/1)
+made the ff corner slow down by 6 to 9% when hot while ss barely moved, which
+no single bias law could cancel at both corners.
+
+The generator makes fbb a share (about 0.3) of VDD less two wide
+diode-connected nmos in weak inversion. The stack voltage falls about 1.8 mV/K,
+so fbb rises with temperature, by 0.02 to 0.04 V from 25 C to 125 C at the
+trimmed code, and by about 0.06 V for each 0.18 V of supply. The trim code
+changes the divider share. In power-down a pmos ties the wells to VDD and the
+stack's foot switch opens.
+
 Electrical characteristics
 --------------------------
 
