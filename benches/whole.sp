@@ -150,7 +150,7 @@ option itl1=500
 option trtol=1
 save v(vcp) v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(a) v(b)
-tran 0.5n 16.6u
+tran 5n 16.6u
 
 let half = 0.5*v(vdd)[0]
 meas tran t_ready when v(ready)=half rise=1

@@ -51,3 +51,14 @@ Operating point of the temperature bench
    At ff and ss the operating point at 25 C failed to converge with the ring
    pair, the load bank and the generator together. Node sets at the disabled
    ring levels and a larger iteration limit fixed it.
+
+Drift across supply at one process
+   The ring sweep was read only at ss 1.62 V, tt 1.8 V and ff 1.98 V. The
+   ``osc_tc`` row also holds every process at every supply, and at tt, 1.62 V
+   and 125 C the error is 7.55% (``signoff sim``, schematic). At constant
+   forward bias the ring speeds up by about 6% when hot at 1.62 V and slows by
+   about 6% at 1.98 V, because the stage delay is limited by threshold at low
+   supply and by mobility at high supply. The generator's slope is nearly the
+   same at every supply, so it helps at 1.98 V and hurts at 1.62 V. Not fixed:
+   a bias law whose slope changes sign with supply, or a regulated ring supply,
+   is needed, and the row stays on the pending list with its best figure.
