@@ -49,3 +49,19 @@ def test_deck_has_header_then_netlist_then_body(tmp_path):
 def test_deck_without_title_fails():
     with pytest.raises(ValueError):
         locked_run.build_deck("", "/h", "/n", Path("/p"))
+
+
+def test_two_slots_then_none(tmp_path):
+    first = locked_run.big_deck_slot(tmp_path).__enter__()
+    second = locked_run.big_deck_slot(tmp_path).__enter__()
+    assert first.handle.name != second.handle.name
+    import fcntl
+    for slot in range(2):
+        with open(tmp_path / f"full_array.{slot}.lock", "w") as handle:
+            with pytest.raises(BlockingIOError):
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    first.__exit__(None, None, None)
+    third = locked_run.big_deck_slot(tmp_path).__enter__()
+    assert third.handle.name == first.handle.name
+    second.__exit__(None, None, None)
+    third.__exit__(None, None, None)

@@ -1,8 +1,8 @@
 """Runs one ngspice deck for a signoff command bench, one such run at a time.
 
 The deck is the bench text after its title line, with the corner's header and
-netlist included ahead of it. A lock file keeps these runs in series, because a
-deck with all 128 rings as transistors takes about 8 GB. The figures
+netlist included ahead of it. Two lock files let at most two such runs go at
+once, because a deck with all 128 rings as transistors takes about 8 GB. The figures
 are the deck's 'name = number' lines; a missing figure, an ngspice error or a
 value that is not a number fails the run.
 """
@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,6 +50,34 @@ def parse_figures(output, names):
     return found
 
 
+class big_deck_slot:
+    """Holds one of SLOTS lock files, waiting for the first one free."""
+
+    SLOTS = 2
+
+    def __init__(self, lock_dir):
+        self.lock_dir = Path(lock_dir)
+        self.handle = None
+
+    def __enter__(self):
+        self.lock_dir.mkdir(parents=True, exist_ok=True)
+        while True:
+            for slot in range(self.SLOTS):
+                handle = open(self.lock_dir / f"full_array.{slot}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(5)
+
+    def __exit__(self, *exc):
+        self.handle.close()
+        return False
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: locked_run.py BENCH.sp FIGURE [FIGURE ...]")
@@ -58,10 +87,7 @@ def main(argv):
     deck = build_deck(bench.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
     (run_dir / "run.sp").write_text(deck)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    lock_dir = ROOT / "build" / "locks"
-    lock_dir.mkdir(parents=True, exist_ok=True)
-    with open(lock_dir / "full_array.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with big_deck_slot(ROOT / "build" / "locks"):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (run_dir / "run.log").write_text(output)
