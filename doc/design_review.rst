@@ -33,23 +33,27 @@ Review of the plan
        high supply, so a forward bias that rises with temperature can add
        error instead of cancelling it.
      - high
-     - The ring sweep was run first. Ring lengths were chosen so the native
-       drift is small and of opposite sign at the two extremes (see
-       the ring sweep record), and fbb rises with temperature.
+     - The ring sweep was run first and the ring lengths were changed
+       (pmos 0.42/0.8, nmos 0.84/0.3), and fbb rises with temperature. Still
+       open: at one process the drift changes sign with supply, so
+       ``osc_freq_error`` misses 6% at 1.62 V and 1.98 V when hot (worst
+       8.68%).
      - ``make ring_sweep`` (recorded), ``osc_tc`` at every row point.
    * - DR3
      - Forward bias speeds only the pull-up half of each stage, so the lever is
        small.
      - high
      - A pmos-dominated stage (pmos 0.42/0.8, nmos 0.84/0.3). The sweep shows
-       6 to 9% of frequency for 0.4 V of forward bias.
+       11 to 17% of frequency for 0.4 V of forward bias.
      - ``make ring_sweep``, ``osc_tc``.
    * - DR4
      - Forward-biased well current at 125 C sags VBulk by tens of mV that
        the 25 C trim cannot see.
      - high
-     - fbb stays near 0.25 V hot, where the well current is a few uA for the
-       whole array, and the divider output resistance is about 2.5 kohm.
+     - fbb stays at 0.25 V or less hot, where the well current of the whole
+       array is 5.4 uA at ff, 125 C and 1.98 V, and the divider output
+       resistance is about 2.5 kohm, so VBulk sags by an estimated 14 mV there,
+       over the plan's 10 mV.
      - ``osc_tc`` at ff_hot, 125 C, 1.98 V prints ``well_ua`` and ``fbb_v``.
    * - DR5
      - A diode load under-models the pfet junction's hot current, and the
@@ -79,8 +83,9 @@ Review of the plan
      - high
      - The pmos carries most of the delay and of the mismatch. Common offset
        is budgeted at 0.01% of f.
-     - ``make pair_mc`` (recorded); the model's statistics are not built
-       yet.
+     - ``make pair_mc`` at tt: 0.37% sigma over 30 samples, one pair in 30
+       changes sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before
+       noise. The model's statistics are not built yet.
 
 Cases from the second reading
 -----------------------------
@@ -111,12 +116,16 @@ Cases from the second reading
      - ``pfd_en`` from the controller holds both flip-flops cleared while
        sel, trim_mode or en_pair change and while vcp is reset.
      - The controller test checks the order of pfd_en against sel and
-       en_pair on every clk. ``whole`` runs one bit transition (1 then 0) on
-       transistors. The opposite transition is not run on transistors yet.
+       en_pair on every clk. The ``pfd_clear`` row leaves up set, then dn
+       set, clears the PFD and checks the sign of the next bit's charge on
+       the transistor PFD and pump. ``whole`` runs one transition (1 then 0)
+       on the whole circuit.
    * - R3
      - Only addresses 0 and 1 run on transistors, so a miswired select in
        the mux trees passes every row.
      - medium
-     - A transistor-level bench of the full array steps through all 64
-       addresses.
-     - ``array_address`` (see the README for where it runs).
+     - A transistor-level bench of the full array and mux trees enables one
+       pair at a time and checks that only its rings reach a and b, ring A
+       first (ring B is slowed by a bench capacitor).
+     - ``array_address`` row on six addresses that set and clear every
+       select bit; ``make array_address_full`` on all 64 (0 errors at tt).

@@ -31,7 +31,33 @@ The datasheet is `doc/datasheet.rst`. The design review is tracked in
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic unless a row says otherwise; no block is drawn
+yet, so nothing is extracted. "CI run" is `signoff run signoff/cunora.toml` from
+a clean clone; "sim" is `signoff sim signoff/cunora.toml BENCH` at the named
+corner.
+
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V | ff, 1.62 V, 125 C | sim osc_tc, every corner |
+| vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V | every row point | sim osc_tc, every corner |
+| osc_startup | 10 us | 0.25 us (tt), 0.16 us (ff_hot) | | sim startup |
+| cp_match_trimmed | 2% | 0.44% nominal, at most 0.98% over 8 samples | tt | sim pump |
+| cp_match_untrimmed | reported | 0.79% nominal, up to 5.0% over 8 samples | tt | sim pump |
+| idd_pd | 10 uA | 5.47 uA, controller not included | ff, 1.98 V, 125 C | sim powerdown |
+| idd_eval | 600 uA | CI_IDD | tt | CI run |
+| function_tt, function | 0 errors | CI_FUNCTION | | CI run |
+| load_check (own) | 10% | 2.2% worst | tt, 125 C | sim load_check |
+| pfd_clear (own) | 0 errors | 0 | tt | sim pfd_clear |
+| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run | tt | sim array_address, array_address_full |
+| offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
+| logic_bench, logic_reset, flow rows | | not built | | |
+
+The ring pair's mismatch spread at tt, 25 C and 1.8 V is 0.37% sigma over 30
+samples (`make pair_mc`, schematic). One of the 30 pairs changes sign at 125 C
+and 1.98 V and two at -40 C and 1.62 V, before noise.
+
+Every open row is on `signoff/pending` with its reason, and `make test` prints
+that list at the end.
 
 ## Setting up and running
 
@@ -53,4 +79,19 @@ installs them.
 
 ## Bench timings
 
-TIMINGS_TABLE
+Each bench was timed once while designing (`signoff sim`, wall time of one
+run, with other runs sharing the 8 cores).
+
+| bench | runs in CI | tt | ff_hot | minutes |
+|---|---|---|---|---|
+| osc_tc | 36 | 65 s a point (12 points in 4.7 min on 4 cores) | 62 s a point (12 in 4.9 min on 4 cores) | 10 |
+| load_check | 6 | 2 s for both temperatures | | 5 |
+| startup | 3 | 3.4 min | 3.4 min | 20 |
+| pump | 24 | 4.1 min | 3.4 min | 10 |
+| whole | 3 | CI_WHOLE_TIME | | 90 |
+| powerdown | 3, two at a time (8 GB each) | | 6.6 min | 30 |
+| array_address | 1 | 9.8 min | (tt only) | 20 |
+| pfd_clear | 3 | 10 s | | 5 |
+| array_address_full (make target) | 0 | 73.5 min | | 100 |
+
+CI_TOTAL
