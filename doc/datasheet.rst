@@ -108,4 +108,82 @@ stack's foot switch opens.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS_TABLE
+Figures are from simulations of the schematic with junction areas and
+estimated wire loads. The run is named in each row; "sim" is ``signoff sim
+signoff/cunora.toml BENCH``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Run
+   * - Ring frequency
+     - tt, 1.8 V, 25 C, trimmed
+     - 65.6 MHz
+     - sim osc_tc
+   * - Ring frequency
+     - ss, 1.62 V / ff, 1.98 V, 25 C, trimmed
+     - 41.4 / 94.0 MHz
+     - sim osc_tc
+   * - Frequency error against 25 C
+     - 1.8 V, -40 to 125 C, every process
+     - 3.2% at most
+     - sim osc_tc
+   * - Frequency error against 25 C
+     - 1.62 V and 1.98 V, -40 to 125 C, every process
+     - 8.68% at most, over the specification's 6%
+     - sim osc_tc
+   * - Forward bias fbb
+     - every process, supply and temperature, trimmed
+     - 0.095 to 0.266 V
+     - sim osc_tc
+   * - Well current of the array
+     - ff, 1.98 V, 125 C
+     - 5.4 uA
+     - sim osc_tc
+   * - Settling after pd falls
+     - ring within 0.1% of its final frequency
+     - 0.25 us (tt), 0.16 us (ff_hot)
+     - sim startup
+   * - Pump current
+     - code 8, vcp 0.9 V, tt / ss_cold / ff_hot
+     - 10.3 / 7.7 / 13.1 uA
+     - block bench cp_dc
+   * - Pump match after trim
+     - 0.6 to 1.2 V, tt, 8 mismatch samples
+     - 0.98% at most
+     - sim pump
+   * - Latch offset
+     - tt, 30 mismatch samples
+     - 4.2 mV sigma
+     - block bench latch_tran
+   * - Latch decision time
+     - 5 mV input, every corner
+     - 0.7 ns at most
+     - block bench latch_tran
+   * - Supply current, evaluating
+     - tt, controller not included
+     - CI_IDD
+     - CI run, whole
+   * - Supply current, power-down
+     - ff, 1.98 V, 125 C, controller not included
+     - 5.47 uA
+     - sim powerdown
+   * - Ring pair spread
+     - tt, 25 C, 1.8 V, 30 mismatch samples
+     - 0.37% sigma
+     - make pair_mc
+
+The controller's own currents are not in these figures. Its budget is 50 uA
+while evaluating and 3 uA in power-down, until its gate netlist from the
+stock flow joins the benches.
+
+The two plots are made by ``make plots`` (tools/plots.py) from the values of
+``sim osc_tc`` at each corner, on the schematic. The corner name gives the
+process, and the legend the supply of each curve.
+
+.. image:: img/osc_freq_error.png
+
+.. image:: img/vbulk_window.png
