@@ -145,16 +145,16 @@ signoff/cunora.toml BENCH``.
      - sim osc_tc
    * - Settling after pd falls
      - ring within 0.1% of its final frequency
-     - 0.25 us (tt), 0.16 us (ff_hot)
-     - sim startup
+     - 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot)
+     - CI run, startup
    * - Pump current
      - code 8, vcp 0.9 V, tt / ss_cold / ff_hot
      - 10.3 / 7.7 / 13.1 uA
      - block bench cp_dc
    * - Pump match after trim
-     - 0.6 to 1.2 V, tt, 8 mismatch samples
-     - 0.98% at most
-     - sim pump
+     - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot
+     - 0.98 / 4.55 / 1.82% at most, ss_cold over the specification's 2%
+     - CI run, pump
    * - Latch offset
      - tt, 30 mismatch samples
      - 4.2 mV sigma

@@ -28,6 +28,8 @@ Review of the plan
        1.5 ns or more, under half the ff_hot period), C_int is 0.34 pF and
        N_trim is 32 clk.
      - ``pump`` prints the trimmed code beside the code of best DC match.
+       Within 1 LSB at tt over 8 samples, up to 2 LSB at ff_hot, and up to
+       5 LSB at ss_cold, where ``cp_match_trimmed`` misses 2% (still open).
    * - DR2
      - The kit's inverters speed up when hot at low supply and slow down at
        high supply, so a forward bias that rises with temperature can add

@@ -40,14 +40,14 @@ corner.
 |---|---|---|---|---|
 | osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V | ff, 1.62 V, 125 C | sim osc_tc, every corner |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V | every row point | sim osc_tc, every corner |
-| osc_startup | 10 us | 0.25 us (tt), 0.16 us (ff_hot) | | sim startup |
-| cp_match_trimmed | 2% | 0.44% nominal, at most 0.98% over 8 samples | tt | sim pump |
-| cp_match_untrimmed | reported | 0.79% nominal, up to 5.0% over 8 samples | tt | sim pump |
+| osc_startup | 10 us | 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot) | | CI run |
+| cp_match_trimmed | 2% | **unmet** at ss_cold, worst 4.55% over 8 samples; at most 0.98% at tt and 1.82% at ff_hot | every corner, 8 samples | CI run |
+| cp_match_untrimmed | reported | up to 6.1% over 8 samples | every corner | CI run |
 | idd_pd | 10 uA | 5.47 uA, controller not included | ff, 1.98 V, 125 C | sim powerdown |
 | idd_eval | 600 uA | CI_IDD | tt | CI run |
 | function_tt, function | 0 errors | CI_FUNCTION | | CI run |
-| load_check (own) | 10% | 2.2% worst | tt, 125 C | sim load_check |
-| pfd_clear (own) | 0 errors | 0 | tt | sim pfd_clear |
+| load_check (own) | 10% | 2.5% worst | ff_hot, 125 C | CI run |
+| pfd_clear (own) | 0 errors | 0 | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run | tt | sim array_address, array_address_full |
 | offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
 | logic_bench, logic_reset, flow rows | | not built | | |
