@@ -62,3 +62,13 @@ Drift across supply at one process
    same at every supply, so it helps at 1.98 V and hurts at 1.62 V. Not fixed:
    a bias law whose slope changes sign with supply, or a regulated ring supply,
    is needed, and the row stays on the pending list with its best figure.
+
+Pump trim at ss_cold with mismatch
+   In the CI run the trim search at ss_cold lands up to 5 LSB from the code of
+   best DC match (sample 2: code 1 against 6), and the match after trim reaches
+   4.55% against the specification's 2%. At tt the search is within 1 LSB and
+   at ff_hot within 2 LSB. The search nulls the pump's net charge a cycle in
+   the trim configuration, which holds more than the DC mismatch (switch
+   charge and the two paths' edge skew), and at ss_cold that part is several
+   LSB in some mismatch samples. The cause is not yet split between the PFD
+   and the pump; not fixed, and the row is pending.
