@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases was
-worked through the plan and the specification by reading only. Each case below
+The Cunora architecture was reviewed before any circuit existed, and a second
+set of cases was worked through the architecture and the specification by
+reading only. Each case below
 is tracked to the run or test that shows it fixed or still open. Severity is
 high where a row or the main function fails, medium where a check would miss a
 fault.
 
-Review of the plan
-------------------
+Review of the architecture
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,7 @@ Review of the plan
      - fbb stays at 0.25 V or less hot, where the well current of the whole
        array is 5.4 uA at ff, 125 C and 1.98 V, and the divider output
        resistance is about 2.5 kohm, so VBulk sags by an estimated 14 mV there,
-       over the plan's 10 mV.
+       over the 10 mV of the architecture's budgets.
      - ``osc_tc`` at ff_hot, 125 C, 1.98 V prints ``well_ua`` and ``fbb_v``.
    * - DR5
      - A diode load under-models the pfet junction's hot current, and the
