@@ -3,10 +3,9 @@ Design review
 
 The Cunora architecture was reviewed before any circuit existed, and a second
 set of cases was worked through the architecture and the specification by
-reading only. Each case below
-is tracked to the run or test that shows it fixed or still open. Severity is
-high where a row or the main function fails, medium where a check would miss a
-fault.
+reading only. Each case below is tracked to the run or test that shows it
+fixed or still open. Severity is high where a row or the main function fails,
+medium where a check would miss a fault.
 
 Review of the architecture
 --------------------------
