@@ -52,8 +52,8 @@ def test_deck_without_title_fails():
 
 
 def test_two_slots_then_none(tmp_path):
-    first = locked_run.big_deck_slot(tmp_path).__enter__()
-    second = locked_run.big_deck_slot(tmp_path).__enter__()
+    first = locked_run.BigDeckSlot(tmp_path).__enter__()
+    second = locked_run.BigDeckSlot(tmp_path).__enter__()
     assert first.handle.name != second.handle.name
     import fcntl
     for slot in range(2):
@@ -61,7 +61,7 @@ def test_two_slots_then_none(tmp_path):
             with pytest.raises(BlockingIOError):
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     first.__exit__(None, None, None)
-    third = locked_run.big_deck_slot(tmp_path).__enter__()
+    third = locked_run.BigDeckSlot(tmp_path).__enter__()
     assert third.handle.name == first.handle.name
     second.__exit__(None, None, None)
     third.__exit__(None, None, None)

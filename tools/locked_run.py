@@ -50,7 +50,7 @@ def parse_figures(output, names):
     return found
 
 
-class big_deck_slot:
+class BigDeckSlot:
     """Holds one of SLOTS lock files, waiting for the first one free."""
 
     SLOTS = 2
@@ -87,7 +87,7 @@ def main(argv):
     deck = build_deck(bench.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
     (run_dir / "run.sp").write_text(deck)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    with big_deck_slot(ROOT / "build" / "locks"):
+    with BigDeckSlot(ROOT / "build" / "locks"):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (run_dir / "run.log").write_text(output)
