@@ -43,7 +43,7 @@ corner.
 | osc_startup | 10 us | 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot) | | CI run |
 | cp_match_trimmed | 2% | **unmet** at ss_cold, worst 4.55% over 8 samples; at most 0.98% at tt and 1.82% at ff_hot | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 6.1% over 8 samples | every corner | CI run |
-| idd_pd | 10 uA | 5.47 uA, controller not included | ff, 1.98 V, 125 C | sim powerdown |
+| idd_pd | 10 uA | 5.47 uA (ff), 1.20 uA (tt), 0.42 uA (ss), controller not included | 1.98 V, 125 C | CI run |
 | idd_eval | 600 uA | CI_IDD | tt | CI run |
 | function_tt, function | 0 errors | CI_FUNCTION | | CI run |
 | load_check (own) | 10% | 2.5% worst | ff_hot, 125 C | CI run |
