@@ -148,25 +148,32 @@ rlatch_clk o_latch_clk latch_clk 500
 set num_threads=1
 option itl1=500
 option trtol=1
-save v(vcp) v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
-+ v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(a) v(b)
+save v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
++ v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(vdd) v(a) v(b)
 tran 5n 16.6u
+write whole.raw
 
-let half = 0.5*v(vdd)[0]
-meas tran t_ready when v(ready)=half rise=1
-meas tran t_v1 when v(resp_valid)=half rise=1
-meas tran t_v2 when v(resp_valid)=half rise=2
-meas tran r1 find v(resp) at=t_v1+10n
-meas tran r2 find v(resp) at=t_v2+10n
-meas tran t_on when v(en0)=half rise=5
-meas tran t_off when v(en0)=half fall=5
+meas tran vdd_avg avg v(vdd) from=0 to=100n
+let half = vdd_avg/2
+set half = "$&half"
+meas tran t_ready when v(ready)=$half rise=1
+meas tran t_v1 when v(resp_valid)=$half rise=1
+meas tran t_v2 when v(resp_valid)=$half rise=2
+let t_r1 = t_v1 + 10n
+let t_r2 = t_v2 + 10n
+set t_r1 = "$&t_r1"
+set t_r2 = "$&t_r2"
+meas tran r1 find v(resp) at=$t_r1
+meas tran r2 find v(resp) at=$t_r2
+meas tran t_on when v(en0)=$half rise=5
+meas tran t_off when v(en0)=$half fall=5
 meas tran i_eval avg i(vdd) from=t_on to=t_off
-meas tran t_strobe1 when v(latch_clk)=half rise=1
-meas tran t_strobe2 when v(latch_clk)=half rise=2
-meas tran t_strobe3 when v(latch_clk)=half rise=3
-meas tran t_strobe4 when v(latch_clk)=half rise=4
-meas tran t_strobe5 when v(latch_clk)=half rise=5
-meas tran t_strobe6 when v(latch_clk)=half rise=6
+meas tran t_strobe1 when v(latch_clk)=$half rise=1
+meas tran t_strobe2 when v(latch_clk)=$half rise=2
+meas tran t_strobe3 when v(latch_clk)=$half rise=3
+meas tran t_strobe4 when v(latch_clk)=$half rise=4
+meas tran t_strobe5 when v(latch_clk)=$half rise=5
+meas tran t_strobe6 when v(latch_clk)=$half rise=6
 meas tran vcp1 find v(xcore.vcp) at=t_strobe1
 meas tran vcp2 find v(xcore.vcp) at=t_strobe2
 meas tran vcp3 find v(xcore.vcp) at=t_strobe3
@@ -178,11 +185,11 @@ meas tran c2 find v(cp2) at=t_on
 meas tran c1 find v(cp1) at=t_on
 meas tran c0 find v(cp0) at=t_on
 
-let bit0 = r1 gt half
-let bit1 = r2 gt half
+let bit0 = r1 gt $half
+let bit1 = r2 gt $half
 let bit_errors = (bit0 ne 1) + (bit1 ne 0)
 let idd_eval_ua = -i_eval*1e6
-let trim_code = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
+let trim_code = 8*(c3 gt $half) + 4*(c2 gt $half) + 2*(c1 gt $half) + (c0 gt $half)
 let ready_us = t_ready*1e6
 echo "bit_errors = $&bit_errors"
 echo "idd_eval_ua = $&idd_eval_ua"
