@@ -88,10 +88,17 @@ run, with other runs sharing the 8 cores).
 | load_check | 6 | 2 s for both temperatures | | 5 |
 | startup | 3 | 3.4 min | 3.4 min | 20 |
 | pump | 24 | 4.1 min | 3.4 min | 10 |
-| whole | 3 | CI_WHOLE_TIME | | 90 |
+| whole | 3 | 21 min under CI load (ss_cold took 20 min in the CI run) | 21 min | 90 |
 | powerdown | 3, two at a time (8 GB each) | | 6.6 min | 30 |
 | array_address | 1 | 9.8 min | (tt only) | 20 |
 | pfd_clear | 3 | 10 s | | 5 |
 | array_address_full (make target) | 0 | 73.5 min | | 100 |
 
-CI_TOTAL
+signoff runs up to eight bench runs at once and starts the next bench as
+slots free up. In the CI run from a clean clone the first bench started two
+minutes in and the three whole runs 15 minutes in. The run was stopped at 38
+minutes, when the whole bench showed a measurement fault, and by then osc_tc,
+startup, pump, load_check, pfd_clear and powerdown had finished. From those
+timings a full run takes about 45 to 55 minutes on 8 cores, over the 30-minute
+aim, and most of it is the whole bench. The power-down and address decks hold all 128 rings and
+need about 8 GB each, so at most two run at once.
