@@ -72,3 +72,9 @@ Pump trim at ss_cold with mismatch
    charge and the two paths' edge skew), and at ss_cold that part is several
    LSB in some mismatch samples. The cause is not yet split between the PFD
    and the pump; not fixed, and the row is pending.
+
+Whole-circuit measures after a 20-minute run
+   The first CI run's whole bench read its logic threshold from v(vdd), which
+   the save list left out, so every measure failed after the transient. The
+   threshold now comes from a measure of the saved supply, and the run writes
+   its saved signals to whole.raw so the measures can be redone from the file.
