@@ -33,8 +33,9 @@ The datasheet is `doc/datasheet.rst`. The design review is tracked in
 
 Figures are from the schematic unless a row says otherwise; no block is drawn
 yet, so nothing is extracted. "CI run" is `signoff run signoff/cunora.toml` from
-a clean clone; "sim" is `signoff sim signoff/cunora.toml BENCH` at the named
-corner.
+a clean clone (the run described under bench timings, whose finished benches
+gave these figures); "sim" is `signoff sim signoff/cunora.toml BENCH` at the
+named corners.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -61,11 +62,12 @@ that list at the end.
 
 ## Setting up and running
 
-The project needs the machine's EDA tools on PATH (ngspice 45 with XSPICE
-and its Icarus link, Icarus Verilog 13, Yosys), the kit under `$PDK_ROOT`, and
-the sign-off command `signoff`. Only the verdict SIGNOFF PASS on the last line
-of `signoff run` is a sign-off. pytest and matplotlib come from PyPI; `.ci/run`
-installs them.
+The project needs the machine's EDA tools on PATH (ngspice 45 with XSPICE and
+its Icarus link, Icarus Verilog 13), the kit under `$PDK_ROOT`, and the
+sign-off command `signoff`, which the project uses and does not change. Only
+the verdict SIGNOFF PASS on the last line of `signoff run` is a sign-off; while
+rows stand on the pending list the verdict is SIGNOFF OPEN. pytest comes from
+PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 | command | what it does |
 |---|---|
@@ -74,6 +76,7 @@ installs them.
 | `make ring_sweep` | the ring sweep, recorded in `doc/ring_sweep.rst` |
 | `make pair_mc` | 30 mismatch samples of a ring pair at tt (spread and drift of each pair) |
 | `make array_address_full` | all 64 pair addresses on the full array at tt |
+| `make plots` | the datasheet plots from the last signoff run |
 
 `.ci/run` installs what it uses and runs `make test`.
 
