@@ -165,8 +165,8 @@ signoff/cunora.toml BENCH``.
      - block bench latch_tran
    * - Supply current, evaluating
      - tt, controller not included
-     - CI_IDD
-     - CI run, whole
+     - 138.7 uA
+     - sim whole
    * - Supply current, power-down
      - ff, 1.98 V, 125 C, controller not included
      - 5.47 uA
