@@ -45,8 +45,8 @@ named corners.
 | cp_match_trimmed | 2% | **unmet** at ss_cold, worst 4.55% over 8 samples; at most 0.98% at tt and 1.82% at ff_hot | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 6.1% over 8 samples | every corner | CI run |
 | idd_pd | 10 uA | 5.47 uA (ff), 1.20 uA (tt), 0.42 uA (ss), controller not included | 1.98 V, 125 C | CI run |
-| idd_eval | 600 uA | 138.7 uA, controller not included (73.8 uA at ss_cold) | tt | sim whole |
-| function_tt, function | 0 errors | 0 at tt and ss_cold (bits 1 then 0, trim code 7 and 6); ff_hot in the next CI run | | sim whole |
+| idd_eval | 600 uA | 138.7 uA, controller not included (73.8 uA at ss_cold, 247.9 uA at ff_hot) | tt | sim whole |
+| function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (bits 1 then 0; trim codes 7, 6 and 8) | every corner | sim whole |
 | load_check (own) | 10% | 2.5% worst | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run | tt | sim array_address, array_address_full |
@@ -91,7 +91,7 @@ run, with other runs sharing the 8 cores).
 | load_check | 6 | 2 s for both temperatures | | 5 |
 | startup | 3 | 3.4 min | 3.4 min | 20 |
 | pump | 24 | 4.1 min | 3.4 min | 10 |
-| whole | 3 | 33 min, with the other two corners and the address bench running | over 33 min (ss_cold 25 min) | 90 |
+| whole | 3 | 33 min, with the other two corners and the address bench running | 35 min (ss_cold 25 min) | 90 |
 | powerdown | 3, two at a time (8 GB each) | | 6.6 min | 30 |
 | array_address | 1 | 9.8 min | (tt only) | 20 |
 | pfd_clear | 3 | 10 s | | 5 |
