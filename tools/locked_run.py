@@ -1,9 +1,8 @@
-"""Runs one ngspice deck for a signoff command bench, one such run at a time.
+"""Runs one ngspice deck for a signoff command bench, at most two such runs at once.
 
 The deck is the bench text after its title line, with the corner's header and
-netlist included ahead of it. Two lock files let at most two such runs go at
-once, because a deck with all 128 rings as transistors takes about 8 GB. The figures
-are the deck's 'name = number' lines; a missing figure, an ngspice error or a
+netlist included ahead of it. Two lock files hold the limit, because a deck
+with all 128 rings as transistors takes about 8 GB. The figures are the deck's 'name = number' lines; a missing figure, an ngspice error or a
 value that is not a number fails the run.
 """
 import fcntl
