@@ -2,8 +2,9 @@
 
 The deck is the bench text after its title line, with the corner's header and
 netlist included ahead of it. Two lock files hold the limit, because a deck
-with all 128 rings as transistors takes about 8 GB. The figures are the deck's 'name = number' lines; a missing figure, an ngspice error or a
-value that is not a number fails the run.
+with all 128 rings as transistors takes about 8 GB. The figures are the deck's
+'name = number' lines; a missing figure, an ngspice error or a value that is
+not a number fails the run.
 """
 import fcntl
 import math
