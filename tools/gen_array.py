@@ -123,9 +123,10 @@ def output_stage():
         f"cw_mux_a mux_a vss {ff(wire)} $ wire estimate, {OUTPUT_WIRE_UM} um",
         f"cw_mux_b mux_b vss {ff(wire)} $ wire estimate, {OUTPUT_WIRE_UM} um",
         "\n* trim 2:1 and its twin",
-        "* the twin always passes in0 and each gate's in1 hangs on the other output, so a and b see equal loads",
-        "xtwin mux_a b vss a vdd vss mux2",
-        "xtrim mux_b a trim_mode b vdd vss mux2",
+        "* in trim both outputs take tree a's root through one gate each, and each root drives one in0 and one in1,",
+        "* so a and b see equal loads and no gate lies between them",
+        "xtwin mux_a mux_b vss a vdd vss mux2",
+        "xtrim mux_b mux_a trim_mode b vdd vss mux2",
     ]
 
 
