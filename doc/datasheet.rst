@@ -58,7 +58,7 @@ Ports
 Operation
 ---------
 
-After pd falls with clk running, the controller counts 500 clk for VBulk and the
+After pd falls with clk running, the controller counts 100 clk (2 us) for VBulk and the
 pump bias to settle, then raises ready. Each start runs the pump trim and then
 the 64 pairs.
 

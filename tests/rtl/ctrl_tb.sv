@@ -2,7 +2,7 @@
 
 module ctrl_tb;
 
-  localparam int T_WAKE = 500;
+  localparam int T_WAKE = 100;
   localparam int N_TRIM = 32;
   localparam int N_EVAL = 64;
   localparam int N_CLEAR = 4;
@@ -248,7 +248,7 @@ module ctrl_tb;
     fork
       count_wake(edges);
       begin
-        clocks(100);
+        clocks(T_WAKE / 2);
         pulse_start();
         clocks(2);
         check(trim_mode === 1'b0 && cp_rst === 1'b1 && pfd_en === 1'b0 && ready === 1'b0,
