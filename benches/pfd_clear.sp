@@ -16,7 +16,8 @@ va ain 0 pwl(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0
 vb bin 0 pwl(0 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0 120n 0 120.1n {vdd} 125n {vdd} 125.1n 0
 + 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0
 + 211n 0 211.1n {vdd} 220n {vdd} 220.1n 0 231n 0 231.1n {vdd} 240n {vdd} 240.1n 0 251n 0 251.1n {vdd} 255n {vdd} 255.1n 0)
-ven enin 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd})
+* en low until 10 ns clears both flip-flops before the first edge
+ven enin 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd})
 ra ain a 1k
 rb bin b 1k
 ren enin en 1k
@@ -24,28 +25,47 @@ ren enin en 1k
 .control
 set num_threads=1
 save v(up) v(dn) v(vdd)
-tran 10p 270n
-let half = v(vdd)[0]/2
 
-* flip-flops set before the clear, empty after it
-meas tran up_set find v(up) at=35n
-meas tran up_clear find v(up) at=58n
-meas tran dn_set find v(dn) at=165n
-meas tran dn_clear find v(dn) at=188n
+* the row's step cap, then half of it for the convergence figure
+foreach cap 10p 5p
+  tran 10p 270n 0 $cap
+  let half = v(vdd)[0]/2
 
-* charge sense of the bit after each clear
-meas tran up_b integ v(up) from=75n to=130n
-meas tran dn_b integ v(dn) from=75n to=130n
-meas tran up_a integ v(up) from=205n to=260n
-meas tran dn_a integ v(dn) from=205n to=260n
+  * flip-flops set before the clear, empty after it
+  meas tran up_set find v(up) at=35n
+  meas tran up_clear find v(up) at=58n
+  meas tran dn_set find v(dn) at=165n
+  meas tran dn_clear find v(dn) at=188n
 
-let set_errors = (up_set lt half) + (dn_set lt half)
-let clear_errors = (up_clear gt half) + (dn_clear gt half) + (up_b ge dn_b) + (dn_a ge up_a)
-let b_lead_dn_ns = (dn_b - up_b)/v(vdd)[0]*1e9
-let a_lead_up_ns = (up_a - dn_a)/v(vdd)[0]*1e9
-echo "set_errors = $&set_errors"
-echo "clear_errors = $&clear_errors"
-echo "b_lead_dn_ns = $&b_lead_dn_ns"
-echo "a_lead_up_ns = $&a_lead_up_ns"
+  * charge sense of the bit after each clear
+  meas tran up_b integ v(up) from=75n to=130n
+  meas tran dn_b integ v(dn) from=75n to=130n
+  meas tran up_a integ v(up) from=205n to=260n
+  meas tran dn_a integ v(dn) from=205n to=260n
+
+  let set_errors = (up_set lt half) + (dn_set lt half)
+  let clear_errors = set_errors + (up_clear gt half) + (dn_clear gt half) + (up_b ge dn_b) + (dn_a ge up_a)
+  let b_lead_dn_ns = (dn_b - up_b)/v(vdd)[0]*1e9
+  let a_lead_up_ns = (up_a - dn_a)/v(vdd)[0]*1e9
+  echo "cap $cap set_errors $&set_errors clear_errors $&clear_errors b_lead_dn_ns $&b_lead_dn_ns a_lead_up_ns $&a_lead_up_ns"
+  if $cap eq 10p
+    set row_set = "$&set_errors"
+    set row_clear = "$&clear_errors"
+    set row_b = "$&b_lead_dn_ns"
+    set row_a = "$&a_lead_up_ns"
+  else
+    set half_b = "$&b_lead_dn_ns"
+    set half_a = "$&a_lead_up_ns"
+  end
+  destroy all
+end
+
+* a flip-flop that was never set counts against the row as well
+let step_change_pct = 100*max(abs($half_b/$row_b - 1), abs($half_a/$row_a - 1))
+echo "set_errors = $row_set"
+echo "clear_errors = $row_clear"
+echo "b_lead_dn_ns = $row_b"
+echo "a_lead_up_ns = $row_a"
+echo "step_change_pct = $&step_change_pct"
 .endc
 .end
