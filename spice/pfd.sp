@@ -20,10 +20,10 @@ xr4 r3 rshort vdd vss pfd_inv
 
 * long delay for trim
 * long-channel stages stretch the overlap so the pump's dc mismatch, not switch skew, sets the drift
-xl1 rshort l1 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.7 $ four stages give 4.8 ns overlap at ff_hot
-xl2 l1 l2 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.7
-xl3 l2 l3 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.7
-xl4 l3 rlong vdd vss pfd_inv wn=0.42 wp=0.42 l=1.7
+xl1 rshort l1 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2 $ four stages give 4.6 ns overlap at ff_hot with the drawn wiring, 2.6 ns without
+xl2 l1 l2 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
+xl3 l2 l3 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
+xl4 l3 rlong vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
 
 * delay select
 xtm trim_mode tmb vdd vss pfd_inv
