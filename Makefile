@@ -3,15 +3,26 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit rtl-test signoff demo ring_sweep pair_mc array_address_full plots clean
+.PHONY: all rtl layout test unit rtl-test signoff demo ring_sweep pair_mc array_address_full crossings plots clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/ctrl_cosim.vvp
 
 build/rtl/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/ctrl.sv rtl/ctrl_cosim.sv
+
+# drawn core, one magic script a cell
+LAYOUT_CELLS := pfd cp latch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # unit tests of the measurement code, the controller test, then sign-off
 test: unit rtl-test signoff
@@ -23,7 +34,7 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -44,6 +55,10 @@ pair_mc:
 
 array_address_full:
 	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full
+
+# block benches at the corners where the ranges cross
+crossings:
+	signoff sim benches/crossings/crossings.toml startup load_check pfd_tran cp_dc latch_tran pfd_clear -j 2 --out build/crossings
 
 clean:
 	rm -rf build

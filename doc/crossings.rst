@@ -1,0 +1,106 @@
+Crossings
+=========
+
+Each block's shortest bench was run once, outside CI, at four corners where the
+specification's ranges cross: slow and cold at high supply, fast and hot at low
+supply, and the resistors and capacitors against the transistors. The corners
+are in ``benches/crossings/crossings.toml`` and the run is ``make crossings``
+(``signoff sim benches/crossings/crossings.toml ...``), on the schematic of
+every block. No block stopped working and no figure crossed the bound that the
+plan sets for it, so no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ss_cold_hv
+     - ss, 1.98 V, -40 C, res and cap high
+   * - ff_hot_lv
+     - ff, 1.62 V, 125 C, res and cap low
+   * - ff_hot_rhigh
+     - ff, 1.98 V, 125 C, res and cap high
+   * - ss_cold_rlow
+     - ss, 1.62 V, -40 C, res and cap low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Bound
+     - ss_cold_hv
+     - ff_hot_lv
+     - ff_hot_rhigh
+     - ss_cold_rlow
+   * - startup, settle_us
+     - 10 us (osc_startup), and the 2 us wake
+     - 0.45
+     - 0.21
+     - 0.20
+     - 0.20
+   * - startup, fbb at the end (V)
+     - 0 to 0.4
+     - 0.206
+     - 0.174
+     - 0.261
+     - 0.090
+   * - load_check, well_error_pct
+     - 10
+     - 0.05
+     - 2.15
+     - 2.46
+     - 0.23
+   * - pfd_tran, reset_ns
+     - under 10% of the ring period
+     - 0.46
+     - 0.44
+     - 0.34
+     - 0.68
+   * - pfd_tran, overlap_ns in trim
+     - 1.5 or more
+     - 2.75
+     - 3.73
+     - 2.65
+     - 4.80
+   * - pfd_tran, held_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cp_dc, least current over 0.6 to 1.2 V (uA, up / down)
+     - about 10
+     - 10.6 / 10.5
+     - 9.5 / 9.5
+     - 10.0 / 9.9
+     - 9.7 / 9.9
+   * - cp_dc, match_pct at code 8
+     - reported
+     - 0.94
+     - 1.05
+     - 1.27
+     - 1.55
+   * - cp_dc, idd_pd_na
+     - part of the 10 uA power-down budget
+     - 0.03
+     - 339
+     - 617
+     - 0.02
+   * - latch_tran, t_decide_ns
+     - 2
+     - 0.55
+     - 0.47
+     - 0.40
+     - 0.69
+   * - pfd_clear, clear_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The start-up at ss_cold_hv (0.45 us) is the longest seen at any corner, and the
+controller's 2 us wake keeps a margin of four over it. The pump's power-down
+leakage at fast and hot corners (0.6 uA at most) is its largest share of the
+power-down budget. The latch offset in these runs is that of the schematic
+without mismatch (0.2 mV); its spread is in the datasheet.
