@@ -14,7 +14,11 @@ xit0 trim0 tb0 vdd vss cp_inv
 * reference: resistor into a cascoded nmos diode
 * the tap sets the cascode gate about 0.2 v above vbn, so every source keeps 0.2 v across it
 xpsw rtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias switch, a few mv of drop
-xra rtop vbnc vss sky130_fd_pr__res_high_po w=0.35 l=172 $ sets iref near 5 ua
+* the 172 um resistor is drawn as four series bars of 43 um, whose three extra heads add about 1%
+xra1 rtop ra1 vss sky130_fd_pr__res_high_po w=0.35 l=43 $ a quarter of the 172 um that sets iref near 5 ua
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=43 $ a quarter of the 172 um that sets iref near 5 ua
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=43 $ a quarter of the 172 um that sets iref near 5 ua
+xra4 ra3 vbnc vss sky130_fd_pr__res_high_po w=0.35 l=43 $ a quarter of the 172 um that sets iref near 5 ua
 xrb vbnc vbn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ cascode tap, 0.2 v
 xnrc vbn vbnc nr vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 xnrs nr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, vov near 0.15 v, area for 1% matching
@@ -82,8 +86,6 @@ xrsp vcp rstb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * integrating capacitor
 xcint vcp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pf, near 29 mv per 1% of icp over the trim window at ss_cold
 
-* wire estimate on vcp
-cwire vcp vss 10f
 .ends cp
 
 .subckt cp_inv a y vdd vss
