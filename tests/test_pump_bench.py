@@ -19,9 +19,11 @@ def trim_values(bits=(1, 0, 0, 1), decisions=None):
     if decisions is None:
         decisions = [1 - bit for bit in bits]
     values = {
-        "t_ready": 10.27e-6, "t_trim_on": 10.55e-6, "t_trim_off": 13.7e-6, "t_strobe4": 13.68e-6,
-        "t_window_on": 10.65e-6, "t_window_off": 11.29e-6,
+        "t_ready": 2.27e-6, "t_trim_on": 2.55e-6, "t_trim_off": 5.7e-6, "t_strobe4": 5.68e-6,
+        "t_window_on": 2.65e-6, "t_window_off": 3.29e-6,
         "vcp1": 0.95, "vcp2": 0.85, "vcp3": 0.92, "vcp4": 0.88,
+        "ta11": 2.8e-6, "ta30": 2.8e-6 + 19 * 15e-9, "tb11": 2.8e-6 + 3e-12,
+        "tb30": 2.8e-6 + 19 * 15e-9 + 5e-12,
     }
     for k, dec in enumerate(decisions, 1):
         values[f"dec{k}"] = VDD * dec
@@ -79,8 +81,8 @@ def test_render():
 def test_template_fills():
     text = pump_bench.TEMPLATE.read_text()
     deck = pump_bench.render(text, {
-        "HEADER": "h", "NETLIST": "n", "INCLUDES": "", "RING_PERIOD": "21.7n",
-        "START_TIME": "10.52u", "STOP_TIME": "14u", "COSIM": "c", "HALF": 0.9,
+        "HEADER": "h", "NETLIST": "n", "INCLUDES": "", "STEP_CAP": "50p", "SKEW_CAP": "0f",
+        "START_TIME": "2.5u", "STOP_TIME": "5.9u", "COSIM": "c", "HALF": 0.9,
         "SWEEPS": pump_bench.sweep_block(VDD)})
     assert "dc vforce 0.6 1.2 0.01" in deck
 
@@ -194,6 +196,22 @@ def test_figures_known():
     assert result["match_untrimmed_pct"] == pytest.approx(0.05 / 1.025 * 100, rel=1e-9)
     assert result["match_best_pct"] == pytest.approx(0.01 / 1.005 * 100, rel=1e-9)
     assert [result[f"vcp_trim{bit}"] for bit in (3, 2, 1, 0)] == [0.95, 0.85, 0.92, 0.88]
+    assert result["trim_skew_ps"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_trim_skew_sign_and_pairing():
+    values = trim_values()
+    values["tb11"], values["ta11"] = values["ta11"], values["tb11"]
+    values["tb30"], values["ta30"] = values["ta30"] - 5e-12, values["tb30"] - 5e-12
+    assert pump_bench.trim_skew_ps(values) == pytest.approx(-4.0, rel=1e-3)
+    values = trim_values()
+    values["tb11"] = values["ta11"] + 7.5e-9
+    with pytest.raises(BenchError):
+        pump_bench.trim_skew_ps(values)
+    values = trim_values()
+    del values["tb30"]
+    with pytest.raises(BenchError):
+        pump_bench.trim_skew_ps(values)
 
 
 def test_figures_distance_either_side():
@@ -279,10 +297,10 @@ def test_command_without_environment(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_includes_fill_what_the_netlist_lacks(tmp_path):
+def test_includes_levels_above_and_missing_cell(tmp_path):
     netlist = write(tmp_path, "cells.spice", ".subckt cp_inv a y\n.ends\n.SUBCKT cp a b\n.ends\n")
-    lines = pump_bench.includes(netlist).splitlines()
-    names = sorted(Path(line.split()[1]).name for line in lines)
-    assert names == ["latch.sp", "mux2.sp", "mux64.sp", "pfd.sp"]
+    with pytest.raises(BenchError, match="pfd"):
+        pump_bench.includes(netlist)
     full = write(tmp_path, "full.spice", "".join(f".subckt {c} a\n.ends\n" for c in pump_bench.CELLS))
-    assert [Path(line.split()[1]).name for line in pump_bench.includes(full).splitlines()] == ["mux64.sp"]
+    assert [Path(line.split()[1]).name for line in pump_bench.includes(full).splitlines()] == [
+        "mux64.sp", "array.sp", "array_trim.sp"]

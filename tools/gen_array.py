@@ -179,21 +179,26 @@ def array():
     return "\n".join(out) + "\n"
 
 
-def array_pair01():
+def array_pair01(name="array_pair01", live=("a0", "b0", "a1", "b1")):
     out = [HEADER]
-    out.append("* array with pairs 0 and 1 as rings and the other 124 rings as loads")
+    if name == "array_pair01":
+        out.append("* array with pairs 0 and 1 as rings and the other 124 rings as loads")
+    else:
+        out.append("* array with ring a0 alone as a ring, for the trim, and the other 127 rings as loads")
     out.append("* each mux tree keeps only the path of addresses 0 and 1. a branch off that path is the off")
     out.append("* gate of its mux2 with a ring load and a capacitor for the rest of the subtree, an estimate")
     out.append("* from an ac run on the full subtree at its static levels")
     out.append("* mux_buffer and array_en_gate come from spice/mux64.sp and spice/array.sp, which the deck includes\n")
-    out.append(wrap([".subckt", "array_pair01", *array_common_ports()]))
+    out.append(wrap([".subckt", name, *array_common_ports()]))
     out.extend(pair_zero_gates())
 
     out.append("\n* pairs 0 and 1")
-    out.append("xring_a0 en_a0 ring_a0 vbulk vdd vss ro")
-    out.append("xring_b0 en_b0 ring_b0 vbulk vdd vss ro")
-    out.append("xring_a1 en1 ring_a1 vbulk vdd vss ro")
-    out.append("xring_b1 en1 ring_b1 vbulk vdd vss ro")
+    enables = {"a0": "en_a0", "b0": "en_b0", "a1": "en1", "b1": "en1"}
+    for ring, enable in enables.items():
+        if ring in live:
+            out.append(f"xring_{ring} {enable} ring_{ring} vbulk vdd vss ro")
+        else:
+            out.append(f"xload_{ring} ring_{ring} vbulk vdd vss ro_load")
 
     # a bank stands for the rings whose outputs reach no device here, since one
     # ro_load instance a ring would cost the run most of its time and memory
@@ -228,7 +233,7 @@ def array_pair01():
         out.append(f"xbuffer_{side} root_{side} mux_{side} vdd vss mux_buffer")
 
     out.extend(output_stage())
-    out.append(".ends array_pair01")
+    out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
 
@@ -392,6 +397,7 @@ FILES = {
     "spice/mux64.sp": mux64,
     "spice/array.sp": array,
     "benches/lib/array_pair01.sp": array_pair01,
+    "benches/lib/array_trim.sp": lambda: array_pair01("array_trim", live=("a0",)),
     "benches/array_address.sp": lambda: address_bench(list(range(PAIRS)), "array address, all 64 pairs"),
     "benches/array_address_ci.sp": lambda: address_bench(CI_ADDRESSES, "array address, 6 pairs"),
 }

@@ -1,4 +1,5 @@
 """The controller's trim search on pfd, cp and latch, then the pump's dc match in the same run."""
+import argparse
 import math
 import os
 import re
@@ -13,13 +14,15 @@ import pump_match  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
 COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
-CELLS = ["pfd", "cp", "latch", "mux2"]
+CELLS = ["pfd", "cp", "latch", "mux2", "ro", "ro_load", "vbulk_gen"]
+LEVELS_ABOVE = ["mux64.sp", "array.sp"]
+REDUCED_ARRAY = ROOT / "benches" / "lib" / "array_trim.sp"
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# ring period at each corner, about 46, 30 and 57 MHz
-RING_PERIOD_NS = {"tt": 21.7, "ss_cold": 33.3, "ff_hot": 17.5}
-
-START_TIME = 10.52e-6
-STOP_TIME = 14.0e-6
+# the trim ends 156 clk after start; the step cap is the convergence run's
+START_TIME = 2.5e-6
+STOP_TIME = 5.9e-6
+STEP_CAP = "25p"
 SWEEP = (0.6, 1.2, 0.01)
 CODES = range(16)
 
@@ -184,6 +187,16 @@ def trim_result(values, vdd):
     return code, [values[f"vcp{k}"] for k in range(1, 5)]
 
 
+def trim_skew_ps(values):
+    """Mean lag of b behind a at the pfd in trim, over two edge pairs; raises on an edge off its pair."""
+    need(values, ["ta11", "ta30", "tb11", "tb30"])
+    lags = [values["tb11"] - values["ta11"], values["tb30"] - values["ta30"]]
+    period = (values["ta30"] - values["ta11"]) / 19
+    if period <= 0 or any(abs(lag) > period / 4 for lag in lags):
+        raise BenchError(f"trim edges of a and b do not pair up: lags {lags}, period {period}")
+    return 1e12 * sum(lags) / len(lags)
+
+
 def figures(values, tables, vdd):
     """The bench's figures in print order, from the ngspice values and the code's dc rows."""
     code, vcps = trim_result(values, vdd)
@@ -198,6 +211,7 @@ def figures(values, tables, vdd):
         "best_code": best,
         "code_distance": abs(code - best),
         "match_best_pct": pump_match.match_pct(tables[best]),
+        "trim_skew_ps": trim_skew_ps(values),
     }
     for bit, vcp in zip((3, 2, 1, 0), vcps):
         result[f"vcp_trim{bit}"] = vcp
@@ -213,21 +227,20 @@ def environment():
 
 
 def includes(netlist):
-    """Include lines for what the netlist lacks: the ring-side buffer, and any listed cell left out."""
+    """Include lines for the levels above the cells; raises if a listed cell is not in the netlist."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    lines = [f".include {ROOT / 'spice' / 'mux64.sp'}"]
-    for cell in CELLS:
-        if cell not in defined:
-            print(f"note: {cell} is not in the bench's netlist, its schematic is used",
-                  file=sys.stderr)
-            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}")
+    missing = [cell for cell in CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"not in the bench's netlist: {', '.join(missing)}")
+    lines = [f".include {ROOT / 'spice' / name}" for name in LEVELS_ABOVE]
+    lines.append(f".include {REDUCED_ARRAY}")
     return "\n".join(lines)
 
 
-def run(env):
+def run(env, skew_ff=0.0):
     corner = env["SIGNOFF_CORNER"]
-    if corner not in RING_PERIOD_NS:
-        raise BenchError(f"no ring period for corner {corner}")
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
     if not COSIM.is_file():
         raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
     vdd = float(env["SIGNOFF_VDD"])
@@ -237,7 +250,8 @@ def run(env):
         "HEADER": env["SIGNOFF_HEADER"],
         "NETLIST": env["SIGNOFF_NETLIST"],
         "INCLUDES": includes(env["SIGNOFF_NETLIST"]),
-        "RING_PERIOD": f"{RING_PERIOD_NS[corner]}n",
+        "STEP_CAP": STEP_CAP,
+        "SKEW_CAP": f"{skew_ff}f",
         "START_TIME": f"{START_TIME * 1e6}u",
         "STOP_TIME": f"{STOP_TIME * 1e6}u",
         "COSIM": COSIM,
@@ -262,9 +276,13 @@ def run(env):
     return figures(values, tables, vdd)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--skew-ff", type=float, default=0.0,
+                        help="bench capacitor on the pfd's a input, for the skew run")
+    args = parser.parse_args(argv)
     try:
-        result = run(environment())
+        result = run(environment(), args.skew_ff)
     except (BenchError, ValueError, OSError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         return 1

@@ -4,9 +4,7 @@ pump: controller trim search on pfd, cp and latch, then dc match of the same dra
 .include {{NETLIST}}
 {{INCLUDES}}
 
-.param ring_period={{RING_PERIOD}}
 .param start_time={{START_TIME}}
-.param ring_edge=200p
 
 vdd vdd 0 {vdd}
 
@@ -23,24 +21,16 @@ vvref vrefin 0 0.9
 rvref vrefin vref 1k
 cvref vref 0 10p
 
-* ring a0 stand-in at the mux tree root
-* the clock starts at 9 us, late in the wake, to save simulation time. It runs free, so the
-* pfd_en window alone sets how many edges each trim step integrates.
-vring ringin 0 pulse(0 {vdd} 9u {ring_edge} {ring_edge} {ring_period/2-ring_edge} {ring_period})
-rring ringin root_a 1k
-croot_a root_a 0 10f
+* ring a0 and its mux path in the reduced array, ring b0 off in trim as in the product
+xarray en0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim_mode a b vbulk vdd 0 array_trim
 
-* ring b0 off, its path idles high
-rroot_b vdd root_b 1k
-croot_b root_b 0 10f
+* well bias at mid-scale code
+xgen vdd 0 0 0 pd vbulk vdd 0 vbulk_gen
+cwells vbulk 0 8p
 
-* trim path as in the array
-xbuf_a root_a mux_a vdd 0 mux_buffer
-xbuf_b root_b mux_b vdd 0 mux_buffer
-cw_mux_a mux_a 0 40f
-cw_mux_b mux_b 0 40f
-xtwin mux_a b 0 a vdd 0 mux2
-xtrim mux_b a trim_mode b vdd 0 mux2
+* bench skew at the pfd's a input, zero in the rows' runs
+cskew a 0 {{SKEW_CAP}}
 
 * decision path
 * the pump inputs hang on 1 ohm so the dc part can lift the pfd off
@@ -65,10 +55,11 @@ actrl [d_clk d_rst_n d_pd d_start d_dec] [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_
 + d_resp d_resp_valid d_done] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["{{COSIM}}"] delay=300p
 adac [d_en0 d_trim_mode d_pfd_en d_cp3 d_cp2 d_cp1 d_cp0 d_cp_rst d_latch_clk d_ready]
-+ [en0 o_trim_mode o_pfd_en o_cp3 o_cp2 o_cp1 o_cp0 o_cp_rst o_latch_clk ready] to_analog
++ [o_en0 o_trim_mode o_pfd_en o_cp3 o_cp2 o_cp1 o_cp0 o_cp_rst o_latch_clk ready] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * controller outputs behind the output resistance of a small cell driver
+ren0 o_en0 en0 500
 rtrim_mode o_trim_mode trim_mode 500
 rpfd_en o_pfd_en pfd_en 500
 rcp3 o_cp3 cp3 500
@@ -89,6 +80,10 @@ vf1 f1 0 dc 0
 vf0 f0 0 dc 0
 vfrst frst 0 dc 0
 vfpd fpd 0 dc 0
+vfen fen 0 dc 0
+vflc flc 0 dc 0
+vftm ftm 0 dc 0
+vfpe fpe 0 dc 0
 vforce fvcp 0 dc 0.9
 rfup fup up 1e12
 rfupb fupb upb 1e12
@@ -100,16 +95,21 @@ rf1 f1 cp1 1e12
 rf0 f0 cp0 1e12
 rfrst frst cp_rst 1e12
 rfpd fpd pd 1e12
+rfen fen en0 1e12
+rflc flc latch_clk 1e12
+rftm ftm trim_mode 1e12
+rfpe fpe pfd_en 1e12
 rforce fvcp vcp 1e12
 
 .control
 set num_threads=1
 set wr_singlescale
+option klu
 save v(vcp) v(vref) v(dec) v(ready) v(trim_mode) v(pfd_en) v(latch_clk) v(cp3) v(cp2) v(cp1)
-+ v(cp0) v(en0) i(vforce)
++ v(cp0) v(en0) v(a) v(b) i(vforce)
 
 * trim search
-tran 0.1n {{STOP_TIME}}
+tran 0.1n {{STOP_TIME}} 0 {{STEP_CAP}}
 let half = {{HALF}}
 meas tran t_ready when v(ready)=half rise=1
 meas tran t_trim_on when v(trim_mode)=half rise=1
@@ -125,6 +125,12 @@ meas tran vcp2 find v(vcp) at=t_strobe2
 meas tran vcp3 find v(vcp) at=t_strobe3
 meas tran vcp4 find v(vcp) at=t_strobe4
 meas tran vref1 find v(vref) at=t_strobe1
+
+* a-to-b skew at the pfd in trim, over edges 11 to 30 of the first step
+meas tran ta11 when v(a)=half rise=11 from=t_trim_on
+meas tran ta30 when v(a)=half rise=30 from=t_trim_on
+meas tran tb11 when v(b)=half rise=11 from=t_trim_on
+meas tran tb30 when v(b)=half rise=30 from=t_trim_on
 meas tran dec1 find v(dec) at=t_strobe1+15n
 meas tran dec2 find v(dec) at=t_strobe2+15n
 meas tran dec3 find v(dec) at=t_strobe3+15n
@@ -139,6 +145,10 @@ echo "pump: t_trim_off = $&t_trim_off"
 echo "pump: t_strobe4 = $&t_strobe4"
 echo "pump: t_window_on = $&t_window_on"
 echo "pump: t_window_off = $&t_window_off"
+echo "pump: ta11 = $&ta11"
+echo "pump: ta30 = $&ta30"
+echo "pump: tb11 = $&tb11"
+echo "pump: tb30 = $&tb30"
 echo "pump: vcp1 = $&vcp1"
 echo "pump: vcp2 = $&vcp2"
 echo "pump: vcp3 = $&vcp3"
@@ -154,6 +164,9 @@ echo "pump: bit1 = $&bit1"
 echo "pump: bit0 = $&bit0"
 
 * controller and pfd lifted off the pump, steering, trim, reset and pd forced
+* the controller's outputs are forced low as well, since the co-simulation does not run in a dc
+* analysis and half-rail levels on the latch and pfd left the operating point to a pseudo-transient
+* that had not settled the pump bias at the first point
 * a dc analysis takes each pwl source at its t=0 value, which would hold pd high
 alter rup = 1e12
 alter rupb = 1e12
@@ -165,6 +178,10 @@ alter rcp1 = 1e12
 alter rcp0 = 1e12
 alter rcp_rst = 1e12
 alter rpd = 1e12
+alter ren0 = 1e12
+alter rlatch_clk = 1e12
+alter rtrim_mode = 1e12
+alter rpfd_en = 1e12
 alter rfup = 1
 alter rfupb = 1
 alter rfdn = 1
@@ -175,6 +192,10 @@ alter rf1 = 1
 alter rf0 = 1
 alter rfrst = 1
 alter rfpd = 1
+alter rfen = 1
+alter rflc = 1
+alter rftm = 1
+alter rfpe = 1
 alter rforce = 1
 
 {{SWEEPS}}
