@@ -51,7 +51,7 @@ ring_sweep:
 	$(PYTHON) tools/ring_sweep.py
 
 pair_mc:
-	signoff sim signoff/cunora.toml pair_mc --corner tt --samples 30 -j 4 --out build/pair_mc
+	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/pair_mc
 
 array_address_full:
 	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full

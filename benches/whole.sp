@@ -13,17 +13,21 @@ xarray en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en1
 xcore vdd 0 vref vbulk pd vb3 vb2 vb1 vb0 a b trim_mode pfd_en cp3 cp2 cp1 cp0 cp_rst latch_clk dec
 + cunora_core
 
-* bench skews of about +0.3% in period, ring b of pair 0 and ring a of pair 1
+* bench skews, ring b of pair 0 and ring a of pair 1
+* ring a0's enable is slowed as well, so pair 0 starts against its own skew
 cskew0 xarray.xring_b0.n15 0 {cskew}
 cskew1 xarray.xring_a1.n15 0 {cskew}
+cstart0 xarray.en_a0 0 {cstart}
 .param cskew = 0.7f
+.param cstart = 20f
 
 * supply, reference and pins
-vdd vdd 0 {vdd}
-vvref vrefin 0 0.9
+* supply and pins ramp up from zero, so every latch settles in a real transient
+vdd vdd 0 pwl(0 0 20n {vdd})
+vvref vrefin 0 pwl(0 0 20n 0.9)
 rvref vrefin vref 1k
 cvref vref 0 10p
-vvb3 vb3in 0 {vdd}
+vvb3 vb3in 0 pwl(0 0 20n {vdd})
 vvb2 vb2in 0 0
 vvb1 vb1in 0 0
 vvb0 vb0in 0 0
@@ -34,10 +38,10 @@ rvb0 vb0in vb0 1k
 
 * host: pd released at 0.2 us, reset, one start once ready
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vpdin pdin 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+vpdin pdin 0 pwl(0 0 20n {vdd} 200n {vdd} 200.1n 0)
 rpd pdin pd 500
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
-vstart start 0 pwl(0 0 10.52u 0 10.5201u {vdd} 10.56u {vdd} 10.5601u 0)
+vstart start 0 pwl(0 0 2.5u 0 2.5001u {vdd} 2.54u {vdd} 2.5401u 0)
 
 * controller
 aadc [clk rst_n pd start dec] [d_clk d_rst_n d_pd d_start d_dec] to_logic
@@ -147,13 +151,13 @@ rlatch_clk o_latch_clk latch_clk 500
 .control
 set num_threads=1
 option itl1=500
-option trtol=1
 save v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(vdd) v(a) v(b)
-tran 5n 16.6u
+option klu
+tran 1n 8.6u 0 25p uic
 write whole.raw
 
-meas tran vdd_avg avg v(vdd) from=0 to=100n
+meas tran vdd_avg avg v(vdd) from=50n to=100n
 let half = vdd_avg/2
 set half = "$&half"
 meas tran t_ready when v(ready)=$half rise=1
@@ -185,18 +189,47 @@ meas tran c2 find v(cp2) at=t_on
 meas tran c1 find v(cp1) at=t_on
 meas tran c0 find v(cp0) at=t_on
 
+* each pair at the pfd: start offset of b behind a, and frequency difference
+meas tran t_on1 when v(en1)=$half rise=1
+meas tran a0_first when v(a)=$half fall=1 from=t_on
+meas tran b0_first when v(b)=$half fall=1 from=t_on
+meas tran a0_5 when v(a)=$half rise=5 from=t_on
+meas tran a0_45 when v(a)=$half rise=45 from=t_on
+meas tran b0_5 when v(b)=$half rise=5 from=t_on
+meas tran b0_45 when v(b)=$half rise=45 from=t_on
+meas tran a1_first when v(a)=$half fall=1 from=t_on1
+meas tran b1_first when v(b)=$half fall=1 from=t_on1
+meas tran a1_5 when v(a)=$half rise=5 from=t_on1
+meas tran a1_45 when v(a)=$half rise=45 from=t_on1
+meas tran b1_5 when v(b)=$half rise=5 from=t_on1
+meas tran b1_45 when v(b)=$half rise=45 from=t_on1
+
 let bit0 = r1 gt $half
 let bit1 = r2 gt $half
 let bit_errors = (bit0 ne 1) + (bit1 ne 0)
 let idd_eval_ua = -i_eval*1e6
 let trim_code = 8*(c3 gt $half) + 4*(c2 gt $half) + 2*(c1 gt $half) + (c0 gt $half)
 let ready_us = t_ready*1e6
+
+* positive df means ring a faster, and a positive start offset favours a as well
+let df_pair0_pct = 100*((b0_45 - b0_5)/(a0_45 - a0_5) - 1)
+let df_pair1_pct = 100*((b1_45 - b1_5)/(a1_45 - a1_5) - 1)
+let start_pair0_ps = (b0_first - a0_first)*1e12
+let start_pair1_ps = (b1_first - a1_first)*1e12
+let gathered_pair0_ps = df_pair0_pct/100*1.28e-6*1e12
+let gathered_pair1_ps = df_pair1_pct/100*1.28e-6*1e12
 echo "bit_errors = $&bit_errors"
 echo "idd_eval_ua = $&idd_eval_ua"
 echo "trim_code = $&trim_code"
 echo "bit_pair0 = $&bit0"
 echo "bit_pair1 = $&bit1"
 echo "ready_us = $&ready_us"
+echo "df_pair0_pct = $&df_pair0_pct"
+echo "df_pair1_pct = $&df_pair1_pct"
+echo "start_pair0_ps = $&start_pair0_ps"
+echo "start_pair1_ps = $&start_pair1_ps"
+echo "gathered_pair0_ps = $&gathered_pair0_ps"
+echo "gathered_pair1_ps = $&gathered_pair1_ps"
 echo "vcp_trim3 = $&vcp1"
 echo "vcp_trim2 = $&vcp2"
 echo "vcp_trim1 = $&vcp3"

@@ -47,7 +47,7 @@ Ports
        is idle, driven from clk
    * - ready
      - out
-     - high 502 clk edges after pd and rst_n are released
+     - high 102 clk edges after pd and rst_n are released
    * - resp, resp_valid
      - out
      - response bit k and a one-clk strobe, pair 0 first
