@@ -109,8 +109,9 @@ Electrical characteristics
 --------------------------
 
 Figures are from simulations of the schematic with junction areas and
-estimated wire loads. The run is named in each row; "sim" is ``signoff sim
-signoff/cunora.toml BENCH``.
+estimated wire loads, except where a row says extracted: the pfd, cp and latch
+are drawn, and their rows use the extracted netlists. The run is named in each
+row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
 
 .. list-table::
    :header-rows: 1
@@ -148,32 +149,44 @@ signoff/cunora.toml BENCH``.
      - 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot)
      - CI run, startup
    * - Pump current
-     - code 8, vcp 0.9 V, tt / ss_cold / ff_hot
-     - 10.3 / 7.7 / 13.1 uA
-     - block bench cp_dc
+     - code 8, least over vcp 0.6 to 1.2 V, tt / ss_cold / ff_hot, extracted
+     - 10.07 / 7.58 / 12.85 uA
+     - signoff run signoff/cp.toml
    * - Pump match after trim
-     - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot
-     - 0.98 / 4.55 / 1.82% at most, ss_cold over the specification's 2%
-     - CI run, pump
+     - 0.6 to 1.2 V, 2 mismatch samples, tt (extracted core)
+     - 3.19% and 0.72%, over the specification's 2% in one sample
+     - sim pump
+   * - Pump match after trim
+     - 0.6 to 1.2 V, 2 mismatch samples, ss_cold (schematic pump)
+     - 4.43% and 1.14%, over the specification's 2% in one sample
+     - sim pump
    * - Latch offset
-     - tt, 30 mismatch samples
-     - 4.2 mV sigma
-     - block bench latch_tran
+     - 8 mismatch samples, tt / ss_cold / ff_hot, schematic
+     - 4.25 / 4.11 / 4.21 mV sigma
+     - sim latch_tran
    * - Latch decision time
-     - 5 mV input, every corner
-     - 0.7 ns at most
-     - block bench latch_tran
+     - 5 mV input, tt / ss_cold / ff_hot, extracted
+     - 1.33 / 1.87 / 1.03 ns
+     - signoff run signoff/latch.toml
+   * - PFD reset pulse
+     - evaluation, ff_hot, extracted
+     - 0.84 ns
+     - signoff run signoff/pfd.toml
+   * - PFD overlap in trim
+     - extracted, ff_hot / tt / ss_cold
+     - 4.60 / 5.93 / 8.97 ns
+     - sim pfd_block in signoff/pfd.toml
    * - Supply current, evaluating
      - tt, controller not included
-     - 138.7 uA
+     - 165.2 uA
      - sim whole
    * - Supply current, power-down
      - ff, 1.98 V, 125 C, controller not included
      - 5.47 uA
      - sim powerdown
    * - Ring pair spread
-     - tt, 25 C, 1.8 V, 30 mismatch samples
-     - 0.37% sigma
+     - 25 C, 1.8 V, 30 mismatch samples, tt / ss
+     - 0.37 / 0.38% sigma
      - make pair_mc
 
 The controller's own currents are not in these figures. Its budget is 50 uA
@@ -187,3 +200,15 @@ process, and the legend the supply of each curve.
 .. image:: img/osc_freq_error.png
 
 .. image:: img/vbulk_window.png
+
+Layout
+------
+
+The pfd, cp and latch are drawn by ``make layout``. The pictures are made by
+``tools/layout_png.py`` from the drawn GDS.
+
+.. image:: img/pfd_layout.png
+
+.. image:: img/cp_layout.png
+
+.. image:: img/latch_layout.png

@@ -131,3 +131,121 @@ Cases from the second reading
        first (ring B is slowed by a bench capacitor).
      - ``array_address`` row on six addresses that set and clear every
        select bit; ``make array_address_full`` on all 64 (0 errors at tt).
+
+Review of the first landing
+---------------------------
+
+The landed circuit was reviewed from its netlists, a clean-clone rerun of the
+whole bench at tt, its saved waveforms, and a rerun of the ring sweep's deck at
+the six process and supply points it had left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test
+   * - L1
+     - In trim, b is a passed through the trim 2:1's second gate, so b lags a
+       by 54 to 58 ps at tt, which the search nulls as a 1.1% current
+       mismatch.
+     - high
+     - Both PFD inputs take tree A's root through one gate each, and each
+       root drives one in0 and one in1, so the loads are equal.
+     - ``pump`` prints ``trim_skew_ps``: 0 and -15 ps at tt, -20 and +5 ps
+       at ss_cold in two mismatch samples each. The remaining skew is the
+       mismatch of the two gate paths; it is not under 5 ps in every
+       sample.
+   * - L2
+     - The whole bench's coarse step locked its pair numerically (0.38%
+       became 0.01%), so the bits were decided by start offsets.
+     - high
+     - A 25 ps step cap from the convergence record; the whole bench prints
+       each pair's df/f and start offset, and a 20 fF bench capacitor on
+       ring A0's enable gives pair 0 a start offset against its skew.
+     - The step convergence record; ``whole`` at tt: +0.389% and -0.386%,
+       start offsets -276 ps and -47 ps, 4.98 ns gathered; ss_cold and
+       ff_hot in the README.
+   * - L3
+     - The pump bench's stand-in clock ran 42% slow at tt.
+     - medium
+     - The PFD is fed from ring A0 and its mux path in a reduced array.
+     - ``pump`` at every corner in CI.
+   * - L4
+     - No forward-bias law of temperature alone meets the frequency-error
+       row, since the ring's drift changes sign with supply.
+     - high
+     - The ring sweep over nine points and recorded ring attempts; see the
+       design failures and the ring sweep record.
+     - ``make ring_sweep``, ``osc_tc``. The row stays pending.
+   * - L5
+     - CI took 52 minutes against the 30-minute aim, and the step cap of L2
+       makes the whole and pump runs dearer.
+     - medium
+     - The wake is cut from 500 to 100 clk (2 us), from the worst start-up
+       figure of 0.45 us at every corner and crossing; KLU is used in the
+       whole and pump runs; the pump bench holds ring A0 alone as
+       transistors. Each bench's CPU time is budgeted in the README.
+     - The README's bench timings and the CI time.
+   * - L6
+     - The analog macro's 5.47 uA of power-down current leaves 4.5 uA for
+       the controller's gates, not yet simulated.
+     - medium
+     - Not fixed here: the controller's gate netlist comes from the stock
+       flow, which is not built yet.
+     - Pending row ``powerdown_ctrl_gates``.
+   * - L7
+     - The pfd_clear bench could pass without setting a flip-flop.
+     - medium
+     - en starts low, so the PFD is cleared before the first edge, and an
+       unset flip-flop counts in ``clear_errors``.
+     - ``pfd_clear`` at every corner and at the four crossings: 0 errors.
+
+Reading of the revised plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test
+   * - P1
+     - A diode-NMOS divider cannot give a forward-bias slope that follows
+       the supply.
+     - high
+     - The recorded attempts aim at the ring's supply-temperature
+       interaction instead of the divider.
+     - Design failures, ring attempts.
+   * - P2
+     - More hot forward bias at 1.98 V breaks the sag, the window or the
+       evaluating current.
+     - high
+     - Hot forward bias is held near 0.27 V or less in every attempt.
+     - ``osc_tc`` prints ``fbb_v`` and ``well_ua``.
+   * - P3
+     - The matched trim gates recover about one of the five LSB missed at
+       ss_cold.
+     - high
+     - ``trim_charge`` prints the net charge a cycle at each code with both
+       PFD inputs on one node, at 100, 50 and 25 ps caps (the null moves by
+       under 1 LSB). There the charge equals the DC currents times the up and
+       down pulse widths, and the down pulse is about 100 ps wider. Wider
+       steering switches changed nothing. The row stays pending.
+     - ``trim_charge`` at ss_cold, two samples; ``pump`` at every corner.
+   * - P4
+     - The start offset of a skewed pair always has the skew's sign.
+     - high
+     - Merged into L2.
+     - ``whole`` prints ``start_pair0_ps``, against pair 0's skew.
+   * - P5
+     - The CI budget does not add up.
+     - medium
+     - Merged into L5.
+     - The README's bench timings.

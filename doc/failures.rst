@@ -64,14 +64,79 @@ Drift across supply at one process
    is needed, and the row stays on the pending list with its best figure.
 
 Pump trim at ss_cold with mismatch
-   In the CI run the trim search at ss_cold lands up to 5 LSB from the code of
-   best DC match (sample 2: code 1 against 6), and the match after trim reaches
-   4.55% against the specification's 2%. At tt the search is within 1 LSB and
-   at ff_hot within 2 LSB. The search nulls the pump's net charge a cycle in
-   the trim configuration, which holds more than the DC mismatch (switch
-   charge and the two paths' edge skew), and at ss_cold that part is several
-   LSB in some mismatch samples. The cause is not yet split between the PFD
-   and the pump; not fixed, and the row is pending.
+   In the first landing's CI run the trim search at ss_cold landed up to 5 LSB
+   from the code of best DC match (sample 2: code 1 against 6), and the match
+   after trim reached 4.55% against the specification's 2%. The search nulls
+   the pump's net charge a cycle in the trim configuration, which holds more
+   than the DC mismatch. Three parts of it were examined, each as an attempt
+   below.
+
+Trim input lagging by one gate
+   In trim, b was a passed through the second gate of the trim 2:1, so b
+   lagged a by one gate delay (54 to 58 ps at tt) every cycle, which the
+   search nulls as a current mismatch of about 1.1%. Fixed: both PFD inputs
+   take tree A's root through one gate each, with equal loads. With this fix
+   and the PFD fed from ring A0 (the next note), ``pump`` at ss_cold on the
+   schematic pump (``signoff sim ... pump --corner ss_cold --samples 2``)
+   still trimmed sample 1 to code 14 where the best DC code is 9 (4.43%),
+   and sample 2 to 12 against 11 (1.14%). The a-to-b skew at the PFD in trim
+   is -20 and +5 ps in these samples, about a third of an LSB at most. With
+   the drawn pfd, cp and latch at tt, sample 1 trims to 11 against 7 (3.19%)
+   and sample 2 to 12 against 11 (0.72%). Not fixed by this alone.
+
+Stand-in clock in the pump bench
+   The pump bench fed the PFD from a bench pulse source whose period ran 42%
+   longer than ring A0's at tt, so the trim overlap and the edges were not
+   the circuit's. Fixed: the bench drives the PFD from ring A0 and its mux
+   path in a reduced array at the bench's corner.
+
+Steering switch drop at ss_cold
+   At ss_cold the pump's steering switches (pmos 1/0.15, nmos 0.5/0.15) drop
+   about 0.3 V, and the cascode nodes move by 80 to 190 mV in each trim
+   cycle, so their mismatch was a suspect for the sample-dependent charge.
+   Four times wider switches left the net charge at the DC-null code nearly
+   unchanged (-2.18 against -2.15 fC and +1.24 against +1.16 fC in two
+   samples of ``trim_charge`` at ss_cold, schematic). Dropped. In the same
+   two samples the net charge a cycle equals the DC currents times the
+   measured up and down pulse widths within 0.13 fC, and the down pulse is
+   97 to 115 ps wider than the up pulse, about 1.3 LSB at ss_cold. So the
+   part of the error that the one-node run shows is the pulse-width
+   difference of the PFD's two output paths. The larger error of sample 1 in
+   the pump bench (4 to 5 LSB at tt and ss_cold, with one draw of the same
+   seed at both) comes from the path the bench adds (ring, mux trees, trim
+   gates and the drawn blocks) and is not yet split; the row stays pending.
+
+Lone pair locked by a tighter tolerance
+   Two rings with no shared node but ground, one carrying the 0.7 fF skew
+   capacitor, gave 0.416% with a 25 ps cap and 0.366% with 12.5 ps at ff_hot,
+   and 0.366% when each ring ran in a deck of its own. With reltol 1e-4 and a
+   100 ps cap the same pair locked at 0.001%. The solver couples two rings
+   through their shared step whenever the step is left to the truncation
+   error, so a tighter tolerance is no substitute for the cap. Fixed by the
+   25 ps cap that the convergence record supports.
+
+Operating point of the whole bench at tt
+   With pd high at time zero, gmin and source stepping both failed at tt and
+   the transient operating point stopped with a time step too small, in the
+   whole bench and in the convergence deck, while ss_cold and ff_hot passed.
+   Fixed: the supply and every pin ramp up from zero in 20 ns and the run
+   starts with ``uic``, which is also the power-up the macro sees.
+
+First point of the pump's dc sweeps
+   The dc operating point of the pump bench failed and fell back on a
+   pseudo-transient at every sweep, because the co-simulated controller does
+   not run in a dc analysis and left the latch clock, trim_mode and pfd_en at
+   half the supply. The first point of some sweeps came out with the pump
+   bias unsettled (3.6 uA up against 7.6 uA one point later), which made the
+   untrimmed match read 105%. Fixed: the dc part forces every controller
+   output low.
+
+Trim delay stretched by the drawn wiring
+   With the pfd's long delay stages at l = 1.7 um, the drawn pfd's trim
+   overlap grew to 8.1 ns at ff_hot and 10.2 ns at tt, where the reset held
+   past the next ring edge and the PFD missed every other edge in trim.
+   Fixed by l = 1.2 um, which gives 4.6 ns at ff_hot on the extraction (2.65
+   ns on the schematic, still above the 1.5 ns floor).
 
 Whole-circuit measures after a 20-minute run
    The first CI run's whole bench read its logic threshold from v(vdd), which

@@ -31,31 +31,56 @@ The datasheet is `doc/datasheet.rst`. The design review is tracked in
 
 ## Results
 
-Figures are from the schematic unless a row says otherwise; no block is drawn
-yet, so nothing is extracted. "CI run" is `signoff run signoff/cunora.toml` from
-a clean clone (the run described under bench timings, whose finished benches
-gave these figures); "sim" is `signoff sim signoff/cunora.toml BENCH` at the
-named corners.
+The pfd, cp and latch are drawn in Magic (`layout/*.tcl`, `make layout`) and
+each passes DRC and LVS in its own configuration (`signoff/pfd.toml`,
+`signoff/cp.toml`, `signoff/latch.toml`). Every row of `signoff/cunora.toml`
+that runs one of them uses its extracted netlist; the rings, muxes and well
+bias stay schematic with estimated wire loads. "sim" is `signoff sim
+signoff/cunora.toml BENCH` at the named corners in this state of the design;
+"CI run" is the first landing's `signoff run` where a bench has not changed
+since.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V | ff, 1.62 V, 125 C | sim osc_tc, every corner |
-| vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V | every row point | sim osc_tc, every corner |
-| osc_startup | 10 us | 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot) | | CI run |
-| cp_match_trimmed | 2% | **unmet** at ss_cold, worst 4.55% over 8 samples; at most 0.98% at tt and 1.82% at ff_hot | every corner, 8 samples | CI run |
-| cp_match_untrimmed | reported | up to 6.1% over 8 samples | every corner | CI run |
-| idd_pd | 10 uA | 5.47 uA (ff), 1.20 uA (tt), 0.42 uA (ss), controller not included | 1.98 V, 125 C | CI run |
-| idd_eval | 600 uA | 138.7 uA, controller not included (73.8 uA at ss_cold, 247.9 uA at ff_hot) | tt | sim whole |
-| function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (bits 1 then 0; trim codes 7, 6 and 8) | every corner | sim whole |
-| load_check (own) | 10% | 2.5% worst | ff_hot, 125 C | CI run |
-| pfd_clear (own) | 0 errors | 0 | every corner | CI run |
-| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run | tt | sim array_address, array_address_full |
+| osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V (schematic) | ff, 1.62 V, 125 C | sim osc_tc, every corner |
+| vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V (schematic) | every row point | sim osc_tc, every corner |
+| osc_startup | 10 us | 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot), schematic | | CI run |
+| cp_match_trimmed | 2% | **unmet**: 3.19% and 0.72% at tt (extracted core), 4.43% and 1.14% at ss_cold (schematic pump), two samples each | tt, ss_cold | sim pump |
+| cp_match_untrimmed | reported | 0.74% and 2.92% at tt, 0.93% and 2.57% at ss_cold | tt, ss_cold | sim pump |
+| idd_pd | 10 uA | 5.47 uA (ff), 1.20 uA (tt), 0.42 uA (ss), controller not included, schematic | 1.98 V, 125 C | CI run |
+| idd_eval | 600 uA | 165.2 uA at tt (schematic pump); 88.4 uA at ss_cold and 291.8 uA at ff_hot (extracted core); controller not included | tt | sim whole |
+| function_tt, function | 0 errors | 0 at tt (trim code 10), ss_cold (8) and ff_hot (11); bits 1 then 0 | every corner | sim whole |
+| load_check (own) | 10% | 2.5% worst (schematic) | ff_hot, 125 C | CI run |
+| pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd) | every corner | sim pfd_clear |
+| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run (schematic) | tt | sim array_address, array_address_full |
 | offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
 | logic_bench, logic_reset, flow rows | | not built | | |
 
-The ring pair's mismatch spread at tt, 25 C and 1.8 V is 0.37% sigma over 30
-samples (`make pair_mc`, schematic). One of the 30 pairs changes sign at 125 C
-and 1.98 V and two at -40 C and 1.62 V, before noise.
+The whole bench prints each pair's frequency difference and start offset at
+the PFD (`sim whole`; tt schematic pump, ss_cold and ff_hot extracted core):
+
+| corner | df/f pair 0 | df/f pair 1 | start offset pair 0 | start offset pair 1 | phase gathered, pair 0 |
+|---|---|---|---|---|---|
+| tt | +0.389% | -0.386% | -276 ps | -47 ps | 4.98 ns |
+| ss_cold | +0.422% | -0.425% | -535 ps | -92 ps | 5.40 ns |
+| ff_hot | +0.379% | -0.376% | -178 ps | -28 ps | 4.86 ns |
+
+A positive start offset is b behind a. The skews are 0.7 fF on stage 15 of
+ring B0 and of ring A1, and pair 0's 20 fF on ring A0's enable starts it
+against its skew, by a tenth of the phase gathered at ss_cold.
+
+The ring pair's mismatch spread at 25 C and 1.8 V is 0.37% sigma at tt and
+0.38% at ss (30 samples each, `make pair_mc`, schematic). At ss, two of the
+30 pairs change sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before
+noise; at tt one and two. The drift of a pair from 25 C and 1.8 V has a sigma
+of 0.10% to 125 C and 1.98 V and 0.17% to -40 C and 1.62 V at ss.
+
+The latch offset over 8 samples is 4.25, 4.11 and 4.21 mV sigma at tt,
+ss_cold and ff_hot, and it decides in 0.52, 0.72 and 0.41 ns at most
+(schematic latch, `sim latch_tran --samples 8`). The drawn latch alone
+decides in 1.33, 1.87 and 1.03 ns (`signoff run signoff/latch.toml`,
+extracted), within its 2 ns row; its wires on the two latching nodes are
+the cause of the difference.
 
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
@@ -63,7 +88,8 @@ that list at the end.
 ## Setting up and running
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with XSPICE and
-its Icarus link, Icarus Verilog 13), the kit under `$PDK_ROOT`, and the
+its Icarus link, Icarus Verilog 13, Magic, Netgen and KLayout), the kit under
+`$PDK_ROOT`, and the
 sign-off command `signoff`, which the project uses and does not change. Only
 the verdict SIGNOFF PASS on the last line of `signoff run` is a sign-off; while
 rows stand on the pending list the verdict is SIGNOFF OPEN. pytest comes from
@@ -74,7 +100,9 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 | `make demo` | builds the controller image and runs the whole circuit at the typical corner, printing the response bits, the trim code and the supply current |
 | `make test` | unit tests of the measurement scripts, the controller test in Icarus, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make ring_sweep` | the ring sweep, recorded in `doc/ring_sweep.rst` |
-| `make pair_mc` | 30 mismatch samples of a ring pair at tt (spread and drift of each pair) |
+| `make layout` | draws pfd, cp and latch in Magic into `build/layout/` |
+| `make pair_mc` | 30 mismatch samples of a ring pair at tt, ss_cold and ff_hot (spread and drift of each pair) |
+| `make crossings` | the block benches at the four corners where the ranges cross, recorded in `doc/crossings.rst` |
 | `make array_address_full` | all 64 pair addresses on the full array at tt |
 | `make plots` | the datasheet plots from the last signoff run |
 
@@ -82,26 +110,27 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 ## Bench timings
 
-Each bench was timed once while designing (`signoff sim`, wall time of one
-run, with other runs sharing the 8 cores).
+Each bench was timed while designing (`signoff sim`, wall time of one run, with
+other runs sharing the 8 cores). The budget is 8 cores times 28 minutes, 224
+CPU-minutes, for the aim of 30 minutes.
 
-| bench | runs in CI | tt | ff_hot | minutes |
+| bench | runs in CI | one run | CPU-minutes in CI | minutes |
 |---|---|---|---|---|
-| osc_tc | 36 | 65 s a point (12 points in 4.7 min on 4 cores) | 62 s a point (12 in 4.9 min on 4 cores) | 10 |
-| load_check | 6 | 2 s for both temperatures | | 5 |
-| startup | 3 | 3.4 min | 3.4 min | 20 |
-| pump | 24 | 4.1 min | 3.4 min | 10 |
-| whole | 3 | 33 min, with the other two corners and the address bench running | 35 min (ss_cold 25 min) | 90 |
-| powerdown | 3, two at a time (8 GB each) | | 6.6 min | 30 |
-| array_address | 1 | 9.8 min | (tt only) | 20 |
-| pfd_clear | 3 | 10 s | | 5 |
-| array_address_full (make target) | 0 | 73.5 min | | 100 |
+| pump | 24 (8 samples, 3 corners) | 13 min (ring A0 in trim at a 25 ps cap for 5.9 us, then 32 dc sweeps) | 312 | 40 |
+| whole | 3 | 35 min at tt, 37 min at ss_cold and ff_hot (8.6 us at a 25 ps cap) | 110 | 90 |
+| osc_tc | 36 | 65 s | 40 | 10 |
+| powerdown | 3, two at a time (8 GB each) | 6.6 min | 20 | 30 |
+| startup | 3 | 3.4 min | 10 | 20 |
+| array_address | 1 | 9.8 min | 10 | 20 |
+| load_check, pfd_clear, the three drawn blocks' rows and the two faults | about 30 | under 1 min | 10 | 5 to 10 |
 
-signoff runs up to eight bench runs at once and starts the next bench as
-slots free up. In the CI run from a clean clone the first bench started two
-minutes in and the three whole runs 15 minutes in. The run was stopped at 38
-minutes, when the whole bench showed a measurement fault, and by then osc_tc,
-startup, pump, load_check, pfd_clear and powerdown had finished. From those
-timings a full run takes about 50 to 60 minutes on 8 cores, over the 30-minute
-aim, and most of it is the whole bench. The power-down and address decks hold all 128 rings and
-need about 8 GB each, so at most two run at once.
+The sum is about 510 CPU-minutes, over twice the budget, so CI takes about an
+hour on 8 cores. The pump bench is most of it: its step cap holds for the
+whole 5.9 us, of which 2.5 us are the quiet wake, and the rows ask for 8
+samples at each corner. The wake was cut from 10 to 2 us, KLU replaced the
+default solver (30% faster on the pump run), and the pump's reduced array
+holds ring A0 alone as transistors.
+
+Outside CI: `make pair_mc` takes about 40 minutes a corner on one core,
+`make crossings` about 10 minutes, and `make array_address_full` 73.5
+minutes.
