@@ -27,9 +27,13 @@ Review of the architecture
      - ``trim_mode`` switches a long reset delay into the PFD (overlap
        1.5 ns or more, under half the ff_hot period), C_int is 0.34 pF and
        N_trim is 32 clk.
-     - ``pump`` prints the trimmed code beside the code of best DC match.
-       Within 1 LSB at tt over 8 samples, up to 2 LSB at ff_hot, and up to
-       5 LSB at ss_cold, where ``cp_match_trimmed`` misses 2% (still open).
+     - ``pump`` prints the trimmed code beside the code of best DC match:
+       1 and 4 LSB apart at tt and 1 and 5 at ss_cold in two samples, so
+       ``cp_match_trimmed`` still misses 2% (open). ``pump_skew`` adds a
+       6 fF bench capacitor at the PFD's a input (``signoff sim ... pump_skew
+       --corner tt --samples 2``): it made 45 to 50 ps of skew rather than the
+       10 ps aimed at, and moved each trimmed code by 1 LSB and the match by
+       0.8%, so 10 ps is worth about 0.2%.
    * - DR2
      - The kit's inverters speed up when hot at low supply and slow down at
        high supply, so a forward bias that rises with temperature can add

@@ -1,7 +1,7 @@
 ring sweep: one ring in its pair context, vbulk forced
 .lib {kitlib} {process}
 .param vdd={vdd}
-.include {root}/spice/ro.sp
+.include {ring}
 
 xa en outa vbulk vdd 0 ro
 xb en outb vbulk vdd 0 ro
