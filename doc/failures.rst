@@ -63,6 +63,36 @@ Drift across supply at one process
    a bias law whose slope changes sign with supply, or a regulated ring supply,
    is needed, and the row stays on the pending list with its best figure.
 
+Ring attempt: pmos 0.84/0.8 with a stiffer generator
+   The nine-point ring sweep (``make ring_sweep``) gives 7.98% as the best
+   error that one forward-bias law of temperature can reach with the landed
+   ring, at 125 C between ff, 1.62 V and ss, 1.98 V. A narrow 0.42 um pmos
+   has a higher threshold than a wide one, so the ring's pmos was doubled to
+   0.84/0.8 and the generator made four times wider (about 0.9 kohm out, 137
+   uA). ``osc_tc`` at all 36 points (schematic) gave 6.34% at ss, 1.62 V and
+   125 C, the only point over 6%. The errors at 1.62 V and 1.98 V stay of
+   opposite sign and nearly balanced at both temperature ends, so no slope
+   of the generator brings 1.62 V in without pushing 1.98 V out. Not adopted.
+
+Ring attempt: pmos 1.26/0.8 in two fingers, nmos 0.84/0.15
+   The spread between supplies at 125 C fell from about 11 to 9.5 points,
+   but with less of the delay in the pull-down the ring speeds up when hot at
+   every supply, and the rising forward bias then adds to the error at 1.62 V.
+   ``osc_tc`` gave 7.84% at ss, 1.62 V and 125 C, three points over 6%. Not
+   adopted.
+
+Ring attempt: the same ring with a forward bias that falls when hot
+   A generator with one diode-connected nmos in strong inversion, above its
+   zero-temperature-coefficient point, makes fbb fall by 0.23 to 0.48 mV/K.
+   ``osc_tc`` gave 6.04% at ss, 1.62 V and 125 C, the only point over 6%,
+   with fbb 0.117 to 0.268 V and under 1 mV of sag. The fall is weakest at
+   1.62 V, where the ring needs it most. Not adopted: it still misses the
+   row, each ring draws 53.5 uA against 24 uA, and the ring runs 38% faster,
+   which puts half of the ff_hot ring period (about 4 ns) under the drawn
+   PFD's 4.6 ns trim overlap. The row stays pending with 8.68% for the
+   landed ring and 6.04% as the best attempt, after three attempts in this
+   round and four before it.
+
 Pump trim at ss_cold with mismatch
    In the first landing's CI run the trim search at ss_cold landed up to 5 LSB
    from the code of best DC match (sample 2: code 1 against 6), and the match
