@@ -153,13 +153,9 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 10.07 / 7.58 / 12.85 uA
      - signoff run signoff/cp.toml
    * - Pump match after trim
-     - 0.6 to 1.2 V, 2 mismatch samples, tt (extracted core)
-     - 3.19% and 0.72%, over the specification's 2% in one sample
-     - sim pump
-   * - Pump match after trim
-     - 0.6 to 1.2 V, 2 mismatch samples, ss_cold (schematic pump)
-     - 4.43% and 1.14%, over the specification's 2% in one sample
-     - sim pump
+     - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot, extracted core
+     - 3.19 / 4.97 / 3.71% at most, over the specification's 2%
+     - CI run, pump
    * - Latch offset
      - 8 mismatch samples, tt / ss_cold / ff_hot, schematic
      - 4.25 / 4.11 / 4.21 mV sigma
@@ -177,16 +173,16 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 4.60 / 5.93 / 8.97 ns
      - sim pfd_block in signoff/pfd.toml
    * - Supply current, evaluating
-     - tt, controller not included
-     - 165.2 uA
-     - sim whole
+     - tt, controller not included, extracted core
+     - 165.6 uA
+     - CI run, whole
    * - Supply current, power-down
      - ff, 1.98 V, 125 C, controller not included
      - 5.47 uA
      - sim powerdown
    * - Ring pair spread
-     - 25 C, 1.8 V, 30 mismatch samples, tt / ss
-     - 0.37 / 0.38% sigma
+     - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff
+     - 0.37 / 0.38 / 0.37% sigma
      - make pair_mc
 
 The controller's own currents are not in these figures. Its budget is 50 uA

@@ -36,23 +36,25 @@ each passes DRC and LVS in its own configuration (`signoff/pfd.toml`,
 `signoff/cp.toml`, `signoff/latch.toml`). Every row of `signoff/cunora.toml`
 that runs one of them uses its extracted netlist; the rings, muxes and well
 bias stay schematic with estimated wire loads. "sim" is `signoff sim
-signoff/cunora.toml BENCH` at the named corners in this state of the design;
-"CI run" is the first landing's `signoff run` where a bench has not changed
-since.
+signoff/cunora.toml BENCH` at the named corners; "CI run" is the clean-clone
+`.ci/run` of 2026-12-23 (97 minutes), whose only failing item was a pending
+row for the stretch row ber_screened, which has since been replaced by a row
+of the project's own.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
 | osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V (schematic) | ff, 1.62 V, 125 C | sim osc_tc, every corner |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V (schematic) | every row point | sim osc_tc, every corner |
-| osc_startup | 10 us | 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot), schematic | | CI run |
-| cp_match_trimmed | 2% | **unmet**: 3.19% and 0.72% at tt (extracted core), 4.43% and 1.14% at ss_cold (schematic pump), two samples each | tt, ss_cold | sim pump |
-| cp_match_untrimmed | reported | 0.74% and 2.92% at tt, 0.93% and 2.57% at ss_cold | tt, ss_cold | sim pump |
-| idd_pd | 10 uA | 5.47 uA (ff), 1.20 uA (tt), 0.42 uA (ss), controller not included, schematic | 1.98 V, 125 C | CI run |
-| idd_eval | 600 uA | 165.2 uA at tt (schematic pump); 88.4 uA at ss_cold and 291.8 uA at ff_hot (extracted core); controller not included | tt | sim whole |
-| function_tt, function | 0 errors | 0 at tt (trim code 10), ss_cold (8) and ff_hot (11); bits 1 then 0 | every corner | sim whole |
-| load_check (own) | 10% | 2.5% worst (schematic) | ff_hot, 125 C | CI run |
-| pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd) | every corner | sim pfd_clear |
-| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the full run (schematic) | tt | sim array_address, array_address_full |
+| osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
+| cp_match_trimmed | 2% | **unmet** (extracted core): worst 3.19% (tt), 4.97% (ss_cold), 3.71% (ff_hot) over 8 samples; 15 of 24 runs over 2%; trimmed code 0 to 5 LSB from the best dc code | every corner, 8 samples | CI run |
+| cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
+| idd_pd | 10 uA | 5.48 uA (ff), 0.42 uA (ss), controller not included; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
+| idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
+| function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 10, 8 and 11 in sim whole | every corner | CI run |
+| load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
+| pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
+| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
+| osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
 | offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
 | logic_bench, logic_reset, flow rows | | not built | | |
 
@@ -70,9 +72,10 @@ ring B0 and of ring A1, and pair 0's 20 fF on ring A0's enable starts it
 against its skew, by a tenth of the phase gathered at ss_cold.
 
 The ring pair's mismatch spread at 25 C and 1.8 V is 0.37% sigma at tt and
-0.38% at ss (30 samples each, `make pair_mc`, schematic). At ss, two of the
-30 pairs change sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before
-noise; at tt one and two. The drift of a pair from 25 C and 1.8 V has a sigma
+0.38% at ss and 0.37% at ff (30 samples each, `make pair_mc`, schematic; tt
+from the first landing). At ss, two of the 30 pairs change sign at 125 C and
+1.98 V and two at -40 C and 1.62 V, before noise; at ff one and one; at tt one
+and two. The drift of a pair from 25 C and 1.8 V has a sigma
 of 0.10% to 125 C and 1.98 V and 0.17% to -40 C and 1.62 V at ss.
 
 The latch offset over 8 samples is 4.25, 4.11 and 4.21 mV sigma at tt,
@@ -124,8 +127,10 @@ CPU-minutes, for the aim of 30 minutes.
 | array_address | 1 | 9.8 min | 10 | 20 |
 | load_check, pfd_clear, the three drawn blocks' rows and the two faults | about 30 | under 1 min | 10 | 5 to 10 |
 
-The sum is about 510 CPU-minutes, over twice the budget, so CI takes about an
-hour on 8 cores. The pump bench is most of it: its step cap holds for the
+The sum is about 510 CPU-minutes, over twice the budget. The clean-clone CI run
+took 97 minutes: signoff runs the benches in the order of the locked rows, so
+the 24 pump runs (about 15 minutes each under full load) came before the three
+whole runs, which then ran 37 minutes at the end. The pump bench is most of it: its step cap holds for the
 whole 5.9 us, of which 2.5 us are the quiet wake, and the rows ask for 8
 samples at each corner. The wake was cut from 10 to 2 us, KLU replaced the
 default solver (30% faster on the pump run), and the pump's reduced array
