@@ -241,8 +241,13 @@ Reading of the revised plan
        PFD inputs on one node, at 100, 50 and 25 ps caps (the null moves by
        under 1 LSB). There the charge equals the DC currents times the up and
        down pulse widths, and the down pulse is about 100 ps wider. Wider
-       steering switches changed nothing. The row stays pending.
-     - ``trim_charge`` at ss_cold, two samples; ``pump`` at every corner.
+       steering switches changed nothing. The cause is a dead time of the
+       steering pairs at opposite edges, set by the skew between each
+       driver's pass-gate and inverter paths. A pass gate at l = 0.35 um
+       brings the trim null within 0.5 LSB of the dc null at every corner
+       on the extraction.
+     - ``null_codes`` at tt, ss_cold and ff_hot (extracted pfd and cp);
+       ``pump`` at every corner.
    * - P4
      - The start offset of a skewed pair always has the skew's sign.
      - high

@@ -136,6 +136,29 @@ Steering switch drop at ss_cold
    seed at both) comes from the path the bench adds (ring, mux trees, trim
    gates and the drawn blocks) and is not yet split; the row stays pending.
 
+Dead time of the pump's steering pairs
+   The one-node run with the switch currents probed (both PFD inputs on one
+   node, tt, schematic) showed that the down pulse is not wider in time. In
+   each pfd_drive the pass-gate path ran 12 to 20 ps ahead of the
+   two-inverter path. On the down side the dummy switch turned off before
+   the main switch turned on, so the cascode node discharged and then drew
+   the deficit from vcp (a 27.7 uA spike against 10 uA). On the up side the
+   same skew made the dead time at the end of the pulse, whose charge went
+   to vref. Both move charge the same way, about 0.5 fC a cycle, and the
+   trim nulls it as a current mismatch of 1.8 LSB at tt. The same charge
+   appears in evaluation, where it is a common comparison offset of about
+   0.3% of f. Fixed: the pass gate is at l = 0.35 um, so it is as slow as
+   the first inverter. The ``null_codes`` bench prints the trim null against
+   the dc null, with the pfd and cp extracted: -0.22, +0.50 and +0.38 LSB at
+   ss_cold, tt and ff_hot, where the landed pfd gave about +1 to +2 LSB on
+   the schematic. The evaluation charge a cycle is +4.8, -29.7 and -13.8 ps
+   of icp, so at tt the drawn pfd still leaves about 0.2% of f of common
+   offset. The drawn wiring moves the null by about 45 ps at tt and 11 ps
+   at ss_cold against the schematic, and no single pass-gate length nulls
+   all three corners on the extraction (l = 0.3 and 0.4 um gave +0.06 to
+   +1.07 and -0.60 to -0.11 LSB). This is the third recorded attempt on
+   ``cp_match_trimmed``.
+
 Lone pair locked by a tighter tolerance
    Two rings with no shared node but ground, one carrying the 0.7 fF skew
    capacitor, gave 0.416% with a 25 ps cap and 0.366% with 12.5 ps at ff_hot,

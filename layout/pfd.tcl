@@ -388,7 +388,7 @@ set dff {
 # output driver, the pass gate matching the first inverter
 set drive {
     {d1 0.15 0.42 0.84 vss Q dn1% vdd Q dn1%}
-    {dt 0.15 0.42 0.84 Q vdd dn2% Q vss dn2%}
+    {dt 0.35 0.42 0.84 Q vdd dn2% Q vss dn2%}
     {d2 0.15 0.84 1.68 vss dn1% OUT vdd dn1% OUT}
     {d3 0.15 0.84 1.68 vss dn2% OUTB vdd dn2% OUTB}
 }

@@ -57,11 +57,13 @@ xkn1 kn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 .ends pfd_dff
 
 * complementary outputs, the pass gate matches one inverter delay
+* a faster pass gate leaves the pump's switch pairs a dead time at opposite edges, which
+* dumps the source node's charge into vcp on the down side and into vref on the up side
 .subckt pfd_drive q out outb vdd vss
 xi1 q n1 vdd vss pfd_inv
 xi2 n1 out vdd vss pfd_inv wn=0.84 wp=1.68 $ drives the pump switch gates
-xtn q vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, always on
-xtp q vss n2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for mobility
+xtn q vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the pass gate is as slow as the first inverter
+xtp q vss n2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so the pass gate is as slow as the first inverter
 xi3 n2 outb vdd vss pfd_inv wn=0.84 wp=1.68 $ drives the pump switch gates
 .ends pfd_drive
 
