@@ -46,6 +46,16 @@ def test_deck_has_header_then_netlist_then_body(tmp_path):
     assert deck.splitlines() == ["title", ".include /h.spice", ".include /n.spice", ".include /p/spice/x.sp", "r1 a 0 1k"]
 
 
+def test_deck_takes_the_kit_root():
+    deck = locked_run.build_deck("title\n.include $PDK_ROOT/c.spice\n", "/h", "/n", Path("/p"), "/kit")
+    assert deck.splitlines()[-1] == ".include /kit/c.spice"
+
+
+def test_deck_without_kit_root_fails():
+    with pytest.raises(ValueError):
+        locked_run.build_deck("title\n.include $PDK_ROOT/c.spice\n", "/h", "/n", Path("/p"))
+
+
 def test_deck_without_title_fails():
     with pytest.raises(ValueError):
         locked_run.build_deck("", "/h", "/n", Path("/p"))

@@ -20,12 +20,16 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def build_deck(bench_text, header, netlist, root):
+def build_deck(bench_text, header, netlist, root, pdk_root=None):
     """The run's deck: title, header and netlist includes, then the bench body."""
     lines = bench_text.splitlines()
     if not lines or not lines[0].strip():
         raise ValueError("bench has no title line")
     body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    if "$PDK_ROOT" in body:
+        if not pdk_root:
+            raise ValueError("the bench includes from $PDK_ROOT, which is not set")
+        body = body.replace("$PDK_ROOT", str(pdk_root))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
@@ -84,7 +88,8 @@ def main(argv):
     bench = ROOT / argv[0]
     names = argv[1:]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    deck = build_deck(bench.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
+    deck = build_deck(bench.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT,
+                      os.environ.get("PDK_ROOT"))
     (run_dir / "run.sp").write_text(deck)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     with BigDeckSlot(ROOT / "build" / "locks"):

@@ -1,0 +1,18 @@
+export DESIGN_NAME = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(CUNORA_ROOT)/rtl/ctrl.sv
+export SDC_FILE = $(CUNORA_ROOT)/flow/ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# both corners repaired, since the stock flow repairs only the one it reads
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+export TNS_END_PERCENT = 100
