@@ -48,7 +48,7 @@ of the project's own.
 | osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
 | cp_match_trimmed | 2% | **unmet** (extracted core): worst 3.19% (tt), 4.97% (ss_cold), 3.71% (ff_hot) over 8 samples; 15 of 24 runs over 2%; trimmed code 0 to 5 LSB from the best dc code | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
-| idd_pd | 10 uA | 5.48 uA (ff), 0.42 uA (ss), controller not included; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
+| idd_pd | 10 uA | 5.95 uA (ff) with the controller's routed gates, of which the gates draw 0.47 uA; 5.48 uA (ff) and 0.42 uA (ss) in the CI run, controller not included; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at ff_hot; CI run |
 | idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 10, 8 and 11 in sim whole | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
@@ -56,7 +56,11 @@ of the project's own.
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
 | osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
 | offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
-| logic_bench, logic_reset, flow rows | | not built | | |
+| logic_bench | 0 failures | 0 | tt | sim logic |
+| logic_reset | 0 unknowns | 0 | tt | sim logic |
+| flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | sim flow |
+| flow_slack_slow | 0 ns | +0.841 ns (hold; setup +11.21 ns at ss_n40C_1v60) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | sim flow |
+| flow_slack_fast | 0 ns | +0.103 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | sim flow |
 
 The whole bench prints each pair's frequency difference and start offset at
 the PFD (`sim whole`; tt schematic pump, ss_cold and ff_hot extracted core):
@@ -85,13 +89,44 @@ decides in 1.33, 1.87 and 1.03 ns (`signoff run signoff/latch.toml`,
 extracted), within its 2 ns row; its wires on the two latching nodes are
 the cause of the difference.
 
+The controller's bench (`tools/logic_bench.py`) runs `rtl/ctrl.sv` around
+the clocked model of the analog macro in Icarus, with the model's example
+parameter file. It predicts the trim code and the 64 response bits from that
+file by the model's equations (code 9 and b3c50f966a17e248 for the example),
+and the testbench checks the wake, the four trim steps, all 64 pairs, a power-down
+in the middle of pair 37 with clk stopped, then a full wake and a second
+response. The reset test counts every output bit that is X or Z after pd with
+clk held low, after rst_n with clk running, and at eleven points while pd is
+high. The planted fault `tests/faults/ctrl_trim_bit_sense.patch` inverts the
+sense of the trim decision and gives 5 failures (trim code 0 instead of 9).
+
+The flow script (`flow/flow.py`) runs the stock flow in `$FLOW_HOME` on
+sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
+0.1 ns and the 5% derate in `flow/ctrl.sdc`. It then times the routed design
+with its extracted parasitics at four Liberty corners and converts the routed
+netlist to a subcircuit on the kit's cell SPICE. The bench fails if that
+subcircuit differs from the committed `benches/lib/ctrl_gates.sp`, which the
+powerdown deck includes. The routed netlist holds 349 cells with devices (31 flops, 86 port buffers and 17 hold buffers among them), 70 tap
+cells and 457 fill cells, which have none. The powerdown deck drives the
+gates as the macro has them in power-down (pd high, clk held low, rst_n high
+and start low from the host), and they draw 0.47 uA at ff, 125 C and 1.98 V
+with the controller's outputs in their reset levels (sim powerdown).
+
+| corner | worst setup slack | worst hold slack |
+|---|---|---|
+| ss_100C_1v60 (repaired) | 11.653 ns | 0.841 ns |
+| ss_n40C_1v60 | 11.208 ns | 0.852 ns |
+| ff_n40C_1v95 (repaired) | 14.416 ns | 0.103 ns |
+| ff_100C_1v95 | 14.392 ns | 0.130 ns |
+
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
 
 ## Setting up and running
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with XSPICE and
-its Icarus link, Icarus Verilog 13, Magic, Netgen and KLayout), the kit under
+its Icarus link, Icarus Verilog 13, Magic, Netgen and KLayout, and OpenROAD
+with the stock OpenROAD-flow-scripts under `$FLOW_HOME`), the kit under
 `$PDK_ROOT`, and the
 sign-off command `signoff`, which the project uses and does not change. Only
 the verdict SIGNOFF PASS on the last line of `signoff run` is a sign-off; while
@@ -122,10 +157,12 @@ CPU-minutes, for the aim of 30 minutes.
 | pump | 24 (8 samples, 3 corners) | 13 min (ring A0 in trim at a 25 ps cap for 5.9 us, then 32 dc sweeps) | 312 | 40 |
 | whole | 3 | 35 min at tt, 37 min at ss_cold and ff_hot (8.6 us at a 25 ps cap) | 110 | 90 |
 | osc_tc | 36 | 65 s | 40 | 10 |
-| powerdown | 3, two at a time (8 GB each) | 6.6 min | 20 | 30 |
+| powerdown | 3, two at a time (8 GB each) | 6.6 min; 7.0 min at ff_hot with the controller's gates | 21 | 30 |
 | startup | 3 | 3.4 min | 10 | 20 |
 | array_address | 1 | 9.8 min | 10 | 20 |
 | load_check, pfd_clear, the three drawn blocks' rows and the two faults | about 30 | under 1 min | 10 | 5 to 10 |
+| flow | 1 | 1.9 min wall, 2.2 CPU-minutes (2 threads) | 3 | 10 |
+| logic | 1, and once more for its fault | 3 s | under 1 | 2 |
 
 The sum is about 510 CPU-minutes, over twice the budget. The clean-clone CI run
 took 97 minutes: signoff runs the benches in the order of the locked rows, so
