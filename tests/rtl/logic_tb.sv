@@ -30,18 +30,9 @@ module logic_tb;
     .cp_rst, .latch_clk, .ready, .resp, .resp_valid, .done
   );
 
-`ifdef ANALOG_STANDIN
-  int protocol_errors;
-
-  analog_standin #(.N_TRIM(N_TRIM), .N_EVAL(N_EVAL)) analog (
-    .clk, .en_pair, .sel, .trim_mode, .pfd_en, .cp_trim, .cp_rst, .latch_clk,
-    .trim_code(expect_code), .pattern(expect_resp), .dec, .protocol_errors
-  );
-`else
   cunora_model analog (
     .clk, .en_pair, .sel, .trim_mode, .pfd_en, .cp_trim, .cp_rst, .latch_clk, .dec
   );
-`endif
 
   // 50 MHz clock, stoppable low
   always #10 if (clk_on) clk = ~clk;
@@ -215,9 +206,6 @@ module logic_tb;
     check(received === expect_resp,
           {name, $sformatf(": response %h (got %h)", expect_resp, received)});
     check(done === 1'b1, {name, ": done"});
-`ifdef ANALOG_STANDIN
-    check(protocol_errors == 0, {name, ": stand-in saw the expected windows"});
-`endif
 
     clocks(20);
     check(done === 1'b1 && ready === 1'b1 && cp_trim === expect_code && en_pair === 64'd0 &&
