@@ -76,6 +76,42 @@ in the same clk, the latch is strobed on the next, and the bit leaves on resp
 with resp_valid on the one after. resp is 1 when ring A is faster. One
 evaluation takes 4,700 clk, about 94 us.
 
+Pump self-trim
+--------------
+
+The controller trims the pump after every start, with no host action:
+
+#. Ring A of pair 0 is enabled alone, and both PFD inputs take tree A's root
+   through one matched gate each. trim_mode switches the PFD's long reset
+   delay in, so both pump sources conduct for most of each ring cycle.
+#. The balance code starts at 8. For each bit from the most significant, the
+   pump output is reset to vref, the PFD runs for 32 clk, and the latch is
+   strobed. The bit is cleared when the output rose (the up source was too
+   strong) and kept when it fell, and the next bit is set for the next step.
+#. After the fourth step the code is held until the next start, pd or reset.
+
+The search nulls the net charge a cycle, which holds the DC mismatch and any
+charge that the switch edges move. The pass gates of the PFD's output
+drivers are sized so that the edges move no net charge, and the ``null_codes``
+bench shows the trim null within 0.5 LSB of the DC null at every corner on
+the extracted pfd and cp.
+
+Enrolment and stable-pair screening
+-----------------------------------
+
+The response is enrolled at 25 C and 1.8 V. For the screened mode the tester
+also finds the pairs whose decision is marginal, with the vref pin:
+
+#. Read the 64-bit response with vref at 0.9 V, and keep it as the enrolled
+   response.
+#. Read it again with vref raised by the screening margin, and once more
+   with vref lowered by it.
+#. Mask every pair whose bit differs among the three reads. When more than 8
+   pairs differ, raise no more pairs and mask the 8 with the most
+   disagreements first, so at most 1/8 of the pairs are masked.
+#. Store the mask with the enrolled response. In use, masked bits are
+   ignored.
+
 Production trim of VBulk
 ------------------------
 
@@ -177,17 +213,17 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 165.6 uA
      - CI run, whole
    * - Supply current, power-down
-     - ff, 1.98 V, 125 C, controller not included
-     - 5.47 uA
+     - ff, 1.98 V, 125 C, controller's gates included (0.47 uA of it)
+     - 5.95 uA
      - sim powerdown
    * - Ring pair spread
      - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff
      - 0.37 / 0.38 / 0.37% sigma
      - make pair_mc
 
-The controller's own currents are not in these figures. Its budget is 50 uA
-while evaluating and 3 uA in power-down, until its gate netlist from the
-stock flow joins the benches.
+The evaluating current does not include the controller, whose budget is
+50 uA. Its routed gate netlist from the stock flow is in the power-down
+figure.
 
 The two plots are made by ``make plots`` (tools/plots.py) from the values of
 ``sim osc_tc`` at each corner, on the schematic. The corner name gives the

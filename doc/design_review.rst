@@ -198,9 +198,11 @@ the six process and supply points it had left out.
      - The analog macro's 5.47 uA of power-down current leaves 4.5 uA for
        the controller's gates, not yet simulated.
      - medium
-     - Not fixed here: the controller's gate netlist comes from the stock
-       flow, which is not built yet.
-     - Pending row ``powerdown_ctrl_gates``.
+     - The controller's routed gate netlist from the stock flow, on the
+       kit's cell SPICE, is in the powerdown deck. It draws 0.47 uA of the
+       5.95 uA total at ff, 1.98 V, 125 C.
+     - ``signoff sim ... powerdown --corner ff_hot``; ``flow`` fails when the
+       committed gate netlist differs from the flow's.
    * - L7
      - The pfd_clear bench could pass without setting a flip-flop.
      - medium
