@@ -157,7 +157,13 @@ Dead time of the pump's steering pairs
    at ss_cold against the schematic, and no single pass-gate length nulls
    all three corners on the extraction (l = 0.3 and 0.4 um gave +0.06 to
    +1.07 and -0.60 to -0.11 LSB). This is the third recorded attempt on
-   ``cp_match_trimmed``.
+   ``cp_match_trimmed``. With mismatch (``signoff sim ... pump --corner
+   tt,ss_cold --samples 2``, extracted core) the trimmed code lands 1 and 2
+   LSB from the best dc code at tt (1.20% and 2.09%), and 5 LSB at ss_cold in
+   sample 1 (4.20%). In that sample the pump output after each trim step
+   does not follow the code (code 2 ended 42 mV below vref and code 3, with
+   more up current, 92 mV below), so a term of about 50 mV that changes from
+   window to window is left, and it is not yet split. The row stays pending.
 
 Lone pair locked by a tighter tolerance
    Two rings with no shared node but ground, one carrying the 0.7 fF skew
