@@ -6,7 +6,7 @@ localparam int CODES = 16;
 localparam int PAIRS = 64;
 localparam int BASIS = 12;
 localparam int MAX_POINTS = 32;
-localparam int NAMES = 28;
+localparam int NAMES = 29;
 localparam int WIDEST = 64;
 
 real clk_period_s;
@@ -28,6 +28,7 @@ real screen_clk;
 real instances;
 real seed;
 real enrol_point;
+real trim_code;
 real pump_mismatch [CODES];
 real pair_dfdf [PAIRS];
 real freq_coef [BASIS];
@@ -70,6 +71,7 @@ function automatic int name_id(string name);
   if (name == "point_vdd") return 25;
   if (name == "check_temp") return 26;
   if (name == "check_vdd") return 27;
+  if (name == "trim_code") return 28;
   return -1;
 endfunction
 
@@ -118,6 +120,7 @@ task automatic store(int id, int index, real value);
     25: point_vdd[index] = value;
     26: check_temp[index] = value;
     27: check_vdd[index] = value;
+    28: trim_code = value;
   endcase
 endtask
 

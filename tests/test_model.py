@@ -1,0 +1,151 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import puf_model  # noqa: E402
+from pump_bench import BenchError  # noqa: E402
+
+POINTS = [(t, v) for v in (1.62, 1.8, 1.98) for t in (-40, 0, 25, 85, 125)]
+EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
+
+
+def records(mismatch=0.0, weight_a=(0.004,), weight_b=(0.0,), jitter=0.0, threshold=0.0):
+    """A flat 65 mhz ring, weights as basis coefficients, the pump's residual the same at every code."""
+    base = [("clk_period_s", 0, 20e-9), ("vdd_v", 0, 1.8), ("vref_v", 0, 0.9), ("icp_a", 0, 10e-6),
+            ("cint_f", 0, 0.34e-12), ("reset_pulse_s", 0, 1e-9), ("trim_overlap_s", 0, 5e-9),
+            ("start_cycles", 0, 0.5), ("latch_sigma_v", 0, 0.0), ("jitter_period_s", 0, jitter),
+            ("screen_threshold_v", 0, threshold), ("eval_clk", 0, 64), ("trim_clk", 0, 32),
+            ("screen_clk", 0, 8), ("instances", 0, 32), ("seed", 0, 7), ("enrol_point", 0, 7)]
+    base += [("pump_mismatch", c, mismatch) for c in range(16)]
+    base += [("freq_coef", n, 65e6 if n == 0 else 0.0) for n in range(12)]
+    base += [("weight_a_coef", n, weight_a[n] if n < len(weight_a) else 0.0) for n in range(12)]
+    base += [("weight_b_coef", n, weight_b[n] if n < len(weight_b) else 0.0) for n in range(12)]
+    for k, (t, v) in enumerate(POINTS):
+        base += [("point_temp", k, t), ("point_vdd", k, v)]
+    base += [("check_temp", 0, 50), ("check_vdd", 0, 1.7)]
+    return base
+
+
+def stats(tmp_path, **settings):
+    return puf_model.run_model(tmp_path, puf_model.format_params(records(**settings)))
+
+
+def test_spread_alone(tmp_path):
+    figures = stats(tmp_path)
+    assert 45 <= figures["ones_pct"] <= 55
+    assert 45 <= figures["hd_inter_pct"] <= 55
+    assert figures["ber_pct"] == 0
+    assert figures["masked_pct"] == 0
+    assert figures["f_model_0"] == pytest.approx(65e6)
+
+
+@pytest.mark.parametrize("mismatch, ones", [(0.5, 100.0), (-0.5, 0.0)])
+def test_common_offset_sets_every_bit(tmp_path, mismatch, ones):
+    # a residual far beyond any trim makes every bit the offset's sign, the same on every instance
+    figures = stats(tmp_path, mismatch=mismatch, weight_a=(1e-7,))
+    assert figures["ones_pct"] == ones
+    assert figures["hd_inter_pct"] == 0
+
+
+def test_weight_turning_flips_hot(tmp_path):
+    # weight 0.004 - 0.005 t: the same sign to 85 c, every bit turned at 125 c (t = 1)
+    figures = stats(tmp_path, weight_a=(0.004, -0.005))
+    assert figures["ber_pct"] == 100
+    assert figures["ber_worst_point"] in (4, 9, 14)
+
+
+def test_weight_turning_flips_cold(tmp_path):
+    # weight 0.004 + 0.008 t: every bit turned at -40 c (t = -0.65) only
+    figures = stats(tmp_path, weight_a=(0.004, 0.008))
+    assert figures["ber_pct"] == 100
+    assert figures["ber_worst_point"] in (0, 5, 10)
+
+
+def test_screening_caps_at_an_eighth(tmp_path):
+    figures = stats(tmp_path, threshold=10.0)
+    assert figures["masked_pct"] == 12.5
+
+
+def test_noise_alone_flips_half(tmp_path):
+    # jitter far above the spread: each reading is a coin
+    figures = stats(tmp_path, weight_a=(1e-7,), jitter=1e-9)
+    assert 40 <= figures["ber_pct"] <= 60
+
+
+def test_missing_record_fails(tmp_path):
+    text = puf_model.format_params([r for r in records() if r[:2] != ("weight_b_coef", 3)])
+    with pytest.raises(BenchError):
+        puf_model.run_model(tmp_path, text)
+
+
+def test_garbled_record_fails(tmp_path):
+    text = puf_model.format_params(records()).replace("icp_a 0 1e-05", "icp_a 0 ten")
+    with pytest.raises(BenchError):
+        puf_model.run_model(tmp_path, text)
+
+
+def test_unknown_record_fails(tmp_path):
+    text = puf_model.format_params(records()) + "icq_a 0 1e-05\n"
+    with pytest.raises(BenchError):
+        puf_model.run_model(tmp_path, text)
+
+
+def clocked(tmp_path, params, expect):
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
+                    str(ROOT / "rtl" / "ctrl.sv"), str(ROOT / "model" / "cunora_model.sv"),
+                    str(ROOT / "tests" / "model" / "cunora_model_tb.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+expect={expect}"],
+                          capture_output=True, text=True)
+
+
+def test_clocked_model_answers_its_pattern(tmp_path):
+    done = clocked(tmp_path, EXAMPLE, "b3c50f966a17e248")
+    assert done.returncode == 0
+    assert "code = 9" in done.stdout
+    assert "errors = 0" in done.stdout
+
+
+def test_clocked_model_swapped_pair(tmp_path):
+    text = EXAMPLE.read_text().replace("pair_dfdf 0 -0.001", "pair_dfdf 0 0.001")
+    params = tmp_path / "swapped.params"
+    params.write_text(text)
+    done = clocked(tmp_path, params, "b3c50f966a17e248")
+    assert "response = b3c50f966a17e249" in done.stdout
+    assert "errors = 1" in done.stdout
+
+
+@pytest.mark.parametrize("edit", [lambda t: t.replace("pair_dfdf 5 ", "# "),
+                                  lambda t: t.replace("icp_a 0 1e-05", "icp_a 0"),
+                                  lambda t: t + "pump_mismatch 16 0.1\n"])
+def test_clocked_model_bad_file_fails(tmp_path, edit):
+    params = tmp_path / "bad.params"
+    params.write_text(edit(EXAMPLE.read_text()))
+    done = clocked(tmp_path, params, "0")
+    assert done.returncode != 0
+    assert "FATAL" in done.stdout + done.stderr
+
+
+def test_clocked_model_no_file(tmp_path):
+    done = clocked(tmp_path, tmp_path / "absent.params", "0")
+    assert done.returncode != 0
+
+
+def test_offset_known(tmp_path):
+    # 83 cycles at 65 mhz; (2 mv * 0.34 pf + 83 * 0.0024 * 10 ua * 0.3 ns) / (10 ua * (41.5 + 3403)) * 65 mhz
+    text = EXAMPLE.read_text() + "eval_clk 0 64\ntrim_code 0 9\n"
+    (tmp_path / "offset.params").write_text(text)
+    image = tmp_path / "offset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
+                    str(ROOT / "model" / "cunora_offset.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), "+params=offset.params"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    expected = (2e-3 * 0.34e-12 + 83 * 0.0024 * 10e-6 * 0.3e-9) / (10e-6 * (41.5 + 3403)) * 65e6 * 100
+    line = [x for x in done.stdout.splitlines() if x.startswith("offset_pct = ")][0]
+    assert float(line.split("=")[1]) == pytest.approx(expected, rel=1e-4)

@@ -1,0 +1,187 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import puf_model  # noqa: E402
+from pump_bench import BenchError  # noqa: E402
+
+HEADER = """* run at tt, 1.8 V, 25 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include models.spice
+.option seed=1 
+.temp 25
+"""
+
+
+def test_mismatch_header_known():
+    text = puf_model.mismatch_header(HEADER, 103)
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=103" in text
+    assert "MC_MM_SWITCH=0" not in text and "seed=1 " not in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                  HEADER.replace(".option seed=1 \n", ""),
+                                  HEADER + ".param MC_MM_SWITCH=0\n", ""])
+def test_mismatch_header_garbled(text):
+    with pytest.raises(BenchError):
+        puf_model.mismatch_header(text, 5)
+
+
+def test_fit_surface_known():
+    points = [(t, v) for v in (1.62, 1.8, 1.98) for t in (-40, 0, 25, 85, 125)]
+
+    def law(t, v):
+        x = (t - 25) / 100
+        y = v - 1.8
+        return 65e6 + 3e6 * x - 2e6 * x ** 3 + 90e6 * y + 1e6 * x * y
+
+    coef = puf_model.fit_surface(points, [law(*p) for p in points], list(range(12)))
+    for point in [(50, 1.7), (-10, 1.9)]:
+        assert puf_model.surface(coef, *point) == pytest.approx(law(*point), rel=1e-9)
+    assert coef[0] == pytest.approx(65e6) and coef[4] == pytest.approx(90e6)
+
+
+def test_fit_surface_underdetermined():
+    with pytest.raises(BenchError):
+        puf_model.fit_surface([(25, 1.8), (125, 1.8)], [1.0, 2.0], [0, 1, 4])
+    with pytest.raises(BenchError):
+        puf_model.fit_surface([(25, 1.8), (125, 1.8), (25, 1.8)], [1.0, 2.0, 1.0], [0, 1, 4])
+
+
+def test_fit_components_known():
+    # scores of unit mean square, orthogonal; weights orthogonal, a the larger
+    weight_a = [0.004, 0.004, 0.0, 0.0]
+    weight_b = [0.0, 0.0, 0.001, -0.001]
+    scores = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
+    draws = [[a * wa + b * wb for wa, wb in zip(weight_a, weight_b)] for a, b in scores]
+    found_a, found_b, residual = puf_model.fit_components(draws)
+    assert found_a == pytest.approx(weight_a, abs=1e-12)
+    assert [abs(x) for x in found_b] == pytest.approx([abs(x) for x in weight_b], abs=1e-12)
+    assert residual == pytest.approx(0, abs=1e-12)
+
+
+def test_fit_components_sign_and_residual():
+    draws = [[-0.004, -0.002, 0.001], [0.004, 0.002, 0.001], [0.0, 0.0, -0.001]]
+    found_a, _, residual = puf_model.fit_components(draws)
+    assert max(found_a, key=abs) > 0
+    noisy = draws + [[0.001, -0.001, 0.0005]]
+    assert puf_model.fit_components(noisy)[2] > 0
+
+
+@pytest.mark.parametrize("draws", [[[0.001, 0.002]], [[0.001], [0.002], [0.003]], [[1, 2], [3, 4]]])
+def test_fit_components_too_few(draws):
+    with pytest.raises(BenchError):
+        puf_model.fit_components(draws)
+
+
+def draw_values(period_a, period_b, start_b=0.0):
+    values = {}
+    for index in range(len(puf_model.DRAW_GRID)):
+        for side, period, start in (("a", period_a, 0.0), ("b", period_b, start_b)):
+            for rise in (1, 2, 5):
+                values[f"p{index}_{side}0_r{rise}"] = 10e-9 + start + (rise - 1) * period
+    return values
+
+
+def test_draw_rows_sign():
+    # b slower by 1 %: a is faster, df/f positive
+    (dfdf, starts, steps), = puf_model.draw_rows(draw_values(15e-9, 15.15e-9, 20e-12), 1)
+    assert dfdf[0] == pytest.approx(0.01)
+    assert starts[0] == pytest.approx(20e-12)
+    assert steps[0] == pytest.approx(0.15e-9)
+    (dfdf, _, _), = puf_model.draw_rows(draw_values(15.15e-9, 15e-9), 1)
+    assert dfdf[0] == pytest.approx(15 / 15.15 - 1)
+
+
+def test_draw_rows_missing():
+    values = draw_values(15e-9, 15e-9)
+    del values["p3_b0_r5"]
+    with pytest.raises(BenchError):
+        puf_model.draw_rows(values, 1)
+
+
+def test_start_cycles_known():
+    assert puf_model.start_cycles([1e-12, -2e-12, 3e-12], [2e-12, -4e-12, 6e-12]) == pytest.approx(0.5)
+    with pytest.raises(BenchError):
+        puf_model.start_cycles([1e-12], [0.0])
+
+
+def test_jitter_period_known():
+    assert puf_model.jitter_period(4e-3, 4e9) == pytest.approx(math.sqrt(62) * 1e-12)
+    with pytest.raises(BenchError):
+        puf_model.jitter_period(0.0, 4e9)
+    with pytest.raises(BenchError):
+        puf_model.jitter_period(4e-3, -1.0)
+
+
+def pump_values(up=10.2e-6, dn=10e-6):
+    values = {}
+    for code in range(16):
+        values[f"up{code}"] = up + 0.1e-6 * (code - 8)
+        values[f"dn{code}"] = -dn
+    return values
+
+
+def test_pump_figures_known():
+    icp, mismatch = puf_model.pump_figures(pump_values())
+    assert icp == pytest.approx(10.1e-6)
+    assert mismatch[8] == pytest.approx(0.2 / 10.1)
+    assert mismatch[0] < 0 < mismatch[15]
+
+
+def test_pump_figures_garbled():
+    values = pump_values()
+    del values["dn7"]
+    with pytest.raises(BenchError):
+        puf_model.pump_figures(values)
+    with pytest.raises(BenchError):
+        puf_model.pump_figures(pump_values(up=1e-6))
+
+
+def test_latch_sigma_known():
+    values = {f"offset{k}": (0.003 if k % 2 else -0.003) for k in range(puf_model.LATCHES)}
+    assert puf_model.latch_sigma(values) == pytest.approx(0.003)
+    values["offset0"] = 0.0299
+    with pytest.raises(BenchError):
+        puf_model.latch_sigma(values)
+    del values["offset0"]
+    with pytest.raises(BenchError):
+        puf_model.latch_sigma(values)
+
+
+def test_agreement_worst_both_orders():
+    checks = [(50, 1.7), (-10, 1.9)]
+    assert puf_model.agreement(checks, [101.0, 100.0], [100.0, 100.0]) == (pytest.approx(1.0), (50, 1.7))
+    assert puf_model.agreement(checks, [100.0, 98.0], [100.0, 100.0]) == (pytest.approx(2.0), (-10, 1.9))
+    with pytest.raises(BenchError):
+        puf_model.agreement(checks, [100.0], [100.0, 100.0])
+    with pytest.raises(BenchError):
+        puf_model.agreement(checks, [100.0, 100.0], [100.0, 0.0])
+
+
+def test_parse_tagged():
+    text = "ring: period0 = 1.5E-08\nnoise\nring: fbb0 = 0.18\n"
+    assert puf_model.parse_tagged(text, "ring") == {"period0": 1.5e-8, "fbb0": 0.18}
+    for line in ["ring: period0 = ", "ring: period0 = $&period", "ring: period0 = nan"]:
+        with pytest.raises(BenchError):
+            puf_model.parse_tagged(line, "ring")
+
+
+def test_screen_threshold_known():
+    # 65 mhz and 8 clk: 10 cycles; 0.15 of 0.4 % is a step of 9.23 ps, 45 of them, 10 ua into 0.34 pf
+    level = puf_model.screen_threshold(65e6, 0.004, 10e-6)
+    assert level == pytest.approx(10e-6 * 0.15 * 0.004 / 65e6 * 45 / 0.34e-12)
+
+
+def test_format_params_not_finite():
+    assert puf_model.format_params([("icp_a", 0, 1e-5)]).splitlines()[1] == "icp_a 0 1e-05"
+    with pytest.raises(BenchError):
+        puf_model.format_params([("icp_a", 0, float("nan"))])

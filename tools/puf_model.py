@@ -1,0 +1,590 @@
+"""Block simulations at the corner, the fits of the real-number model, then its response statistics."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from pump_bench import BenchError, check_log  # noqa: E402
+
+CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
+MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# the rings compare edges, so their cap is the converged pair's
+STEP_CAP = "25p"
+
+# frequency fit grid, the response points, and points that no fit uses
+FIT_TEMPS = (-40, 0, 25, 85, 125)
+SUPPLIES = (1.62, 1.8, 1.98)
+GRID = [(temp, vdd) for vdd in SUPPLIES for temp in FIT_TEMPS]
+ENROL = (25, 1.8)
+DRAW_GRID = [(temp, vdd) for vdd in SUPPLIES for temp in (-40, 25, 125)]
+CHECKS = [(50, 1.7), (-10, 1.9), (100, 1.65)]
+
+# mismatch draws: one deck a seed, two pairs a deck, every draw kept over the draw grid
+DRAW_SEEDS = (101, 102, 103)
+PAIRS_PER_DECK = 2
+LATCH_SEED = 201
+LATCHES = 6
+MODEL_SEED = 20261
+INSTANCES = 32
+
+# production trim of vbulk: the code whose forward bias is nearest the target at 25 c, 1.8 v
+FBB_TARGET = 0.18
+
+# product timing
+CLK_PERIOD = 20e-9
+N_EVAL = 64
+N_TRIM = 32
+N_SCREEN = 8
+CINT = 0.34e-12
+VREF = 0.9
+
+# screening masks pairs whose level is below that of a pair 0.15 sigma from zero (about 1/8)
+SCREEN_SIGMAS = 0.15
+
+# transitions of a period: 31 stages, each rising and falling
+TRANSITIONS = 62
+
+# freq basis: term 4*j + i is t**i * v**j; the draw grid carries i, j up to 2
+BASIS = [(i, j) for j in range(3) for i in range(4)]
+DRAW_TERMS = [n for n, (i, j) in enumerate(BASIS) if i <= 2]
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def mismatch_header(text, seed):
+    """The corner's header with mismatch on and the given seed; raises if signoff's lines are not there."""
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.M | re.I)
+    seeding = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.M | re.I)
+    if len(switch.findall(text)) != 1:
+        raise BenchError("the header does not set MC_MM_SWITCH exactly once")
+    if len(seeding.findall(text)) != 1:
+        raise BenchError("the header does not set the seed exactly once")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    return seeding.sub(f".option seed={int(seed)}", text)
+
+
+def check_netlist(netlist):
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    missing = [cell for cell in CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"not in the bench's netlist: {', '.join(missing)}")
+
+
+def parse_tagged(text, tag):
+    """Values of lines 'TAG: NAME = NUMBER'; raises on a garbled or non-finite one."""
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith(tag + ":"):
+            continue
+        found = re.match(rf"^{tag}: (\w+) = (\S+)\s*$", line.strip())
+        if not found:
+            raise BenchError(f"garbled line {line.strip()!r}")
+        name, field = found.groups()
+        try:
+            number = float(field)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {field!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite: {field!r}")
+        values[name] = number
+    return values
+
+
+def need(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"not measured: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def trim_lines(code_text, vdd_text):
+    lines = [f"let b3 = floor({code_text}/8)", f"let b2 = floor(({code_text} - 8*b3)/4)",
+             f"let b1 = floor(({code_text} - 8*b3 - 4*b2)/2)", f"let b0 = {code_text} - 8*b3 - 4*b2 - 2*b1"]
+    lines += [f"alter v{bit} dc = b{bit}*{vdd_text}" for bit in range(4)]
+    return lines
+
+
+def ring_deck(header, netlist, points):
+    """The ring in its array context, trimmed at 25 c, then a tran at each point."""
+    lines = ["ring in its array context, vbulk trimmed at 25 c", f".include {header}", f".include {netlist}",
+             "xa en outa vbulk vdd 0 ro", "xma outa outl 0 muxa vdd 0 mux2", "cmuxa muxa 0 5f",
+             "xloads outl vbulk vdd 0 ro_load rings=127",
+             "xgen t3 t2 t1 t0 pd vbulk vdd 0 vbulk_gen", "cwells vbulk 0 8p",
+             "vdd vdd 0 1.8", "vpd pd 0 0"]
+    for bit in range(4):
+        lines += [f"v{bit} t{bit}in 0 0", f"r{bit} t{bit}in t{bit} 1k"]
+    lines += ["ven enin 0 pwl(0 0 1n 0 1.1n 1.8)", "ren enin en 500"]
+    lines.append(".nodeset " + " ".join(f"v(xa.n{k})={1.8 if k % 2 == 0 else 0}" for k in range(31))
+                 + " v(xa.b1)=0")
+    lines += [".control", "option itl1=500", "save v(muxa) v(vbulk) v(xa.n10)"]
+
+    # production trim
+    lines += ["option temp=25", "alter vdd dc = 1.8", "set best = 99", "set best_code = 0",
+              "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"]
+    lines += ["  " + line for line in trim_lines("$code", "1.8")]
+    lines += ["  op", f"  let miss = abs(1.8 - v(vbulk) - {FBB_TARGET})", "  if miss < $best",
+              "    set best = \"$&miss\"", "    set best_code = $code", "  end", "  destroy all", "end",
+              "let trim_code = $best_code", "echo \"ring: trim_code = $&trim_code\""]
+
+    # each point: two periods of start, three measured; the first point's period sets the
+    # others' stop, scaled by the supply's cube and a margin for the drift
+    for index, (temp, vdd) in enumerate(points):
+        half = vdd / 2
+        lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
+                  f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
+        lines += trim_lines("$best_code", str(vdd))
+        if index == 0:
+            lines.append("let stop = 300n")
+        else:
+            lines.append(f"let stop = 6 * first * {(points[0][1] / vdd) ** 3 * 1.15:.5g}")
+        lines += [f"tran 0.1n $&stop 0 {STEP_CAP}",
+                  f"meas tran r2 when v(muxa)={half} rise=2", f"meas tran r5 when v(muxa)={half} rise=5",
+                  "meas tran vb avg v(vbulk) from=r2 to=r5",
+                  f"meas tran edge trig v(xa.n10) val={0.3 * vdd:.4g} rise=2 targ v(xa.n10) val={0.7 * vdd:.4g} rise=2",
+                  f"let slew = {0.4 * vdd:.4g} / edge",
+                  "let period = (r5 - r2)/3", f"let fbb = {vdd} - vb",
+                  f"echo \"ring: period{index} = $&period\"", f"echo \"ring: fbb{index} = $&fbb\"",
+                  f"echo \"ring: slew{index} = $&slew\""]
+        if index == 0:
+            lines.append("let first = period")
+            lines.append("set first = \"$&first\"")
+        lines.append("destroy all")
+        if index == 0:
+            lines.append("let first = $first")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def draw_deck(header, netlist, code, periods):
+    """Ring pairs of one mismatch draw at the trimmed code, kept over the draw grid."""
+    rings = [f"{side}{pair}" for pair in range(PAIRS_PER_DECK) for side in "ab"]
+    lines = ["ring pairs of one mismatch draw", f".include {header}", f".include {netlist}"]
+    for ring in rings:
+        lines += [f"x{ring} en o{ring} vbulk vdd 0 ro", f"xm{ring} o{ring} outl 0 m{ring} vdd 0 mux2",
+                  f"cm{ring} m{ring} 0 5f"]
+        lines.append(".nodeset " + " ".join(f"v(x{ring}.n{k})={1.8 if k % 2 == 0 else 0}" for k in range(31))
+                     + f" v(x{ring}.b1)=0")
+    lines += [f"xloads outl vbulk vdd 0 ro_load rings={128 - len(rings)}",
+              "xgen t3 t2 t1 t0 pd vbulk vdd 0 vbulk_gen", "cwells vbulk 0 8p",
+              "vdd vdd 0 1.8", "vpd pd 0 0"]
+    for bit in range(4):
+        lines += [f"v{bit} t{bit}in 0 0", f"r{bit} t{bit}in t{bit} 1k"]
+    lines += ["ven enin 0 pwl(0 0 1n 0 1.1n 1.8)", "ren enin en 500"]
+    lines += [".control", "option itl1=500", "save " + " ".join(f"v(m{ring})" for ring in rings)]
+    for index, (temp, vdd) in enumerate(DRAW_GRID):
+        half = vdd / 2
+        stop = 5.6 * periods[(temp, vdd)]
+        lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
+                  f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
+        lines += trim_lines(str(code), str(vdd))
+        lines.append(f"tran 0.1n {stop:.4g} 0 {STEP_CAP}")
+        for ring in rings:
+            for rise in (1, 2, 5):
+                lines += [f"meas tran t{ring}r{rise} when v(m{ring})={half} rise={rise}",
+                          f"echo \"draw: p{index}_{ring}_r{rise} = $&t{ring}r{rise}\""]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(header, netlist, vdd):
+    """Reset pulse of the pfd in evaluation and its overlap in trim, a and b rising together, pump as load."""
+    lines = ["pfd reset pulse and trim overlap with the pump as load", f".include {header}",
+             f".include {netlist}", f".param trim=0",
+             "xpfd a b en tm up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb c3 c2 c1 c0 rst 0 vref vcp vdd 0 cp",
+             "vvref vrefin 0 0.9", "rvref vrefin vref 1k", "cvref vref 0 10p",
+             f"vdd vdd 0 {vdd}", f"vc3 c3 0 {vdd}", "vc2 c2 0 0", "vc1 c1 0 0", "vc0 c0 0 0",
+             "vrst rst 0 0",
+             f"va sa 0 pulse(0 {vdd} 5n 100p 100p 7.4n 15n)", "ra sa a 500",
+             f"vb sb 0 pulse(0 {vdd} 5n 100p 100p 7.4n 15n)", "rb sb b 500",
+             f"ven sen 0 pwl(0 0 2n 0 2.1n {vdd})", "ren sen en 500",
+             f"vtm stm 0 {{{vdd}*trim}}", "rtm stm tm 500",
+             ".control", "save v(up) v(dn)"]
+    half = vdd / 2
+    for mode, name in ((0, "reset"), (1, "overlap")):
+        lines += [f"alterparam trim={mode}", "reset", "tran 5p 40n",
+                  f"meas tran up_s trig v(up) val={half} rise=2 targ v(up) val={half} fall=2",
+                  f"meas tran dn_s trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2",
+                  "let width = (up_s + dn_s)/2",
+                  f"echo \"pfd: {name}_s = $&width\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(header, netlist, vdd):
+    """Up-only and down-only current into vcp held at vref, at every trim code."""
+    lines = ["pump currents at vref, every trim code", f".include {header}", f".include {netlist}",
+             "xcp up upb dn dnb c3 c2 c1 c0 rst 0 vref vcp vdd 0 cp",
+             "vvref vref 0 0.9", "vforce vcp 0 0.9", f"vdd vdd 0 {vdd}",
+             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vrst rst 0 0"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(4)]
+    lines += [".control"]
+    steering = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    for code in range(16):
+        for bit in range(4):
+            lines.append(f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}")
+        for side, levels in steering.items():
+            for source, level in zip(("vup", "vupb", "vdn", "vdnb"), levels):
+                lines.append(f"alter {source} dc = {level}")
+            lines += ["op", f"let i_{side} = i(vforce)", f"echo \"pump: {side}{code} = $&i_{side}\"",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def latch_deck(header, netlist, vdd):
+    """Offsets of separately drawn latches from one slow ramp, 1 mv a strobe."""
+    lines = ["latch offsets from a slow ramp", f".include {header}", f".include {netlist}",
+             f"vdd vdd 0 {vdd}",
+             f"vclk sclk 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)", "rclk sclk clk 1k",
+             "vref sref 0 0.9", "rinn sref inn 1k",
+             "vcm sinp 0 pwl(0 0.87 300n 0.93)", "rinp sinp inp 1k"]
+    for k in range(LATCHES):
+        lines += [f"xl{k} inp inn clk q{k} vdd 0 latch",
+                  f"xlp{k} qn{k} q{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+                  f"xln{k} qn{k} q{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
+    lines += [".control", "save " + " ".join(f"v(q{k})" for k in range(LATCHES)), "tran 5p 300n"]
+    for k in range(LATCHES):
+        # the first strobe's result depends on the operating point, so the search starts after it
+        lines += [f"meas tran tq{k} when v(q{k})={vdd / 2} rise=1 from=4n",
+                  f"let edge{k} = 2n + floor((tq{k} - 2n) / 5n) * 5n",
+                  f"let offset{k} = -0.03 + 0.06 * (edge{k} - 2.5n) / 300n",
+                  f"echo \"latch: offset{k} = $&offset{k}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, vdd, fbb, freq):
+    """Output noise of one ring stage at its switching point, loaded by the next stage.
+
+    The band starts at the ring frequency: a stage rests at its switching point for an edge only,
+    so the high gain that it has there at low frequency never acts on an edge.
+    """
+    lines = ["ring stage noise at its switching point", f".include {header}", f".include {netlist}",
+             f"vdd vdd 0 {vdd}", f"vwell vbulk 0 {vdd - fbb:.6g}", f"vin a 0 dc {vdd / 2} ac 1",
+             "xs a y vbulk vdd 0 ro_inv", "xnext y z vbulk vdd 0 ro_inv", "xlast z w vbulk vdd 0 ro_inv",
+             ".control", f"dc vin 0 {vdd} 1m", "meas dc vm find v(a) when v(y)=v(a)",
+             "echo \"noise: switch_v = $&vm\"", "alter vin dc = vm",
+             f"noise v(y) vin dec 20 {freq:.4g} 1e12", "setplot noise2",
+             "echo \"noise: onoise_v = $&onoise_total\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(work, name, text, tag):
+    """Runs one deck in work; raises on an exit code or an ngspice failure; returns its tagged values."""
+    (work / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
+    check_log(output)
+    return parse_tagged(output, tag)
+
+
+def basis_row(temp, vdd, terms=None):
+    t = (temp - 25) / 100
+    v = vdd - 1.8
+    row = [t ** i * v ** j for i, j in BASIS]
+    return row if terms is None else [row[n] for n in terms]
+
+
+def fit_surface(points, values, terms):
+    """Least-squares coefficients of the basis terms listed, zero elsewhere; raises if underdetermined."""
+    if len(points) != len(values) or len(points) < len(terms):
+        raise BenchError(f"{len(points)} points for {len(terms)} terms")
+    matrix = numpy.array([basis_row(temp, vdd, terms) for temp, vdd in points])
+    solution, _, rank, _ = numpy.linalg.lstsq(matrix, numpy.array(values, dtype=float), rcond=None)
+    if rank < len(terms):
+        raise BenchError(f"fit of rank {rank} for {len(terms)} terms")
+    coef = [0.0] * len(BASIS)
+    for n, value in zip(terms, solution):
+        coef[n] = float(value)
+    return coef
+
+
+def surface(coef, temp, vdd):
+    return sum(c * b for c, b in zip(coef, basis_row(temp, vdd)))
+
+
+def fit_components(draws):
+    """Two mismatch components over the draw grid from the draws' df/f rows (draws x points).
+
+    Each pair's df/f is a sum of its devices' threshold offsets, each with a weight that moves with
+    temperature and supply, and the nmos and pmos weights stay nearly equal within a type. The two
+    leading singular vectors carry that, scaled so that unit normal scores reproduce the draws'
+    spread. Returns (weight_a, weight_b, residual), the weights a list over points and the residual
+    the rms df/f left by two components.
+    """
+    matrix = numpy.array(draws, dtype=float)
+    if matrix.ndim != 2 or matrix.shape[0] < 3 or matrix.shape[1] < 2:
+        raise BenchError(f"need at least 3 draws of 2 points, got shape {matrix.shape}")
+    left, singular, right = numpy.linalg.svd(matrix, full_matrices=False)
+    count = matrix.shape[0]
+    weights = [singular[k] * right[k] / math.sqrt(count) for k in range(2)]
+
+    # the sign of a component is free: make each weight positive at its largest point
+    for k in range(2):
+        if weights[k][numpy.argmax(numpy.abs(weights[k]))] < 0:
+            weights[k] = -weights[k]
+    rebuilt = left[:, :2] @ numpy.diag(singular[:2]) @ right[:2]
+    residual = float(numpy.sqrt(numpy.mean((matrix - rebuilt) ** 2)))
+    return [float(x) for x in weights[0]], [float(x) for x in weights[1]], residual
+
+
+def draw_rows(values, pairs):
+    """Per pair of the deck: (df/f at each draw point, start offsets, period differences)."""
+    rows = []
+    for pair in range(pairs):
+        dfdf, starts, steps = [], [], []
+        for index in range(len(DRAW_GRID)):
+            ta1, ta2, ta5, tb1, tb2, tb5 = need(values, [f"p{index}_{side}{pair}_r{rise}"
+                                                          for side in "ab" for rise in (1, 2, 5)])
+            period_a = (ta5 - ta2) / 3
+            period_b = (tb5 - tb2) / 3
+            if period_a <= 0 or period_b <= 0:
+                raise BenchError(f"pair {pair} point {index}: edges out of order")
+            dfdf.append(period_b / period_a - 1)
+            starts.append(tb1 - ta1)
+            steps.append(period_b - period_a)
+        rows.append((dfdf, starts, steps))
+    return rows
+
+
+def start_cycles(starts, steps):
+    """Start offset in period differences: the least-squares slope of start offset on step."""
+    total = sum(step * step for step in steps)
+    if total <= 0:
+        raise BenchError("no period difference to scale the start offset by")
+    return sum(start * step for start, step in zip(starts, steps)) / total
+
+
+def jitter_period(onoise_v, slew, transitions=TRANSITIONS):
+    """Period jitter estimate: the stage's noise voltage over its slew, summed over the period's edges."""
+    if onoise_v <= 0 or slew <= 0:
+        raise BenchError(f"noise {onoise_v} V or slew {slew} V/s not positive")
+    return math.sqrt(transitions) * onoise_v / slew
+
+
+def pump_figures(values):
+    """(icp at code 8, mismatch at each code) from up and down currents at vref."""
+    mismatch = []
+    icp = None
+    for code in range(16):
+        i_up, i_dn = need(values, [f"up{code}", f"dn{code}"])
+        i_dn = -i_dn
+        mean = (i_up + i_dn) / 2
+        if min(i_up, i_dn) < 2e-6:
+            raise BenchError(f"pump current {i_up:.3g} A up and {i_dn:.3g} A down at code {code}")
+        mismatch.append((i_up - i_dn) / mean)
+        if code == 8:
+            icp = mean
+    return icp, mismatch
+
+
+def latch_sigma(values):
+    offsets = need(values, [f"offset{k}" for k in range(LATCHES)])
+    for offset in offsets:
+        if abs(offset) >= 0.029:
+            raise BenchError(f"latch offset {offset} V at the end of the ramp")
+    return math.sqrt(sum(x * x for x in offsets) / len(offsets))
+
+
+def screen_threshold(freq, sigma, icp):
+    """Level after the screening window of a pair SCREEN_SIGMAS sigma from zero, by the model's charge."""
+    step = SCREEN_SIGMAS * sigma / freq
+    n = math.floor(freq * N_SCREEN * CLK_PERIOD)
+    return icp * step * n * (n - 1) / 2 / CINT
+
+
+def format_params(records):
+    lines = ["# written by tools/puf_model.py"]
+    for name, index, value in records:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} {index} is not finite")
+        lines.append(f"{name} {index} {value:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(work, params_text, sources=None):
+    """Compiles and runs the statistics model on a parameter file; returns its figures."""
+    sources = sources or MODEL_SOURCES
+    (work / "puf_model.params").write_text(params_text)
+    image = work / "puf_stats.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image)]
+                           + [str(s) for s in sources], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog: {built.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(image), "+params=puf_model.params"], cwd=work,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (work / "model.log").write_text(output)
+    if done.returncode != 0 or "FATAL" in output or "error" in output.lower():
+        raise BenchError(f"model run failed: {output.strip()[-300:]}")
+    figures = {}
+    for line in output.splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            value = float(found.group(2))
+            if not math.isfinite(value):
+                raise BenchError(f"model printed {line.strip()!r}")
+            figures[found.group(1)] = value
+    return figures
+
+
+def agreement(checks, model, transistor):
+    """Worst |f_model - f_transistor| / f_transistor in percent, and the point where it falls."""
+    if not checks or len(model) != len(checks) or len(transistor) != len(checks):
+        raise BenchError("agreement needs one model and one transistor frequency a point")
+    worst, where = None, None
+    for point, fm, ft in zip(checks, model, transistor):
+        if ft <= 0:
+            raise BenchError(f"transistor frequency {ft} at {point}")
+        error = 100 * abs(fm - ft) / ft
+        if worst is None or error > worst:
+            worst, where = error, point
+    return worst, where
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def run(env):
+    work = Path(env["SIGNOFF_DIR"])
+    header_path = env["SIGNOFF_HEADER"]
+    netlist = env["SIGNOFF_NETLIST"]
+    corner_vdd = float(env["SIGNOFF_VDD"])
+    corner_temp = float(env["SIGNOFF_TEMP"])
+    check_netlist(netlist)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    header_text = Path(header_path).read_text()
+
+    # pfd, pump and latch at the corner
+    pfd = run_deck(work, "pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
+    reset_s, overlap_s = need(pfd, ["reset_s", "overlap_s"])
+    icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
+    latch_header = work / f"header_{LATCH_SEED}.sp"
+    latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
+    latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"))
+
+    # ring over the fit grid and the check points
+    points = [ENROL] + [p for p in GRID if p != ENROL] + CHECKS
+    ring = run_deck(work, "ring", ring_deck(header_path, netlist, points), "ring")
+    code = int(need(ring, ["trim_code"])[0])
+    periods = need(ring, [f"period{k}" for k in range(len(points))])
+    freqs = [1 / p for p in periods]
+    fit_points = points[:len(GRID)]
+    fit_freqs = freqs[:len(GRID)]
+    check_freqs = freqs[len(GRID):]
+    freq_coef = fit_surface(fit_points, fit_freqs, list(range(len(BASIS))))
+    fit_error = max(100 * abs(surface(freq_coef, t, v) - f) / f for (t, v), f in zip(fit_points, fit_freqs))
+    corner_index = min(range(len(GRID)),
+                       key=lambda k: abs(fit_points[k][0] - corner_temp) + abs(fit_points[k][1] - corner_vdd))
+    fbb, slew = need(ring, [f"fbb{corner_index}", f"slew{corner_index}"])
+    log(f"vbulk trim code {code}; frequency fit over {len(GRID)} points, worst {fit_error:.3f}%")
+
+    # mismatch draws, each kept over the draw grid
+    period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
+    draws, starts, steps = [], [], []
+    for seed in DRAW_SEEDS:
+        header = work / f"header_{seed}.sp"
+        header.write_text(mismatch_header(header_text, seed))
+        values = run_deck(work, f"draw_{seed}", draw_deck(header, netlist, code, period_at), "draw")
+        for dfdf, start, step in draw_rows(values, PAIRS_PER_DECK):
+            draws.append(dfdf)
+            starts += start
+            steps += step
+    weight_a, weight_b, residual = fit_components(draws)
+    weight_a_coef = fit_surface(DRAW_GRID, weight_a, DRAW_TERMS)
+    weight_b_coef = fit_surface(DRAW_GRID, weight_b, DRAW_TERMS)
+    sigma = math.hypot(surface(weight_a_coef, *ENROL), surface(weight_b_coef, *ENROL))
+    start = start_cycles(starts, steps)
+    for seed_index, row in enumerate(draws):
+        log(f"draw {seed_index}: df/f % over the draw grid " + " ".join(f"{100 * x:+.4f}" for x in row))
+
+    # jitter estimate from the stage's .noise
+    noise = run_deck(work, "noise", noise_deck(header_path, netlist, corner_vdd, fbb, fit_freqs[corner_index]), "noise")
+    onoise = need(noise, ["onoise_v"])[0]
+    jitter = jitter_period(onoise, slew)
+
+    enrol_freq = surface(freq_coef, *ENROL)
+    records = [("clk_period_s", 0, CLK_PERIOD), ("vdd_v", 0, corner_vdd), ("vref_v", 0, VREF),
+               ("icp_a", 0, icp), ("cint_f", 0, CINT), ("reset_pulse_s", 0, reset_s),
+               ("trim_overlap_s", 0, overlap_s), ("start_cycles", 0, start),
+               ("latch_sigma_v", 0, latch_v), ("jitter_period_s", 0, jitter),
+               ("screen_threshold_v", 0, screen_threshold(enrol_freq, sigma, icp)),
+               ("eval_clk", 0, N_EVAL), ("trim_clk", 0, N_TRIM), ("screen_clk", 0, N_SCREEN),
+               ("instances", 0, INSTANCES), ("seed", 0, MODEL_SEED)]
+    response_points = [(t, v) for v in SUPPLIES for t in FIT_TEMPS]
+    records.append(("enrol_point", 0, response_points.index(ENROL)))
+    records += [("pump_mismatch", c, m) for c, m in enumerate(mismatch)]
+    records += [("freq_coef", n, c) for n, c in enumerate(freq_coef)]
+    records += [("weight_a_coef", n, c) for n, c in enumerate(weight_a_coef)]
+    records += [("weight_b_coef", n, c) for n, c in enumerate(weight_b_coef)]
+    for k, (t, v) in enumerate(response_points):
+        records += [("point_temp", k, t), ("point_vdd", k, v)]
+    for k, (t, v) in enumerate(CHECKS):
+        records += [("check_temp", k, t), ("check_vdd", k, v)]
+    model = run_model(work, format_params(records))
+    stats = need(model, ["ones_pct", "hd_inter_pct", "ber_pct", "ber_screened_pct", "masked_pct"])
+    model_freqs = need(model, [f"f_model_{k}" for k in range(len(CHECKS))])
+    agree, where = agreement(CHECKS, model_freqs, check_freqs)
+    for (t, v), fm, ft in zip(CHECKS, model_freqs, check_freqs):
+        log(f"agreement at {t} C, {v} V (not fitted): model {fm / 1e6:.4f} MHz, "
+            f"transistors {ft / 1e6:.4f} MHz, {100 * (fm - ft) / ft:+.3f}%")
+    log(f"worst agreement at {where[0]} C, {where[1]} V")
+    log("jitter is an estimate from the .noise of one stage at its switching point")
+
+    result = dict(zip(["ones_pct", "hd_inter_pct", "ber_pct", "ber_screened_pct", "masked_pct"], stats))
+    result.update({
+        "freq_agree_pct": agree,
+        "freq_fit_error_pct": fit_error,
+        "pair_sigma_pct": 100 * sigma,
+        "mismatch_residual_pct": 100 * residual,
+        "start_cycles": start,
+        "vbulk_code": code,
+        "reset_ps": reset_s * 1e12,
+        "overlap_ns": overlap_s * 1e9,
+        "icp_ua": icp * 1e6,
+        "latch_sigma_mv": latch_v * 1e3,
+        "jitter_period_ps": jitter * 1e12,
+    })
+    return result
+
+
+def main():
+    try:
+        result = run(environment())
+    except (BenchError, ValueError, OSError, numpy.linalg.LinAlgError) as failure:
+        print(f"puf_model bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
