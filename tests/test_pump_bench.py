@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -240,7 +241,8 @@ def fake_run(tmp_path, monkeypatch, script):
     work = tmp_path / "run"
     work.mkdir()
     monkeypatch.setattr(pump_bench, "COSIM", cosim)
-    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin")
+    icarus = Path(shutil.which("iverilog")).parent
+    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:{icarus}:/usr/bin:/bin")
     env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
            "SIGNOFF_DIR": str(work), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
     return pump_bench.run(env), work
@@ -250,6 +252,7 @@ def finished_output(tmp_path):
     """Shell lines that print a finished search and write every sweep file."""
     lines = [f"echo 'pump: {name} = {value!r}'" for name, value in trim_values().items()]
     lines.append("echo 'pump: sweeps = 1'")
+    lines.append("echo 'pfd: reset_s = 1e-09'")
     up = "".join(f"{vcp} 1.0e-05\\n" for vcp in GRID)
     down = "".join(f"{vcp} -1.01e-05\\n" for vcp in GRID)
     for code in range(16):
@@ -263,6 +266,35 @@ def test_run_known(tmp_path, monkeypatch):
     assert result["trimmed_code"] == 9
     assert result["match_trimmed_pct"] == pytest.approx(0.01 / 1.005 * 100, rel=1e-6)
     assert "dc vforce" in (work / "pump.sp").read_text()
+
+    # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
+    assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)
+
+
+def test_run_without_reset_pulse(tmp_path, monkeypatch):
+    script = finished_output(tmp_path).replace("echo 'pfd: reset_s = 1e-09'", "echo 'pfd: none'")
+    with pytest.raises(BenchError):
+        fake_run(tmp_path, monkeypatch, script)
+
+
+def test_offset_params_sign_and_code(tmp_path):
+    rows_low = [(vcp, 10e-6, 10.2e-6) for vcp in GRID]
+    rows_high = [(vcp, 10.2e-6, 10e-6) for vcp in GRID]
+    tables = {code: rows_low if code < 8 else rows_high for code in range(16)}
+    records = dict(((name, index), value) for name, index, value in
+                   pump_bench.offset_params(tables, 8, 1e-9, 15e-9))
+    assert records[("pump_mismatch", 0)] == pytest.approx(-0.2 / 10.1)
+    assert records[("pump_mismatch", 15)] == pytest.approx(0.2 / 10.1)
+    assert records[("trim_code", 0)] == 8
+    assert records[("icp_a", 0)] == pytest.approx(10.1e-6)
+    assert records[("ring_freq_hz", 0)] == pytest.approx(1 / 15e-9)
+    with pytest.raises(BenchError):
+        pump_bench.offset_params(tables, 8, 0.0, 15e-9)
+
+
+def test_model_offset_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        pump_bench.model_offset_pct(tmp_path, [("icp_a", 0, 1e-5)])
 
 
 def test_run_missing_sweep(tmp_path, monkeypatch):

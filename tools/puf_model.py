@@ -15,7 +15,6 @@ from pump_bench import BenchError, check_log  # noqa: E402
 
 CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
 MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # the rings compare edges, so their cap is the converged pair's
 STEP_CAP = "25p"
@@ -214,14 +213,14 @@ def pfd_deck(header, netlist, vdd):
              "vvref vrefin 0 0.9", "rvref vrefin vref 1k", "cvref vref 0 10p",
              f"vdd vdd 0 {vdd}", f"vc3 c3 0 {vdd}", "vc2 c2 0 0", "vc1 c1 0 0", "vc0 c0 0 0",
              "vrst rst 0 0",
-             f"va sa 0 pulse(0 {vdd} 5n 100p 100p 7.4n 15n)", "ra sa a 500",
-             f"vb sb 0 pulse(0 {vdd} 5n 100p 100p 7.4n 15n)", "rb sb b 500",
+             f"va sa 0 pulse(0 {vdd} 5n 100p 100p 14.9n 30n)", "ra sa a 500",
+             f"vb sb 0 pulse(0 {vdd} 5n 100p 100p 14.9n 30n)", "rb sb b 500",
              f"ven sen 0 pwl(0 0 2n 0 2.1n {vdd})", "ren sen en 500",
              f"vtm stm 0 {{{vdd}*trim}}", "rtm stm tm 500",
              ".control", "save v(up) v(dn)"]
     half = vdd / 2
     for mode, name in ((0, "reset"), (1, "overlap")):
-        lines += [f"alterparam trim={mode}", "reset", "tran 5p 40n",
+        lines += [f"alterparam trim={mode}", "reset", "tran 5p 70n",
                   f"meas tran up_s trig v(up) val={half} rise=2 targ v(up) val={half} fall=2",
                   f"meas tran dn_s trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2",
                   "let width = (up_s + dn_s)/2",
@@ -476,7 +475,6 @@ def run(env):
     corner_vdd = float(env["SIGNOFF_VDD"])
     corner_temp = float(env["SIGNOFF_TEMP"])
     check_netlist(netlist)
-    (work / ".spiceinit").write_text(SPICEINIT)
     header_text = Path(header_path).read_text()
 
     # pfd, pump and latch at the corner

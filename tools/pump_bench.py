@@ -26,6 +26,10 @@ STEP_CAP = "25p"
 SWEEP = (0.6, 1.2, 0.01)
 CODES = range(16)
 
+# the model's comparison offset is taken at vref, with the drawn integrator's value
+MODEL_VREF = 0.9
+MODEL_CINT = 0.34e-12
+
 # below this the pump was off or not forced (icp is about 10 ua)
 MIN_CURRENT = 2e-6
 
@@ -218,6 +222,60 @@ def figures(values, tables, vdd):
     return result
 
 
+def mismatch_at(rows, vcp):
+    """(i_up - i_dn) / mean at the row nearest vcp."""
+    near, i_up, i_dn = min(rows, key=lambda row: abs(row[0] - vcp))
+    if abs(near - vcp) > SWEEP[2]:
+        raise BenchError(f"no sweep point near {vcp} V")
+    return (i_up - i_dn) / ((i_up + i_dn) / 2), (i_up + i_dn) / 2
+
+
+def offset_params(tables, code, reset_s, period):
+    """The model's records for the comparison offset of this sample, at vcp = vref.
+
+    The start offset is left at zero, which gives the window's phase the least help
+    against the pump, and the latch offset is not part of this bench.
+    """
+    if period <= 0 or reset_s <= 0:
+        raise BenchError(f"ring period {period} s or reset pulse {reset_s} s not positive")
+    mismatch = {c: mismatch_at(rows, MODEL_VREF)[0] for c, rows in tables.items()}
+    icp = mismatch_at(tables[code], MODEL_VREF)[1]
+    records = [("clk_period_s", 0, 20e-9), ("icp_a", 0, icp), ("cint_f", 0, MODEL_CINT),
+               ("reset_pulse_s", 0, reset_s), ("start_cycles", 0, 0.0), ("ring_freq_hz", 0, 1 / period),
+               ("latch_offset_v", 0, 0.0), ("eval_clk", 0, 64), ("trim_code", 0, code)]
+    records += [("pump_mismatch", c, mismatch[c]) for c in CODES]
+    return records
+
+
+def model_offset_pct(work, records):
+    """Runs the model's offset equation on the records; returns its offset_pct."""
+    lines = [f"{name} {index} {value:.10g}" for name, index, value in records]
+    (work / "offset.params").write_text("\n".join(lines) + "\n")
+    image = work / "offset.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
+                            str(ROOT / "model" / "cunora_offset.sv")], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog: {built.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(image), "+params=offset.params"], cwd=work,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (work / "offset.log").write_text(output)
+    found = re.search(r"^offset_pct = (\S+)$", output, re.M)
+    if done.returncode != 0 or "FATAL" in output or not found:
+        raise BenchError(f"model offset run failed: {output.strip()[-300:]}")
+    value = float(found.group(1))
+    if not math.isfinite(value):
+        raise BenchError(f"model offset {found.group(1)}")
+    return value
+
+
+def reset_pulse(env, work):
+    """The pfd's reset pulse in evaluation, from the puf_model bench's pfd deck on this sample."""
+    import puf_model
+    deck = puf_model.pfd_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
+    return puf_model.need(puf_model.run_deck(work, "pfd", deck, "pfd"), ["reset_s"])[0]
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -273,7 +331,13 @@ def run(env, skew_ff=0.0):
 
     tables = {code: join_sweeps(read_sweep(work / f"up_{code}.txt"),
                                 read_sweep(work / f"dn_{code}.txt")) for code in CODES}
-    return figures(values, tables, vdd)
+    result = figures(values, tables, vdd)
+
+    # comparison offset through the model, at the found code and the ring's period in trim
+    period = (values["ta30"] - values["ta11"]) / 19
+    records = offset_params(tables, result["trimmed_code"], reset_pulse(env, work), period)
+    result["model_offset_pct"] = model_offset_pct(work, records)
+    return result
 
 
 def main(argv=None):

@@ -1,0 +1,132 @@
+Real-number model
+=================
+
+The model describes one response bit by the equations of its decision path.
+It is written in SystemVerilog for Icarus Verilog 13 and takes every figure
+from block simulations at the same corner, made in the same run of the
+``puf_model`` bench (``tools/puf_model.py``). Two top levels share its
+equations (``model/cunora_equations.svh``) and its parameter file reader
+(``model/cunora_params.svh``).
+
+=========================  ===============================================
+file                       use
+=========================  ===============================================
+``model/puf_stats.sv``     response statistics over 32 instances
+``model/cunora_model.sv``  clocked model of the analog macro for the
+                           controller's testbench
+``model/cunora_offset.sv`` comparison offset after trim, for the pump bench
+=========================  ===============================================
+
+Equations
+---------
+
+The ring frequency is a surface over temperature and supply,
+``f(T, V) = sum c_ij t^i v^j`` with ``t = (T - 25 C) / 100 C`` and
+``v = VDD - 1.8 V``, i up to 3 and j up to 2. The process is the corner's.
+
+A pair's frequency difference is the sum of its devices' threshold offsets,
+each weighted by a sensitivity that moves with temperature and supply. Within
+one device type the sensitivities are nearly equal, so two components carry
+it: ``df/f = a w_a(T, V) + b w_b(T, V)``, with ``a`` and ``b`` unit normal
+draws of each pair, kept over every point. The weights are surfaces of the
+same form, i and j up to 2.
+
+The PFD starts both rings together and integrates their phase difference.
+Over ``n = floor(f N_eval T_clk)`` cycles of ring A the pump delivers
+
+``Q = Icp dT (n s + n (n - 1) / 2) + n e Icp t_rst``
+
+where ``dT`` is ring B's period less ring A's, ``s`` the start offset in
+units of ``dT``, ``e`` the pump's residual mismatch at the trimmed code and
+``t_rst`` the PFD's reset pulse in evaluation, during which both sources
+conduct. The latch decides ``vcp - vref > V_os``, with
+``vcp = vref + Q / C_int`` held between the rails. The comparison offset is
+the ``df/f`` at which that decision turns.
+
+Jitter adds a random walk of ``sqrt(2) sigma_T`` a cycle to the phase
+difference, so the charge gains a normal term of
+``Icp sqrt(2) sigma_T sqrt((n - 1) n (2n - 1) / 6)`` rms. ``sigma_T`` is an
+estimate and not a simulation of noise in transient: it is the output noise
+of one ring stage at its switching point from ``.noise``, integrated from the
+ring frequency to 1 THz, divided by the stage's slew, and summed over the 62
+edges of a period.
+
+The trim is the controller's binary search on the same equation in trim
+mode, where both PFD inputs follow ring A and the charge is
+``n e(code) Icp t_ov`` with ``t_ov`` the long reset overlap.
+
+Figures and where they come from
+--------------------------------
+
+====================== ============================================== ==========
+parameter              simulation in the bench                        netlist
+====================== ============================================== ==========
+``f(T, V)``            ring with its mux2, a bank of 127 disabled      schematic
+                       rings on VBulk and vbulk_gen, VBulk trimmed at
+                       25 C by the production procedure, 15 points
+``w_a``, ``w_b``       6 ring pairs from seeds 101 to 103, 2 pairs a   schematic
+                       deck, each kept over 9 points
+``s``                  first edges of those pairs at the mux outputs   schematic
+``t_rst``, ``t_ov``    pfd with a and b rising together, pump as load  extracted
+``Icp``, ``e(code)``   pump currents at vref at each code              extracted
+latch offset sigma     6 latches from seed 201 on one slow ramp        extracted
+``sigma_T``            ``.noise`` of one stage with its next two       schematic
+====================== ============================================== ==========
+
+The agreement row compares ``f(T, V)`` with the same ring at 50 C and 1.7 V,
+-10 C and 1.9 V, and 100 C and 1.65 V, which no fit uses. The bench writes
+these points and both frequencies to its log.
+
+Statistics
+----------
+
+32 instances of 64 pairs are drawn with a fixed seed. Each instance has its
+own latch offset and its own trim. The enrolment is one noisy evaluation at
+25 C and 1.8 V. The bit error rate at each of the 15 points of -40, 0, 25,
+85 and 125 C by 1.62, 1.8 and 1.98 V is the mean over the instances of the
+share of bits that differ from enrolment, and the row takes the worst point.
+Screening runs an 8 clk window at enrolment and masks the pairs whose
+``|vcp - vref|`` is below the level of a pair 0.15 sigma from zero, at most
+8 of the 64, the smallest first.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/cunora.toml puf_model`` at each corner,
+rings, muxes and bias from the schematic, pfd, cp and latch extracted. The
+model's figures come from the model.
+
+=================== ======= ======= ======= =========
+figure              tt      ss_cold ff_hot  limit
+=================== ======= ======= ======= =========
+ones_pct            50.34                   45 to 55
+hd_inter_pct        50.15                   45 to 55
+ber_pct             6.59                    5
+ber_screened_pct    3.61                    2
+freq_agree_pct      0.060                   2
+pair sigma (%)      0.435
+jitter_period_ps    11.5
+=================== ======= ======= ======= =========
+
+At tt the worst bit error rate is at -40 C and 1.8 V, and the enrolment point
+itself, where only the jitter estimate acts, reads 1.46%.
+
+The clocked model
+-----------------
+
+``cunora_model`` has the controller's analog ports. At each clk edge while
+``pfd_en`` is high and ring pair ``sel`` is enabled, it adds the charge of the
+ring cycles of that clk, from the pair's ``pair_dfdf`` in evaluation or from
+``pump_mismatch`` at ``cp_trim`` in trim. ``cp_rst`` returns vcp to vref.
+``dec`` follows the latch 1 ns after ``latch_clk`` rises. The clocked model has
+no jitter, so its answers follow from its file. Its parameter file is named by
+``+params=FILE``; ``tests/cases/model_example.params`` trims to code 9 and
+answers 0xb3c50f966a17e248.
+
+Parameter file
+--------------
+
+One record a line, ``name index value``, with index 0 for a scalar. A line
+beginning with ``#`` is a comment. An unknown name, a line of another form, an
+index out of range, a repeated record or a missing one that the top level
+needs stops the run with an error.
