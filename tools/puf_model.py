@@ -31,7 +31,7 @@ CHECKS = [(50, 1.7), (-10, 1.9), (100, 1.65)]
 DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
 LATCH_SEED = 201
-LATCHES = 6
+LATCHES = 4
 MODEL_SEED = 20261
 INSTANCES = 32
 
@@ -151,7 +151,7 @@ def ring_deck(header, netlist, points):
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines("$best_code", str(vdd))
         if index == 0:
-            lines.append("let stop = 300n")
+            lines.append("let stop = 160n")
         else:
             lines.append(f"let stop = 6 * first * {(points[0][1] / vdd) ** 3 * 1.15:.5g}")
         lines += [f"tran 0.1n $&stop 0 {STEP_CAP}",
@@ -190,7 +190,7 @@ def draw_deck(header, netlist, code, periods):
     lines += [".control", "option itl1=500", "save " + " ".join(f"v(m{ring})" for ring in rings)]
     for index, (temp, vdd) in enumerate(DRAW_GRID):
         half = vdd / 2
-        stop = 5.6 * periods[(temp, vdd)]
+        stop = 5.2 * periods[(temp, vdd)]
         lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines(str(code), str(vdd))
@@ -220,7 +220,7 @@ def pfd_deck(header, netlist, vdd):
              ".control", "save v(up) v(dn)"]
     half = vdd / 2
     for mode, name in ((0, "reset"), (1, "overlap")):
-        lines += [f"alterparam trim={mode}", "reset", "tran 5p 70n",
+        lines += [f"alterparam trim={mode}", "reset", "tran 5p 50n",
                   f"meas tran up_s trig v(up) val={half} rise=2 targ v(up) val={half} fall=2",
                   f"meas tran dn_s trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2",
                   "let width = (up_s + dn_s)/2",
@@ -251,22 +251,22 @@ def pump_deck(header, netlist, vdd):
 
 
 def latch_deck(header, netlist, vdd):
-    """Offsets of separately drawn latches from one slow ramp, 1 mv a strobe."""
+    """Offsets of separately drawn latches from one slow ramp, 1.5 mv a strobe."""
     lines = ["latch offsets from a slow ramp", f".include {header}", f".include {netlist}",
              f"vdd vdd 0 {vdd}",
              f"vclk sclk 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)", "rclk sclk clk 1k",
              "vref sref 0 0.9", "rinn sref inn 1k",
-             "vcm sinp 0 pwl(0 0.87 300n 0.93)", "rinp sinp inp 1k"]
+             "vcm sinp 0 pwl(0 0.87 200n 0.93)", "rinp sinp inp 1k"]
     for k in range(LATCHES):
         lines += [f"xl{k} inp inn clk q{k} vdd 0 latch",
                   f"xlp{k} qn{k} q{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
                   f"xln{k} qn{k} q{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
-    lines += [".control", "save " + " ".join(f"v(q{k})" for k in range(LATCHES)), "tran 5p 300n"]
+    lines += [".control", "save " + " ".join(f"v(q{k})" for k in range(LATCHES)), "tran 5p 200n"]
     for k in range(LATCHES):
         # the first strobe's result depends on the operating point, so the search starts after it
         lines += [f"meas tran tq{k} when v(q{k})={vdd / 2} rise=1 from=4n",
                   f"let edge{k} = 2n + floor((tq{k} - 2n) / 5n) * 5n",
-                  f"let offset{k} = -0.03 + 0.06 * (edge{k} - 2.5n) / 300n",
+                  f"let offset{k} = -0.03 + 0.06 * (edge{k} - 2.5n) / 200n",
                   f"echo \"latch: offset{k} = $&offset{k}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
