@@ -92,24 +92,49 @@ Screening runs an 8 clk window at enrolment and masks the pairs whose
 Results
 -------
 
-Figures from ``signoff sim signoff/cunora.toml puf_model`` at each corner,
-rings, muxes and bias from the schematic, pfd, cp and latch extracted. The
-model's figures come from the model.
+Figures from ``signoff sim signoff/cunora.toml puf_model --corner CORNER``,
+rings, muxes and bias from the schematic, pfd, cp and latch from their
+extracted layout. The statistics come from the model. The tt and ss_cold
+figures are from the bench as committed; ff_hot ran with a 300 ns latch ramp
+of 6 latches and longer draw windows, which changes none of the fits.
 
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit
 =================== ======= ======= ======= =========
-ones_pct            50.34                   45 to 55
-hd_inter_pct        50.15                   45 to 55
-ber_pct             6.59                    5
-ber_screened_pct    3.61                    2
-freq_agree_pct      0.060                   2
-pair sigma (%)      0.435
-jitter_period_ps    11.5
+ones_pct            50.34   50.05   49.90   45 to 55
+hd_inter_pct        50.15   50.06   50.07   45 to 55
+ber_pct             6.59    6.69    6.84    5
+ber_screened_pct    3.60    3.02    3.99    2
+freq_agree_pct      0.060   0.065   0.160   2
+masked_pct          8.98    9.18    9.38
+pair sigma (%)      0.435   0.442   0.453
+two-component
+residual (% rms)    0.029   0.020   0.040
+start_cycles        0.886   0.878   0.862
+reset pulse (ps)    1298    2072    972
+trim overlap (ns)   5.93    8.97    4.60
+icp (uA)            10.13   7.59    12.93
+latch sigma (mV)    1.84    2.77    2.25
+jitter_period_ps    11.5    5.7     13.0
+CPU minutes         7.5     8.4     8.9
 =================== ======= ======= ======= =========
 
-At tt the worst bit error rate is at -40 C and 1.8 V, and the enrolment point
-itself, where only the jitter estimate acts, reads 1.46%.
+The bit error rate misses its row at every corner. The worst points are
+-40 C at 1.8 V (tt, ff_hot) and 85 C at 1.98 V (ss_cold). At the enrolment
+point itself, where only the jitter estimate acts, it reads 1.5%. The draws'
+df/f is measured over three ring periods, and the part of it that two
+components do not explain (0.02 to 0.04% rms) is partly in the fitted
+weights, which then turn more between points than the devices do. The
+figure is therefore an upper estimate until the draws are measured over
+longer windows.
+
+The pump bench's ``model_offset_pct`` is the same offset equation on that
+bench's own sample: residual mismatch at vref at the found code, icp there,
+the reset pulse from the pfd run of the puf_model bench on the same sample,
+and the ring's period in trim, with a zero start offset and no latch
+offset. One nominal run at tt (``signoff sim signoff/cunora.toml pump
+--corner tt --samples 0``) found code 10, a residual of 2.30% and gave
+0.0047%.
 
 The clocked model
 -----------------
