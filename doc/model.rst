@@ -94,9 +94,8 @@ Results
 
 Figures from ``signoff sim signoff/cunora.toml puf_model --corner CORNER``,
 rings, muxes and bias from the schematic, pfd, cp and latch from their
-extracted layout. The statistics come from the model. The tt and ss_cold
-figures are from the bench as committed; ff_hot ran with a 300 ns latch ramp
-of 6 latches and longer draw windows, which changes none of the fits.
+extracted layout, from the bench as committed. The statistics come from the
+model.
 
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit
@@ -104,9 +103,9 @@ figure              tt      ss_cold ff_hot  limit
 ones_pct            50.34   50.05   49.90   45 to 55
 hd_inter_pct        50.15   50.06   50.07   45 to 55
 ber_pct             6.59    6.69    6.84    5
-ber_screened_pct    3.60    3.02    3.99    2
+ber_screened_pct    3.60    3.02    4.00    2
 freq_agree_pct      0.060   0.065   0.160   2
-masked_pct          8.98    9.18    9.38
+masked_pct          8.98    9.18    9.47
 pair sigma (%)      0.435   0.442   0.453
 two-component
 residual (% rms)    0.029   0.020   0.040
@@ -114,9 +113,9 @@ start_cycles        0.886   0.878   0.862
 reset pulse (ps)    1298    2072    972
 trim overlap (ns)   5.93    8.97    4.60
 icp (uA)            10.13   7.59    12.93
-latch sigma (mV)    1.84    2.77    2.25
+latch sigma (mV)    1.84    2.77    1.84
 jitter_period_ps    11.5    5.7     13.0
-CPU minutes         7.5     8.4     8.9
+CPU minutes         7.5     8.4     7.6
 =================== ======= ======= ======= =========
 
 The bit error rate misses its row at every corner. The worst points are
