@@ -216,6 +216,35 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - ff, 1.98 V, 125 C, controller's gates included (0.47 uA of it)
      - 5.95 uA
      - sim powerdown
+   * - Ones in the response
+     - 32 instances, 2,048 bits, tt / ss_cold / ff_hot, model
+     - 50.34 / 50.05 / 49.90%
+     - sim puf_model
+   * - Inter-chip Hamming distance
+     - 496 instance pairs, tt / ss_cold / ff_hot, model
+     - 50.15 / 50.06 / 50.07%
+     - sim puf_model
+   * - Bit error rate, no screening
+     - against enrolment at 25 C and 1.8 V, worst of -40 to 125 C and 1.62
+       to 1.98 V, tt / ss_cold / ff_hot, model, jitter from a .noise estimate
+     - 6.59 / 6.69 / 6.84%, over the specification's 5%
+     - sim puf_model
+   * - Bit error rate, screened
+     - at most 1/8 of the pairs masked, as above
+     - 3.60 / 3.02 / 4.00% (stretch target 2%)
+     - sim puf_model
+   * - Comparison offset after trim
+     - tt, one nominal sample, model with extracted pump figures
+     - 0.0047% of f
+     - sim pump --samples 0
+   * - Model frequency against transistors
+     - three points outside the fit, tt / ss_cold / ff_hot
+     - 0.060 / 0.065 / 0.160%
+     - sim puf_model
+   * - Controller timing
+     - stock flow, sky130hd, 20 ns clock, 5% derate, slow / fast
+     - +0.841 / +0.103 ns worst slack, no routing or antenna violation
+     - sim flow
    * - Ring pair spread
      - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff
      - 0.37 / 0.38 / 0.37% sigma

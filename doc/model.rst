@@ -135,6 +135,14 @@ offset. One nominal run at tt (``signoff sim signoff/cunora.toml pump
 --corner tt --samples 0``) found code 10, a residual of 2.30% and gave
 0.0047%.
 
+The equation leaves out the charge that the pump's switch edges move each
+cycle. The ``null_codes`` bench measures it on the extracted pfd and cp
+without mismatch: -0.30 fC a cycle at tt, +0.04 fC at ss_cold and -0.18 fC at
+ff_hot, against about 0.12 fC for the residual term above at tt. With it the
+tt offset would be about three times larger, near 0.015%, still under the
+specification's 0.1%, because the phase that a pair gathers grows with the
+square of the window while a fixed charge a cycle grows only with it.
+
 The clocked model
 -----------------
 

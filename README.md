@@ -55,7 +55,12 @@ of the project's own.
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
 | osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
-| offset_trimmed, ones, hd_inter, ber, ber_screened, model_freq_agree | | not built (real-number model) | | |
+| offset_trimmed | 0.1% | 0.0047% from one nominal run at tt (model with the extracted pump's figures); the switch-edge charge is not in the equation and would bring it near 0.015% | tt | sim pump --samples 0 |
+| ones | 45 to 55% | 50.34 / 50.05 / 49.90% (model) | tt / ss_cold / ff_hot | sim puf_model |
+| hd_inter | 45 to 55% | 50.15 / 50.06 / 50.07% (model) | tt / ss_cold / ff_hot | sim puf_model |
+| ber | 5% | **unmet**, 6.59 / 6.69 / 6.84% (model, jitter from a .noise estimate) | worst of -40 to 125 C, 1.62 to 1.98 V | sim puf_model |
+| ber_screened (stretch) | 2% | unmet, 3.60 / 3.02 / 4.00% (model) | as ber | sim puf_model |
+| model_freq_agree | 2% | 0.060 / 0.065 / 0.160% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | sim puf_model |
 | logic_bench | 0 failures | 0 | tt | sim logic |
 | logic_reset | 0 unknowns | 0 | tt | sim logic |
 | flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | sim flow |
