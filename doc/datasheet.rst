@@ -99,18 +99,18 @@ the extracted pfd and cp.
 Enrolment and stable-pair screening
 -----------------------------------
 
-The response is enrolled at 25 C and 1.8 V. For the screened mode the tester
-also finds the pairs whose decision is marginal, with the vref pin:
+The response is enrolled at 25 C and 1.8 V by one evaluation, and the
+enrolled response is stored by the host.
 
-#. Read the 64-bit response with vref at 0.9 V, and keep it as the enrolled
-   response.
-#. Read it again with vref raised by the screening margin, and once more
-   with vref lowered by it.
-#. Mask every pair whose bit differs among the three reads. When more than 8
-   pairs differ, raise no more pairs and mask the 8 with the most
-   disagreements first, so at most 1/8 of the pairs are masked.
-#. Store the mask with the enrolled response. In use, masked bits are
-   ignored.
+Stable-pair screening is a stretch mode, and it is defined by the model only.
+At enrolment each pair is run for a short window of 8 clk, and the pairs whose
+pump output ends nearest vref are masked: those below the level that a pair
+0.15 sigma from zero reaches, at most 8 of the 64, the nearest first. In use,
+masked bits are ignored. The controller has no short-window mode, so this
+procedure cannot yet be run through the macro's ports. With the full 64 clk
+window, a tester can only mask the pairs whose decision changes when vref is
+moved by a few hundred millivolts, which reaches about a third of that
+threshold.
 
 Production trim of VBulk
 ------------------------
