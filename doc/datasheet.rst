@@ -109,8 +109,8 @@ pump output ends nearest vref are masked: those below the level that a pair
 masked bits are ignored. The controller has no short-window mode, so this
 procedure cannot yet be run through the macro's ports. With the full 64 clk
 window, a tester can only mask the pairs whose decision changes when vref is
-moved by a few hundred millivolts, which reaches about a third of that
-threshold.
+moved by a few hundred millivolts, which by a hand calculation with the
+model's equations reaches about a third of that threshold.
 
 Production trim of VBulk
 ------------------------
