@@ -168,8 +168,9 @@ CPU-minutes, for the aim of 30 minutes.
 | load_check, pfd_clear, the three drawn blocks' rows and the two faults | about 30 | under 1 min | 10 | 5 to 10 |
 | flow | 1 | 1.9 min wall, 2.2 CPU-minutes (2 threads) | 3 | 10 |
 | logic | 1, and once more for its fault | 3 s | under 1 | 2 |
+| puf_model | 3 | 7.5 min at tt, 8.4 at ss_cold, 7.6 at ff_hot, one core | 24 | 20 |
 
-The sum is about 510 CPU-minutes, over twice the budget. The clean-clone CI run
+The sum is about 535 CPU-minutes, over twice the budget. The clean-clone CI run
 took 97 minutes: signoff runs the benches in the order of the locked rows, so
 the 24 pump runs (about 15 minutes each under full load) came before the three
 whole runs, which then ran 37 minutes at the end. The pump bench is most of it: its step cap holds for the
