@@ -190,7 +190,7 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - signoff run signoff/cp.toml
    * - Pump match after trim
      - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot, extracted core
-     - 3.19 / 4.97 / 3.71% at most, over the specification's 2%
+     - 2.20 / 4.20 / 2.30% at most, over the specification's 2%
      - CI run, pump
    * - Latch offset
      - 8 mismatch samples, tt / ss_cold / ff_hot, schematic
@@ -234,9 +234,10 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 3.60 / 3.02 / 4.00% (stretch target 2%)
      - sim puf_model
    * - Comparison offset after trim
-     - tt, one nominal sample, model with extracted pump figures
-     - 0.0047% of f
-     - sim pump --samples 0
+     - 8 mismatch samples, tt / ss_cold / ff_hot, model with extracted pump
+       figures
+     - 0.0042 / 0.0129 / 0.0027% of f at most
+     - CI run, pump
    * - Model frequency against transistors
      - three points outside the fit, tt / ss_cold / ff_hot
      - 0.060 / 0.065 / 0.160%

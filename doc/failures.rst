@@ -163,7 +163,14 @@ Dead time of the pump's steering pairs
    sample 1 (4.20%). In that sample the pump output after each trim step
    does not follow the code (code 2 ended 42 mV below vref and code 3, with
    more up current, 92 mV below), so a term of about 50 mV that changes from
-   window to window is left, and it is not yet split. The row stays pending.
+   window to window is left, and it is not yet split. The clean-clone CI run
+   of this change gave a worst of 2.20% at tt, 4.20% at ss_cold and 2.30% at
+   ff_hot over 8 samples (3.19%, 4.97% and 3.71% before), with 11 of the 24
+   runs over 2% (15 before). At ss_cold the trimmed code is 3 to 5 LSB below
+   the best dc code in four samples. Each trim step gives the pump bias 7 clk
+   after a code change before its 32 clk window, and the trim legs' gate
+   charge kicks the shared pmos bias, so its settling at ss_cold is the next
+   suspect. The row stays pending.
 
 Lone pair locked by a tighter tolerance
    Two rings with no shared node but ground, one carrying the 0.7 fF skew

@@ -46,7 +46,7 @@ of the project's own.
 | osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V (schematic) | ff, 1.62 V, 125 C | sim osc_tc, every corner |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V (schematic) | every row point | sim osc_tc, every corner |
 | osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
-| cp_match_trimmed | 2% | **unmet** (extracted core): worst 3.19% (tt), 4.97% (ss_cold), 3.71% (ff_hot) over 8 samples; 15 of 24 runs over 2%; trimmed code 0 to 5 LSB from the best dc code | every corner, 8 samples | CI run |
+| cp_match_trimmed | 2% | **unmet** (extracted core): worst 2.20% (tt), 4.20% (ss_cold), 2.30% (ff_hot) over 8 samples; 11 of 24 runs over 2%; trimmed code 0 to 2 LSB from the best dc code at tt and ff_hot, up to 5 at ss_cold | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
 | idd_pd | 10 uA | 5.95 uA (ff) with the controller's routed gates, of which the gates draw 0.47 uA; 5.48 uA (ff) and 0.42 uA (ss) in the CI run, controller not included; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at ff_hot; CI run |
 | idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
@@ -55,7 +55,7 @@ of the project's own.
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
 | osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
-| offset_trimmed | 0.1% | 0.0047% from one nominal run at tt (model with the extracted pump's figures); the switch-edge charge is not in the equation and would bring it near 0.015% | tt | sim pump --samples 0 |
+| offset_trimmed | 0.1% | 0.0042% (tt), 0.0129% (ss_cold), 0.0027% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
 | ones | 45 to 55% | 50.34 / 50.05 / 49.90% (model) | tt / ss_cold / ff_hot | sim puf_model |
 | hd_inter | 45 to 55% | 50.15 / 50.06 / 50.07% (model) | tt / ss_cold / ff_hot | sim puf_model |
 | ber | 5% | **unmet**, 6.59 / 6.69 / 6.84% (model, jitter from a .noise estimate) | worst of -40 to 125 C, 1.62 to 1.98 V | sim puf_model |
