@@ -213,8 +213,8 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 165.6 uA
      - CI run, whole
    * - Supply current, power-down
-     - ff, 1.98 V, 125 C, controller's gates included (0.47 uA of it)
-     - 5.95 uA
+     - ff, 1.98 V, 125 C, controller's gates included (0.40 uA of it)
+     - 5.87 uA
      - sim powerdown
    * - Ones in the response
      - 32 instances, 2,048 bits, tt / ss_cold / ff_hot, model
@@ -244,7 +244,7 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - sim puf_model
    * - Controller timing
      - stock flow, sky130hd, 20 ns clock, 5% derate, slow / fast
-     - +0.841 / +0.103 ns worst slack, no routing or antenna violation
+     - +0.740 / +0.098 ns worst slack, no routing or antenna violation
      - sim flow
    * - Ring pair spread
      - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff

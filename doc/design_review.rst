@@ -199,8 +199,9 @@ the six process and supply points it had left out.
        the controller's gates, not yet simulated.
      - medium
      - The controller's routed gate netlist from the stock flow, on the
-       kit's cell SPICE, is in the powerdown deck. It draws 0.47 uA of the
-       5.95 uA total at ff, 1.98 V, 125 C.
+       kit's cell SPICE, is in the powerdown deck. It draws 0.40 uA of the
+       5.87 uA total at ff, 1.98 V, 125 C, once the flow keeps the delay
+       cells out of hold repair.
      - ``signoff sim ... powerdown --corner ff_hot``; ``flow`` fails when the
        committed gate netlist differs from the flow's.
    * - L7

@@ -172,6 +172,16 @@ Dead time of the pump's steering pairs
    charge kicks the shared pmos bias, so its settling at ss_cold is the next
    suspect. The row stays pending.
 
+Delay cells of hold repair in power-down
+   The clean-clone CI run read 36.3 uA of power-down current at ss, 1.98 V
+   and 125 C, of which the controller's gates drew 35.9 uA, while tt read
+   1.25 uA. The gates alone at ss drew 17 uA even at 25 C. One instance of
+   each cell type at ss showed that the kit's dlygate4sd3_1, which the flow
+   had placed 17 times for hold repair, draws 1.0 uA with its input low,
+   where every other cell draws under 1 nA. Fixed: the flow keeps the delay
+   cells out of its cell set, so hold repair uses buffers, and the gates
+   alone draw 0.017 uA at ss, 125 C, 1.98 V.
+
 Lone pair locked by a tighter tolerance
    Two rings with no shared node but ground, one carrying the 0.7 fF skew
    capacitor, gave 0.416% with a 25 ps cap and 0.366% with 12.5 ps at ff_hot,

@@ -48,7 +48,7 @@ of the project's own.
 | osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
 | cp_match_trimmed | 2% | **unmet** (extracted core): worst 2.20% (tt), 4.20% (ss_cold), 2.30% (ff_hot) over 8 samples; 11 of 24 runs over 2%; trimmed code 0 to 2 LSB from the best dc code at tt and ff_hot, up to 5 at ss_cold | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
-| idd_pd | 10 uA | 5.95 uA (ff) with the controller's routed gates, of which the gates draw 0.47 uA; 5.48 uA (ff) and 0.42 uA (ss) in the CI run, controller not included; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at ff_hot; CI run |
+| idd_pd | 10 uA | 5.87 uA (ff), 1.24 uA (tt), 0.43 uA (ss) with the controller's routed gates, which draw 0.40, 0.034 and 0.012 uA; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at every corner, after the clean-clone CI run read 36.3 uA at ss with the delay cells of hold repair |
 | idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 10, 8 and 11 in sim whole | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
@@ -64,8 +64,8 @@ of the project's own.
 | logic_bench | 0 failures | 0 | tt | sim logic |
 | logic_reset | 0 unknowns | 0 | tt | sim logic |
 | flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | sim flow |
-| flow_slack_slow | 0 ns | +0.841 ns (hold; setup +11.21 ns at ss_n40C_1v60) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | sim flow |
-| flow_slack_fast | 0 ns | +0.103 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | sim flow |
+| flow_slack_slow | 0 ns | +0.740 ns (hold at ss_n40C_1v60; setup +11.32 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | sim flow |
+| flow_slack_fast | 0 ns | +0.098 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | sim flow |
 
 The whole bench prints each pair's frequency difference and start offset at
 the PFD (`sim whole`; tt schematic pump, ss_cold and ff_hot extracted core):
@@ -111,18 +111,19 @@ sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
 with its extracted parasitics at four Liberty corners and converts the routed
 netlist to a subcircuit on the kit's cell SPICE. The bench fails if that
 subcircuit differs from the committed `benches/lib/ctrl_gates.sp`, which the
-powerdown deck includes. The routed netlist holds 349 cells with devices (31 flops, 86 port buffers and 17 hold buffers among them), 70 tap
-cells and 457 fill cells, which have none. The powerdown deck drives the
+powerdown deck includes. The routed netlist holds 356 cells with devices (31 flops among them), 70 tap
+cells and 490 fill cells, which have none. The kit's delay cells are kept out
+of hold repair, because each drew about 1 uA at ss with its input low. The powerdown deck drives the
 gates as the macro has them in power-down (pd high, clk held low, rst_n high
-and start low from the host), and they draw 0.47 uA at ff, 125 C and 1.98 V
+and start low from the host), and they draw 0.40 uA at ff, 125 C and 1.98 V
 with the controller's outputs in their reset levels (sim powerdown).
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| ss_100C_1v60 (repaired) | 11.653 ns | 0.841 ns |
-| ss_n40C_1v60 | 11.208 ns | 0.852 ns |
-| ff_n40C_1v95 (repaired) | 14.416 ns | 0.103 ns |
-| ff_100C_1v95 | 14.392 ns | 0.130 ns |
+| ss_100C_1v60 (repaired) | 11.812 ns | 0.830 ns |
+| ss_n40C_1v60 | 11.319 ns | 0.740 ns |
+| ff_n40C_1v95 (repaired) | 14.468 ns | 0.098 ns |
+| ff_100C_1v95 | 14.454 ns | 0.114 ns |
 
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
