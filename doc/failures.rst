@@ -165,7 +165,7 @@ Dead time of the pump's steering pairs
    more up current, 92 mV below), so a term of about 50 mV that changes from
    window to window is left, and it is not yet split. The clean-clone CI run
    of this change gave a worst of 2.20% at tt, 4.20% at ss_cold and 2.30% at
-   ff_hot over 8 samples (3.19%, 4.97% and 3.71% before), with 11 of the 24
+   ff_hot over 8 samples (3.19%, 4.97% and 3.71% before), with 10 of the 24
    runs over 2% (15 before). At ss_cold the trimmed code is 3 to 5 LSB below
    the best dc code in four samples. Each trim step gives the pump bias 7 clk
    after a code change before its 32 clk window, and the trim legs' gate

@@ -37,16 +37,19 @@ each passes DRC and LVS in its own configuration (`signoff/pfd.toml`,
 that runs one of them uses its extracted netlist; the rings, muxes and well
 bias stay schematic with estimated wire loads. "sim" is `signoff sim
 signoff/cunora.toml BENCH` at the named corners; "CI run" is the clean-clone
-`.ci/run` of 2026-12-23 (97 minutes), whose only failing item was a pending
-row for the stretch row ber_screened, which has since been replaced by a row
-of the project's own.
+`.ci/run` of commit 442b8fd (114.6 minutes, with other runs sharing the
+machine). Its only failing row outside the pending list was idd_pd. At ss
+the hold-repair delay cells of the controller drew 35.9 uA, and at ff_hot
+the run was ended for lack of memory while two more power-down runs shared
+the machine. The flow was changed after it, and idd_pd now comes from
+`sim powerdown` at every corner.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
 | osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V (schematic) | ff, 1.62 V, 125 C | sim osc_tc, every corner |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V (schematic) | every row point | sim osc_tc, every corner |
 | osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
-| cp_match_trimmed | 2% | **unmet** (extracted core): worst 2.20% (tt), 4.20% (ss_cold), 2.30% (ff_hot) over 8 samples; 11 of 24 runs over 2%; trimmed code 0 to 2 LSB from the best dc code at tt and ff_hot, up to 5 at ss_cold | every corner, 8 samples | CI run |
+| cp_match_trimmed | 2% | **unmet** (extracted core): worst 2.20% (tt), 4.20% (ss_cold), 2.30% (ff_hot) over 8 samples; 10 of 24 runs over 2%; trimmed code 0 to 2 LSB from the best dc code at tt and ff_hot, up to 5 at ss_cold | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
 | idd_pd | 10 uA | 5.87 uA (ff), 1.24 uA (tt), 0.43 uA (ss) with the controller's routed gates, which draw 0.40, 0.034 and 0.012 uA; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at every corner, after the clean-clone CI run read 36.3 uA at ss with the delay cells of hold repair |
 | idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
