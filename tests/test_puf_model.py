@@ -169,10 +169,10 @@ def test_agreement_worst_both_orders():
 
 def test_parse_tagged():
     text = "ring: period0 = 1.5E-08\nnoise\nring: fbb0 = 0.18\n"
-    assert puf_model.parse_tagged(text, "ring") == {"period0": 1.5e-8, "fbb0": 0.18}
+    assert puf_model.parse_values(text, "ring") == {"period0": 1.5e-8, "fbb0": 0.18}
     for line in ["ring: period0 = ", "ring: period0 = $&period", "ring: period0 = nan"]:
         with pytest.raises(BenchError):
-            puf_model.parse_tagged(line, "ring")
+            puf_model.parse_values(line, "ring")
 
 
 def test_screen_threshold_known():

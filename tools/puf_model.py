@@ -11,7 +11,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from pump_bench import BenchError, check_log  # noqa: E402
+from pump_bench import BenchError, check_log, need, parse_values  # noqa: E402
 
 CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
 MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
@@ -85,33 +85,6 @@ def check_netlist(netlist):
     missing = [cell for cell in CELLS if cell not in defined]
     if missing:
         raise BenchError(f"not in the bench's netlist: {', '.join(missing)}")
-
-
-def parse_tagged(text, tag):
-    """Values of lines 'TAG: NAME = NUMBER'; raises on a garbled or non-finite one."""
-    values = {}
-    for line in text.splitlines():
-        if not line.startswith(tag + ":"):
-            continue
-        found = re.match(rf"^{tag}: (\w+) = (\S+)\s*$", line.strip())
-        if not found:
-            raise BenchError(f"garbled line {line.strip()!r}")
-        name, field = found.groups()
-        try:
-            number = float(field)
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {field!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{name} is not finite: {field!r}")
-        values[name] = number
-    return values
-
-
-def need(values, names):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"not measured: {', '.join(missing)}")
-    return [values[name] for name in names]
 
 
 def trim_lines(code_text, vdd_text):
@@ -297,7 +270,7 @@ def run_deck(work, name, text, tag):
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
     check_log(output)
-    return parse_tagged(output, tag)
+    return parse_values(output, tag)
 
 
 def basis_row(temp, vdd, terms=None):

@@ -37,9 +37,6 @@ MIN_CURRENT = 2e-6
 FAILURES = ("simulation(s) aborted", "timestep too small", "singular matrix", "error:",
             "no such vector", "fatal")
 
-VALUE = re.compile(r"^pump: (\w+) = (\S+)\s*$")
-
-
 class BenchError(Exception):
     pass
 
@@ -86,13 +83,13 @@ def check_log(text):
                 raise BenchError(f"ngspice: {line.strip()}")
 
 
-def parse_values(text):
-    """Values printed as 'pump: NAME = NUMBER'; raises on a garbled or non-finite one."""
+def parse_values(text, tag="pump"):
+    """Values printed as 'TAG: NAME = NUMBER'; raises on a garbled or non-finite one."""
     values = {}
     for line in text.splitlines():
-        if not line.startswith("pump:"):
+        if not line.startswith(tag + ":"):
             continue
-        found = VALUE.match(line.strip())
+        found = re.match(rf"^{tag}: (\w+) = (\S+)\s*$", line.strip())
         if not found:
             raise BenchError(f"garbled line {line.strip()!r}")
         name, field = found.groups()
@@ -107,9 +104,11 @@ def parse_values(text):
 
 
 def need(values, names):
+    """The named values in order; raises if one is missing."""
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"not measured: {', '.join(missing)}")
+    return [values[name] for name in names]
 
 
 def read_sweep(path):
@@ -273,7 +272,7 @@ def reset_pulse(env, work):
     """The pfd's reset pulse in evaluation, from the puf_model bench's pfd deck on this sample."""
     import puf_model
     deck = puf_model.pfd_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
-    return puf_model.need(puf_model.run_deck(work, "pfd", deck, "pfd"), ["reset_s"])[0]
+    return need(puf_model.run_deck(work, "pfd", deck, "pfd"), ["reset_s"])[0]
 
 
 def environment():
