@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test unit rtl-test signoff demo ring_sweep pair_mc array_address_full crossings plots clean
+.PHONY: all rtl layout test unit rtl-test signoff demo ring_sweep pair_mc draw_step array_address_full crossings plots clean
 
 all: rtl layout
 
@@ -52,6 +52,9 @@ ring_sweep:
 
 pair_mc:
 	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/pair_mc
+
+draw_step:
+	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step
 
 array_address_full:
 	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full

@@ -57,29 +57,67 @@ def test_fit_surface_underdetermined():
 
 
 def test_fit_components_known():
-    # scores of unit mean square, orthogonal; weights orthogonal, a the larger
-    weight_a = [0.004, 0.004, 0.0, 0.0]
-    weight_b = [0.0, 0.0, 0.001, -0.001]
-    scores = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
-    draws = [[a * wa + b * wb for wa, wb in zip(weight_a, weight_b)] for a, b in scores]
-    found_a, found_b, residual = puf_model.fit_components(draws)
-    assert found_a == pytest.approx(weight_a, abs=1e-12)
-    assert [abs(x) for x in found_b] == pytest.approx([abs(x) for x in weight_b], abs=1e-12)
+    # pmos sensitivity 0.002 a volt of sum at both points, nmos 0.001 then -0.001
+    sums = [(0.05, 0.01), (-0.03, 0.02), (0.01, -0.04), (0.02, 0.03)]
+    sens_p, sens_n = [0.002, 0.002], [0.001, -0.001]
+    draws = [[p * sp + n * sn for sp, sn in zip(sens_p, sens_n)] for p, n in sums]
+    found_a, found_b, residual = puf_model.fit_components(draws, sums, (0.010, 0.005))
+    scale = (62 ** 0.5)
+    assert found_a == pytest.approx([0.002 * 0.010 * scale] * 2, rel=1e-9)
+    assert found_b == pytest.approx([0.001 * 0.005 * scale, -0.001 * 0.005 * scale], rel=1e-9)
     assert residual == pytest.approx(0, abs=1e-12)
 
 
-def test_fit_components_sign_and_residual():
-    draws = [[-0.004, -0.002, 0.001], [0.004, 0.002, 0.001], [0.0, 0.0, -0.001]]
-    found_a, _, residual = puf_model.fit_components(draws)
-    assert max(found_a, key=abs) > 0
-    noisy = draws + [[0.001, -0.001, 0.0005]]
-    assert puf_model.fit_components(noisy)[2] > 0
+def test_fit_components_residual():
+    sums = [(0.05, 0.01), (-0.03, 0.02), (0.01, -0.04), (0.02, 0.03)]
+    draws = [[p * 0.002, p * 0.002] for p, _ in sums]
+    assert puf_model.fit_components(draws, sums, (0.01, 0.01))[2] == pytest.approx(0, abs=1e-12)
+    draws[0][0] += 0.0004
+    assert puf_model.fit_components(draws, sums, (0.01, 0.01))[2] > 5e-5
 
 
-@pytest.mark.parametrize("draws", [[[0.001, 0.002]], [[0.001], [0.002], [0.003]], [[1, 2], [3, 4]]])
-def test_fit_components_too_few(draws):
+@pytest.mark.parametrize("draws, sums, sigma", [
+    ([[0.001, 0.002]], [(0.01, 0.02)], (0.01, 0.01)),
+    ([[0.001], [0.002], [0.003]], [(0.01, 0.0), (0.0, 0.01), (0.01, 0.01)], (0.01, 0.01)),
+    ([[0.001, 0.0], [0.002, 0.0], [0.003, 0.0]], [(0.01, 0.0), (0.0, 0.01)], (0.01, 0.01)),
+    ([[0.001, 0.0], [0.002, 0.0], [0.003, 0.0]], [(0.01, 0.02), (0.02, 0.04), (0.03, 0.06)], (0.01, 0.01)),
+    ([[0.001, 0.0], [0.002, 0.0], [0.003, 0.0]], [(0.01, 0.0), (0.0, 0.01), (0.01, 0.01)], (0.01, 0.0)),
+])
+def test_fit_components_garbled(draws, sums, sigma):
     with pytest.raises(BenchError):
-        puf_model.fit_components(draws)
+        puf_model.fit_components(draws, sums, sigma)
+
+
+def threshold_values(offset_b_p=0.0, offset_b_n=0.0):
+    values = {}
+    for side, shift_p, shift_n in (("a", 0.0, 0.0), ("b", offset_b_p, offset_b_n)):
+        for kind, device in puf_model.loop_devices():
+            shift = shift_p if kind == "p" else shift_n
+            values[f"vt_{side}0_{kind}_{device.replace('.', '_')}"] = 0.1 + shift
+    return values
+
+
+def test_threshold_sums_sign():
+    # ring b 2 mV higher on every pmos, 1 mV lower on every nmos
+    (sums,), offsets = puf_model.threshold_sums(threshold_values(0.002, -0.001), 1)
+    assert sums == pytest.approx((31 * 0.002, -31 * 0.001))
+    assert sum(offsets["p"]) == pytest.approx(0, abs=1e-12)
+    assert max(offsets["p"]) == pytest.approx(0.001)
+    assert len(offsets["n"]) == 62
+
+
+def test_threshold_sums_missing():
+    values = threshold_values()
+    del values["vt_b0_n_xi7_xn"]
+    with pytest.raises(BenchError):
+        puf_model.threshold_sums(values, 1)
+
+
+def test_draw_deck_reads_every_loop_device():
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: 15e-9 for point in puf_model.DRAW_GRID})
+    assert deck.count("[delvto]") == 4 * 62
+    assert "@m.xb1.xi30.xn.msky130_fd_pr__nfet_01v8[delvto]" in deck
+    assert " 0 10p" in deck
 
 
 def draw_values(period_a, period_b, start_b=0.0):

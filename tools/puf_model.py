@@ -16,8 +16,10 @@ from pump_bench import BenchError, check_log, need, parse_values  # noqa: E402
 CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
 MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
 
-# the rings compare edges, so their cap is the converged pair's
+# a lone ring's frequency holds to 0.1% at 25 ps, but a pair's df/f needs 10 ps
+# (draw_step bench): at 25 ps one pair read +0.12% where it holds -0.008%
 STEP_CAP = "25p"
+DRAW_STEP_CAP = "10p"
 
 # frequency fit grid, the response points, and points that no fit uses
 FIT_TEMPS = (-40, 0, 25, 85, 125)
@@ -51,6 +53,8 @@ SCREEN_SIGMAS = 0.15
 
 # transitions of a period: 31 stages, each rising and falling
 TRANSITIONS = 62
+# loop devices of one type in a ring
+DEVICES = 31
 
 # freq basis: term 4*j + i is t**i * v**j; the draw grid carries i, j up to 2
 BASIS = [(i, j) for j in range(3) for i in range(4)]
@@ -145,7 +149,7 @@ def ring_deck(header, netlist, points):
     return "\n".join(lines) + "\n"
 
 
-def draw_deck(header, netlist, code, periods):
+def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP):
     """Ring pairs of one mismatch draw at the trimmed code, kept over the draw grid."""
     rings = [f"{side}{pair}" for pair in range(PAIRS_PER_DECK) for side in "ab"]
     lines = ["ring pairs of one mismatch draw", f".include {header}", f".include {netlist}"]
@@ -167,14 +171,31 @@ def draw_deck(header, netlist, code, periods):
         lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines(str(code), str(vdd))
-        lines.append(f"tran 0.1n {stop:.4g} 0 {STEP_CAP}")
+        lines.append(f"tran 0.1n {stop:.4g} 0 {step_cap}")
         for ring in rings:
             for rise in (1, 2, 5):
                 lines += [f"meas tran t{ring}r{rise} when v(m{ring})={half} rise={rise}",
                           f"echo \"draw: p{index}_{ring}_r{rise} = $&t{ring}r{rise}\""]
         lines.append("destroy all")
+
+    # threshold offsets that the kit drew for each loop device
+    for ring in rings:
+        for kind, device in loop_devices():
+            name = f"{ring}_{kind}_{device.replace('.', '_')}"
+            model = "pfet" if kind == "p" else "nfet"
+            lines += [f"let v{name} = @m.x{ring}.{device}.msky130_fd_pr__{model}_01v8[delvto]",
+                      f"echo \"draw: vt_{name} = $&v{name}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def loop_devices():
+    """(kind, instance path in ro) of the devices in the ring's loop: one pull-up and one
+    pull-down a stage, the enable stage's by its loop input."""
+    devices = [("p", "xnp2"), ("n", "xnn1")]
+    for stage in range(1, 31):
+        devices += [("p", f"xi{stage}.xp"), ("n", f"xi{stage}.xn")]
+    return devices
 
 
 def pfd_deck(header, netlist, vdd):
@@ -298,29 +319,55 @@ def surface(coef, temp, vdd):
     return sum(c * b for c, b in zip(coef, basis_row(temp, vdd)))
 
 
-def fit_components(draws):
-    """Two mismatch components over the draw grid from the draws' df/f rows (draws x points).
+def threshold_sums(values, pairs):
+    """Per pair of the deck: (pmos sum, nmos sum) of ring b's loop thresholds less ring a's,
+    and the offsets of every pmos and every nmos, each less its type's mean."""
+    sums, offsets = [], {"p": [], "n": []}
+    for pair in range(pairs):
+        total = {"p": 0.0, "n": 0.0}
+        for side, sign in (("a", -1.0), ("b", 1.0)):
+            for kind, device in loop_devices():
+                value = need(values, [f"vt_{side}{pair}_{kind}_{device.replace('.', '_')}"])[0]
+                total[kind] += sign * value
+                offsets[kind].append(value)
+        sums.append((total["p"], total["n"]))
+    for kind in offsets:
+        mean = sum(offsets[kind]) / len(offsets[kind])
+        offsets[kind] = [x - mean for x in offsets[kind]]
+    return sums, offsets
 
-    Each pair's df/f is a sum of its devices' threshold offsets, each with a weight that moves with
-    temperature and supply, and the nmos and pmos weights stay nearly equal within a type. The two
-    leading singular vectors carry that, scaled so that unit normal scores reproduce the draws'
-    spread. Returns (weight_a, weight_b, residual), the weights a list over points and the residual
-    the rms df/f left by two components.
+
+def fit_components(draws, sums, device_sigma):
+    """Weights of the pmos and nmos threshold components over the draw grid.
+
+    Each pair's df/f at a point is its pmos threshold sum times a sensitivity plus its nmos
+    sum times another. The sensitivities come by least squares over the draws at each point,
+    and each weight is a sensitivity times the spread of its sum for a pair of rings of
+    DEVICES devices a type, so the model's unit normal scores stand for the kit's mismatch
+    and not for the few draws. Returns (weight_a, weight_b, residual), the residual the rms
+    df/f that the two sums leave.
     """
     matrix = numpy.array(draws, dtype=float)
+    basis = numpy.array(sums, dtype=float)
     if matrix.ndim != 2 or matrix.shape[0] < 3 or matrix.shape[1] < 2:
         raise BenchError(f"need at least 3 draws of 2 points, got shape {matrix.shape}")
-    left, singular, right = numpy.linalg.svd(matrix, full_matrices=False)
-    count = matrix.shape[0]
-    weights = [singular[k] * right[k] / math.sqrt(count) for k in range(2)]
-
-    # the sign of a component is free: make each weight positive at its largest point
-    for k in range(2):
-        if weights[k][numpy.argmax(numpy.abs(weights[k]))] < 0:
-            weights[k] = -weights[k]
-    rebuilt = left[:, :2] @ numpy.diag(singular[:2]) @ right[:2]
-    residual = float(numpy.sqrt(numpy.mean((matrix - rebuilt) ** 2)))
+    if basis.shape != (matrix.shape[0], 2):
+        raise BenchError(f"{basis.shape[0]} threshold sums for {matrix.shape[0]} draws")
+    if min(device_sigma) <= 0:
+        raise BenchError(f"threshold spread {device_sigma} not positive")
+    solution, _, rank, _ = numpy.linalg.lstsq(basis, matrix, rcond=None)
+    if rank < 2:
+        raise BenchError("the draws' threshold sums do not span two components")
+    spread = [sigma * math.sqrt(2 * DEVICES) for sigma in device_sigma]
+    weights = [solution[k] * spread[k] for k in range(2)]
+    residual = float(numpy.sqrt(numpy.mean((matrix - basis @ solution) ** 2)))
     return [float(x) for x in weights[0]], [float(x) for x in weights[1]], residual
+
+
+def spread(offsets):
+    if len(offsets) < 2:
+        raise BenchError("too few threshold offsets")
+    return math.sqrt(sum(x * x for x in offsets) / (len(offsets) - 1))
 
 
 def draw_rows(values, pairs):
@@ -476,7 +523,8 @@ def run(env):
 
     # mismatch draws, each kept over the draw grid
     period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
-    draws, starts, steps = [], [], []
+    draws, starts, steps, sums = [], [], [], []
+    offsets = {"p": [], "n": []}
     for seed in DRAW_SEEDS:
         header = work / f"header_{seed}.sp"
         header.write_text(mismatch_header(header_text, seed))
@@ -485,7 +533,14 @@ def run(env):
             draws.append(dfdf)
             starts += start
             steps += step
-    weight_a, weight_b, residual = fit_components(draws)
+        deck_sums, deck_offsets = threshold_sums(values, PAIRS_PER_DECK)
+        sums += deck_sums
+        for kind in offsets:
+            offsets[kind] += deck_offsets[kind]
+    device_sigma = (spread(offsets["p"]), spread(offsets["n"]))
+    log(f"threshold spread of one device: pmos {1e3 * device_sigma[0]:.2f} mV, "
+        f"nmos {1e3 * device_sigma[1]:.2f} mV")
+    weight_a, weight_b, residual = fit_components(draws, sums, device_sigma)
     weight_a_coef = fit_surface(DRAW_GRID, weight_a, DRAW_TERMS)
     weight_b_coef = fit_surface(DRAW_GRID, weight_b, DRAW_TERMS)
     sigma = math.hypot(surface(weight_a_coef, *ENROL), surface(weight_b_coef, *ENROL))

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import puf_model  # noqa: E402
+from puf_model import BenchError, need  # noqa: E402
+
+SEED = 101
+CAPS = ("25p", "10p", "5p")
+
+
+def cap_seconds(cap):
+    if not cap.endswith("p"):
+        raise BenchError(f"step cap {cap!r} is not in ps")
+    return float(cap[:-1]) * 1e-12
+
+
+def step_changes(rows_by_cap):
+    """Largest |df/f| change (as a fraction) of each cap against the next finer one.
+
+    rows_by_cap maps a cap to its draws' df/f rows, every cap with the same shape. Returns
+    (cap, change) for every cap but the finest, coarsest first.
+    """
+    if len(rows_by_cap) < 2:
+        raise BenchError("need at least two caps")
+    caps = sorted(rows_by_cap, key=cap_seconds, reverse=True)
+    shape = [len(row) for row in rows_by_cap[caps[0]]]
+    for cap in caps:
+        rows = rows_by_cap[cap]
+        if not rows or [len(row) for row in rows] != shape:
+            raise BenchError(f"cap {cap}: rows do not match the other caps")
+    changes = []
+    for coarse, fine in zip(caps, caps[1:]):
+        worst = max(abs(a - b) for row_a, row_b in zip(rows_by_cap[coarse], rows_by_cap[fine])
+                    for a, b in zip(row_a, row_b))
+        changes.append((coarse, worst))
+    return changes
+
+
+def run(env):
+    work = Path(env["SIGNOFF_DIR"])
+    header_path = env["SIGNOFF_HEADER"]
+    netlist = env["SIGNOFF_NETLIST"]
+    puf_model.check_netlist(netlist)
+    header_text = Path(header_path).read_text()
+
+    # trim code and periods at the draw grid
+    points = [puf_model.ENROL] + [p for p in puf_model.DRAW_GRID if p != puf_model.ENROL]
+    ring = puf_model.run_deck(work, "ring", puf_model.ring_deck(header_path, netlist, points), "ring")
+    code = int(need(ring, ["trim_code"])[0])
+    periods = need(ring, [f"period{k}" for k in range(len(points))])
+    period_at = dict(zip(points, periods))
+
+    header = work / f"header_{SEED}.sp"
+    header.write_text(puf_model.mismatch_header(header_text, SEED))
+    rows_by_cap = {}
+    for cap in CAPS:
+        deck = puf_model.draw_deck(header, netlist, code, period_at, step_cap=cap)
+        values = puf_model.run_deck(work, f"draw_{cap}", deck, "draw")
+        rows_by_cap[cap] = [dfdf for dfdf, _, _ in puf_model.draw_rows(values, puf_model.PAIRS_PER_DECK)]
+        for pair, row in enumerate(rows_by_cap[cap]):
+            puf_model.log(f"cap {cap} pair {pair}: df/f % " + " ".join(f"{100 * x:+.4f}" for x in row))
+
+    for cap, change in step_changes(rows_by_cap):
+        print(f"change_{cap}_pct = {100 * change:.5f}")
+    print(f"draw_cap_ps = {cap_seconds(puf_model.DRAW_STEP_CAP) * 1e12:g}")
+
+
+def main():
+    try:
+        run(puf_model.environment())
+    except (BenchError, ValueError, OSError) as failure:
+        print(f"draw_step bench failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
