@@ -218,20 +218,21 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - sim powerdown
    * - Ones in the response
      - 32 instances, 2,048 bits, tt / ss_cold / ff_hot, model
-     - 50.34 / 50.05 / 49.90%
+     - 50.29 / 50.20 / 50.39%
      - sim puf_model
    * - Inter-chip Hamming distance
      - 496 instance pairs, tt / ss_cold / ff_hot, model
-     - 50.15 / 50.06 / 50.07%
+     - 50.04 / 50.01 / 50.05%
      - sim puf_model
    * - Bit error rate, no screening
      - against enrolment at 25 C and 1.8 V, worst of -40 to 125 C and 1.62
        to 1.98 V, tt / ss_cold / ff_hot, model, jitter from a .noise estimate
-     - 6.59 / 6.69 / 6.84%, over the specification's 5%
+     - 4.44 / 4.35 / 4.74%, worst at 125 C and 1.98 V; 64 instances
+       give 5.35% at tt, so the margin is within the sampling spread
      - sim puf_model
    * - Bit error rate, screened
      - at most 1/8 of the pairs masked, as above
-     - 3.60 / 3.02 / 4.00% (stretch target 2%)
+     - 1.93 / 1.77 / 2.10% (stretch target 2%, missed at ff_hot)
      - sim puf_model
    * - Comparison offset after trim
      - 8 mismatch samples, tt / ss_cold / ff_hot, model with extracted pump
@@ -255,13 +256,18 @@ The evaluating current does not include the controller, whose budget is
 50 uA. Its routed gate netlist from the stock flow is in the power-down
 figure.
 
-The two plots are made by ``make plots`` (tools/plots.py) from the values of
-``sim osc_tc`` at each corner, on the schematic. The corner name gives the
-process, and the legend the supply of each curve.
+The plots are made by ``make plots`` (tools/plots.py). The first two come
+from the values of osc_tc at each corner in the clean-clone CI run of
+commit 442b8fd, on the schematic. The third comes from the model logs of
+``sim puf_model`` at tt, ss_cold and ff_hot, and shows the bit error rate of
+the 32 instances at each temperature and supply, without screening. The
+corner name gives the process, and the legend the supply of each curve.
 
 .. image:: img/osc_freq_error.png
 
 .. image:: img/vbulk_window.png
+
+.. image:: img/ber.png
 
 Layout
 ------

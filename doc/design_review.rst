@@ -91,7 +91,9 @@ Review of the architecture
        is budgeted at 0.01% of f.
      - ``make pair_mc`` at tt: 0.37% sigma over 30 samples, one pair in 30
        changes sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before
-       noise. The model's statistics are not built yet.
+       noise. ``sim puf_model``: ber 4.44, 4.35 and 4.74% at tt, ss_cold and
+       ff_hot (model), worst at 125 C and 1.98 V, where the nmos share of a
+       pair's variance has grown from 17% to 30%.
 
 Cases from the second reading
 -----------------------------

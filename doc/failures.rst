@@ -219,3 +219,17 @@ Whole-circuit measures after a 20-minute run
    the save list left out, so every measure failed after the transient. The
    threshold now comes from a measure of the saved supply, and the run writes
    its saved signals to whole.raw so the measures can be redone from the file.
+
+Model draws at the whole bench's step cap
+   The puf_model bench ran its mismatch draws at the 25 ps cap that the whole
+   bench's convergence run supports for a 0.4% pair. Pairs near zero read up
+   to 0.17% off at single points, which the model took as drift, and ber read
+   5.7 to 6.1%. Fixed: the draws run at 10 ps, taken from the draw_step
+   convergence run.
+
+Model population from six draws
+   The two mismatch components were the leading singular vectors of the six
+   drawn pairs, so the model's 2,048 pairs had the covariance of those six.
+   ber read 6.6 to 6.8%. Fixed: each draw deck prints the threshold offset of
+   every loop device, the pmos and nmos sensitivities are fitted on the pairs'
+   threshold sums, and the spreads come from all drawn devices.

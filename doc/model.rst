@@ -25,11 +25,14 @@ The ring frequency is a surface over temperature and supply,
 ``v = VDD - 1.8 V``, i up to 3 and j up to 2. The process is the corner's.
 
 A pair's frequency difference is the sum of its devices' threshold offsets,
-each weighted by a sensitivity that moves with temperature and supply. Within
-one device type the sensitivities are nearly equal, so two components carry
-it: ``df/f = a w_a(T, V) + b w_b(T, V)``, with ``a`` and ``b`` unit normal
-draws of each pair, kept over every point. The weights are surfaces of the
-same form, i and j up to 2.
+each weighted by a sensitivity that moves with temperature and supply. The
+kit draws only a threshold offset for each device, and by the ring's symmetry
+every stage's pull-up has one sensitivity and every pull-down another, so two
+components carry it: ``df/f = a w_a(T, V) + b w_b(T, V)``. Here ``a`` is the
+pair's pmos threshold sum (ring b less ring a, 31 devices a ring) and ``b``
+its nmos sum, each over its spread, so both are unit normal draws of each
+pair, kept over every point. A weight is the sensitivity to the sum times
+that spread. The weights are surfaces of the same form, i and j up to 2.
 
 The PFD starts both rings together and integrates their phase difference.
 Over ``n = floor(f N_eval T_clk)`` cycles of ring A the pump delivers
@@ -65,7 +68,10 @@ parameter              simulation in the bench                        netlist
                        rings on VBulk and vbulk_gen, VBulk trimmed at
                        25 C by the production procedure, 15 points
 ``w_a``, ``w_b``       6 ring pairs from seeds 101 to 103, 2 pairs a   schematic
-                       deck, each kept over 9 points
+                       deck, each kept over 9 points at a 10 ps cap;
+                       the sensitivities by least squares on the
+                       pairs' threshold sums that the kit drew, the
+                       spreads from all 744 drawn loop devices
 ``s``                  first edges of those pairs at the mux outputs   schematic
 ``t_rst``, ``t_ov``    pfd with a and b rising together, pump as load  extracted
 ``Icp``, ``e(code)``   pump currents at vref at each code              extracted
@@ -100,32 +106,40 @@ model.
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit
 =================== ======= ======= ======= =========
-ones_pct            50.34   50.05   49.90   45 to 55
-hd_inter_pct        50.15   50.06   50.07   45 to 55
-ber_pct             6.59    6.69    6.84    5
-ber_screened_pct    3.60    3.02    4.00    2
+ones_pct            50.29   50.20   50.39   45 to 55
+hd_inter_pct        50.04   50.01   50.05   45 to 55
+ber_pct             4.44    4.35    4.74    5
+ber_screened_pct    1.93    1.77    2.10    2
 freq_agree_pct      0.060   0.065   0.160   2
-masked_pct          8.98    9.18    9.47
-pair sigma (%)      0.435   0.442   0.453
-two-component
-residual (% rms)    0.029   0.020   0.040
-start_cycles        0.886   0.878   0.862
-reset pulse (ps)    1298    2072    972
-trim overlap (ns)   5.93    8.97    4.60
+masked_pct          8.84    8.79    9.18
+pair sigma (%)      0.448   0.453   0.441
+sum residual (%)    0.013   0.013   0.013
+start_cycles        0.893   0.891   0.894
+reset pulse (ps)    1290    2071    964
+trim overlap (ns)   5.94    8.99    4.60
 icp (uA)            10.13   7.59    12.93
 latch sigma (mV)    1.84    2.77    1.84
 jitter_period_ps    11.5    5.7     13.0
-CPU minutes         7.5     8.4     7.6
+CPU minutes         10      12      10
 =================== ======= ======= ======= =========
 
-The bit error rate misses its row at every corner. The worst points are
--40 C at 1.8 V (tt, ff_hot) and 85 C at 1.98 V (ss_cold). At the enrolment
-point itself, where only the jitter estimate acts, it reads 1.5%. The draws'
-df/f is measured over three ring periods, and the part of it that two
-components do not explain (0.02 to 0.04% rms) is partly in the fitted
-weights, which then turn more between points than the devices do. The
-figure is therefore an upper estimate until the draws are measured over
-longer windows.
+The bit error rate meets its row at every corner, with its worst point at
+125 C and 1.98 V. At the enrolment point itself, where only the jitter
+estimate acts, it reads 0.6 to 1.5%. The drawn threshold spread of one loop
+device is 10.3 mV for the pmos and 12.3 mV for the nmos (the kit scales a
+short nmos's offset up). The nmos carries 16 to 18% of a pair's variance at
+25 C and 1.8 V and 29 to 32% at 125 C and 1.98 V, where the forward bias has
+made the pull-up stronger, so the two weights turn by 9 to 10 degrees
+between these points. That turn sets the bit error rate, about 5% by itself
+for a turn of 9 degrees. 2,048 bits give the rate a sampling spread of about
+0.5%, so the margin to the row is within two sampling spreads. The screened
+rate misses the stretch row at ff_hot.
+
+Two earlier forms of this bench read higher. At the 25 ps cap of the whole
+bench the draws' df/f was off by up to 0.17% (see the step convergence
+record), and the model gave 5.7 to 6.1%. Before that the components were the
+two leading singular vectors of the six draws, so the model's population had
+the six draws' covariance and not the kit's, and it gave 6.6 to 6.8%.
 
 The pump bench's ``model_offset_pct`` is the same offset equation on that
 bench's own sample: residual mismatch at vref at the found code, icp there,

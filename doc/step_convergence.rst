@@ -68,10 +68,46 @@ signoff/cunora.toml trim_charge --corner ss_cold --samples 2``) the null code
 moved by 0.3 LSB from 100 ps to 50 ps and by at most 0.9 LSB from 50 ps to
 25 ps, against 0.57 to 0.61 fC a code.
 
+Mismatch draws of the model
+---------------------------
+
+``tools/draw_step.py`` runs the ``puf_model`` bench's draw deck of seed 101
+(two ring pairs with mismatch, each over the nine points of the draw grid) at
+25, 10 and 5 ps and prints the largest change of a pair's df/f against the
+next finer cap. Schematic, ``make draw_step`` (``signoff sim
+signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 25 ps against 10 ps
+     - 0.131%
+     - 0.046%
+     - 0.170%
+   * - 10 ps against 5 ps
+     - 0.0032%
+     - 0.0018%
+     - 0.0031%
+
+The model's bit error rate turns on pairs whose df/f is near zero, so an
+error of 0.1% in one pair at one point reads as drift. At 25 ps one pair at
+-40 C and 1.98 V read +0.12% where it holds -0.008% at 10 ps and 5 ps. In
+variants of the deck run by hand and not committed, the 25 ps reading stayed
+with that pair alone, with each of its rings alone, and with 40 pF or 200 pF
+on VBulk instead of 8 pF, so neither the other rings nor the bias couple it. The draw
+decks therefore run at 10 ps, within 0.0032% of 5 ps. A lone ring's frequency
+changes by 0.1% between these caps, well inside the model's 2% agreement
+row, so the ring deck keeps 25 ps.
+
 Other benches
 -------------
 
 ``pair_mc`` and the ring runs of ``osc_tc`` and ``startup`` cap the step at
-20 ps, below the 25 ps that the pair run supports. ``pfd_clear`` runs at
+20 ps, below the 25 ps that the pair run supports. The drift figures of
+``pair_mc`` were not rerun at 10 ps and can carry the error found above. ``pfd_clear`` runs at
 10 ps and again at 5 ps in every run, and prints the change of its charge
 figures as ``step_change_pct`` (0.02% at tt).

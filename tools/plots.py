@@ -1,4 +1,5 @@
-"""Datasheet plots from a signoff run's values.csv: drift and forward bias against temperature."""
+"""Datasheet plots from a signoff run: drift and forward bias against temperature, and the
+model's bit error rate."""
 import csv
 import re
 import sys
@@ -6,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WHERE = re.compile(r"^(\w+) temp=(-?[\d.]+) vdd=([\d.]+)$")
+POINT = re.compile(r"^point \d+: temp = (\S+), vdd = (\S+), ber = (\S+), ber_screened = (\S+)$")
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def read_points(path, row):
@@ -23,6 +26,25 @@ def read_points(path, row):
             points.setdefault((corner, vdd), []).append((temp, value))
     if not points:
         raise ValueError(f"no values of {row} in {path}")
+    for series in points.values():
+        series.sort()
+    return points
+
+
+def read_ber(path, corner):
+    """{(corner, vdd): [(temp, ber), ...]} from the puf_model bench's model log; raises on a
+    garbled point line or a log without points."""
+    points = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT.match(line.strip())
+        if not match:
+            raise ValueError(f"unparsed point line {line!r} in {path}")
+        temp, vdd, ber = (float(match.group(k)) for k in (1, 2, 3))
+        points.setdefault((corner, vdd), []).append((temp, ber))
+    if not points:
+        raise ValueError(f"no point lines in {path}")
     for series in points.values():
         series.sort()
     return points
@@ -48,12 +70,18 @@ def plot(points, ylabel, title, limit_lines, out):
 
 def main(argv):
     values = Path(argv[0]) if argv else ROOT / "build/signoff/cunora/spec/values.csv"
+    model_runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/cunora/spec/puf_model"
     out_dir = ROOT / "doc" / "img"
     out_dir.mkdir(parents=True, exist_ok=True)
     plot(read_points(values, "osc_freq_error"), "|f - f(25 C)| / f(25 C) (%)",
          "ring drift after the production trim (schematic, osc_tc)", [6], out_dir / "osc_freq_error.png")
     plot(read_points(values, "vbulk_window"), "fbb = VDD - VBulk (V)",
          "well forward bias at the trimmed code (schematic, osc_tc)", [0, 0.4], out_dir / "vbulk_window.png")
+    ber = {}
+    for corner in CORNERS:
+        ber.update(read_ber(model_runs / corner / "model.log", corner))
+    plot(ber, "bit error rate against enrolment (%)",
+         "response bit error rate, 32 instances (model, puf_model)", [5], out_dir / "ber.png")
 
 
 if __name__ == "__main__":

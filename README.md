@@ -59,10 +59,10 @@ the machine. The flow was changed after it, and idd_pd now comes from
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
 | osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
 | offset_trimmed | 0.1% | 0.0042% (tt), 0.0129% (ss_cold), 0.0027% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
-| ones | 45 to 55% | 50.34 / 50.05 / 49.90% (model) | tt / ss_cold / ff_hot | sim puf_model |
-| hd_inter | 45 to 55% | 50.15 / 50.06 / 50.07% (model) | tt / ss_cold / ff_hot | sim puf_model |
-| ber | 5% | **unmet**, 6.59 / 6.69 / 6.84% (model, jitter from a .noise estimate) | worst of -40 to 125 C, 1.62 to 1.98 V | sim puf_model |
-| ber_screened (stretch) | 2% | unmet, 3.60 / 3.02 / 4.00% (model) | as ber | sim puf_model |
+| ones | 45 to 55% | 50.29 / 50.20 / 50.39% (model) | tt / ss_cold / ff_hot | sim puf_model |
+| hd_inter | 45 to 55% | 50.04 / 50.01 / 50.05% (model) | tt / ss_cold / ff_hot | sim puf_model |
+| ber | 5% | 4.44 / 4.35 / 4.74% (model, jitter from a .noise estimate); met at the row's 32 instances, but 64 instances give 5.35% at tt, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | sim puf_model |
+| ber_screened (stretch) | 2% | unmet, 1.93 / 1.77 / 2.10% (model) | as ber | sim puf_model |
 | model_freq_agree | 2% | 0.060 / 0.065 / 0.160% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | sim puf_model |
 | logic_bench | 0 failures | 0 | tt | sim logic |
 | logic_reset | 0 unknowns | 0 | tt | sim logic |
@@ -108,6 +108,11 @@ clk held low, after rst_n with clk running, and at eleven points while pd is
 high. The planted fault `tests/faults/ctrl_trim_bit_sense.patch` inverts the
 sense of the trim decision and gives 5 failures (trim code 0 instead of 9).
 
+The planted circuit fault `tests/faults/ro_nmos_length.patch` leaves the ring
+stage's nmos at the kit's minimum length. The model's bit error rate then
+reads 6.93, 6.88 and 7.37% at tt, ss_cold and ff_hot (`sim puf_model` on a
+patched copy), against 4.44, 4.35 and 4.74% on the design.
+
 The flow script (`flow/flow.py`) runs the stock flow in `$FLOW_HOME` on
 sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
 0.1 ns and the 5% derate in `flow/ctrl.sdc`. It then times the routed design
@@ -149,6 +154,7 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 | `make ring_sweep` | the ring sweep, recorded in `doc/ring_sweep.rst` |
 | `make layout` | draws pfd, cp and latch in Magic into `build/layout/` |
 | `make pair_mc` | 30 mismatch samples of a ring pair at tt, ss_cold and ff_hot (spread and drift of each pair) |
+| `make draw_step` | step convergence of the puf_model bench's mismatch draws at tt, ss_cold and ff_hot, recorded in `doc/step_convergence.rst` |
 | `make crossings` | the block benches at the four corners where the ranges cross, recorded in `doc/crossings.rst` |
 | `make array_address_full` | all 64 pair addresses on the full array at tt |
 | `make plots` | the datasheet plots from the last signoff run |
@@ -169,12 +175,12 @@ CPU-minutes, for the aim of 30 minutes.
 | powerdown | 3, two at a time (8 GB each) | 6.6 min; 7.0 min at ff_hot with the controller's gates | 21 | 30 |
 | startup | 3 | 3.4 min | 10 | 20 |
 | array_address | 1 | 9.8 min | 10 | 20 |
-| load_check, pfd_clear, the three drawn blocks' rows and the two faults | about 30 | under 1 min | 10 | 5 to 10 |
+| load_check, pfd_clear, the three drawn blocks' rows and the faults of load_check and the layout | about 30 | under 1 min | 10 | 5 to 10 |
 | flow | 1 | 1.9 min wall, 2.2 CPU-minutes (2 threads) | 3 | 10 |
 | logic | 1, and once more for its fault | 3 s | under 1 | 2 |
-| puf_model | 3 | 7.5 min at tt, 8.4 at ss_cold, 7.6 at ff_hot, one core | 24 | 20 |
+| puf_model | 3, and 3 more for its fault | 10 min at tt, 12 at ss_cold, 10 at ff_hot, one core (draws at a 10 ps cap) | 64 | 20 |
 
-The sum is about 535 CPU-minutes, over twice the budget. The clean-clone CI run
+The sum is about 575 CPU-minutes, over twice the budget. The clean-clone CI run
 took 97 minutes: signoff runs the benches in the order of the locked rows, so
 the 24 pump runs (about 15 minutes each under full load) came before the three
 whole runs, which then ran 37 minutes at the end. The pump bench is most of it: its step cap holds for the
