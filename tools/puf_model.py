@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -525,10 +526,15 @@ def run(env):
     period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
     draws, starts, steps, sums = [], [], [], []
     offsets = {"p": [], "n": []}
-    for seed in DRAW_SEEDS:
+    # the three decks run side by side, one ngspice thread each, to keep the bench's wall time
+    def draw(seed):
         header = work / f"header_{seed}.sp"
         header.write_text(mismatch_header(header_text, seed))
-        values = run_deck(work, f"draw_{seed}", draw_deck(header, netlist, code, period_at), "draw")
+        return run_deck(work, f"draw_{seed}", draw_deck(header, netlist, code, period_at), "draw")
+
+    with ThreadPoolExecutor(len(DRAW_SEEDS)) as pool:
+        deck_values = list(pool.map(draw, DRAW_SEEDS))
+    for values in deck_values:
         for dfdf, start, step in draw_rows(values, PAIRS_PER_DECK):
             draws.append(dfdf)
             starts += start

@@ -178,7 +178,7 @@ CPU-minutes, for the aim of 30 minutes.
 | load_check, pfd_clear, the three drawn blocks' rows and the faults of load_check and the layout | about 30 | under 1 min | 10 | 5 to 10 |
 | flow | 1 | 1.9 min wall, 2.2 CPU-minutes (2 threads) | 3 | 10 |
 | logic | 1, and once more for its fault | 3 s | under 1 | 2 |
-| puf_model | 3, and 3 more for its fault | 10 min at tt, 12 at ss_cold, 10 at ff_hot, one core (draws at a 10 ps cap) | 64 | 20 |
+| puf_model | 3, and 3 more for its fault | 10 to 12 CPU-minutes (draws at a 10 ps cap); 6 min wall at ff_hot with the three draw decks side by side | 66 | 20 |
 
 The sum is about 575 CPU-minutes, over twice the budget. The clean-clone CI run
 took 97 minutes: signoff runs the benches in the order of the locked rows, so
