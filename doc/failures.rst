@@ -233,3 +233,16 @@ Model population from six draws
    ber read 6.6 to 6.8%. Fixed: each draw deck prints the threshold offset of
    every loop device, the pmos and nmos sensitivities are fitted on the pairs'
    threshold sums, and the spreads come from all drawn devices.
+
+Pump dc sweeps hung after the trim search
+   In the clean-clone CI run of commit a5fc307 the pump bench at ff_hot,
+   sample 5, finished its trim search and its first 15 dc sweeps, then hung
+   in the down-current sweep of code 7 until the 40-minute limit, and
+   offset_trimmed had no value. The same bench had finished in the earlier
+   CI runs, and the same deck rerun by hand on a quiet machine finished, so
+   the hang depends on more than the deck. Its cause in the co-simulation or
+   in the solver was not found. The same sweeps run in a fresh ngspice
+   process gave the same currents to the last digit. Fixed: the dc sweeps
+   run in their own process (pump_dc.sp). With the split, ``sim pump
+   --corner ff_hot --samples 2`` gives the CI run's figures for samples 1
+   and 2 unchanged (codes 7 and 10, 0.5963% and 1.1085%).

@@ -79,6 +79,13 @@ def test_render():
         pump_bench.render("a {{X}}", {"X": 3, "Z": 4})
 
 
+def test_split_deck_garbled():
+    with pytest.raises(BenchError):
+        pump_bench.split_deck("title\n.control\n* trim search\ntran 1n 2n\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        pump_bench.split_deck("title\n" + pump_bench.DC_MARK + "\n.end\n")
+
+
 def test_template_fills():
     text = pump_bench.TEMPLATE.read_text()
     deck = pump_bench.render(text, {
@@ -265,7 +272,10 @@ def test_run_known(tmp_path, monkeypatch):
     result, work = fake_run(tmp_path, monkeypatch, finished_output(tmp_path))
     assert result["trimmed_code"] == 9
     assert result["match_trimmed_pct"] == pytest.approx(0.01 / 1.005 * 100, rel=1e-6)
-    assert "dc vforce" in (work / "pump.sp").read_text()
+    trim_deck, dc_deck = (work / "pump.sp").read_text(), (work / "pump_dc.sp").read_text()
+    assert "dc vforce" in dc_deck and "dc vforce" not in trim_deck
+    assert "tran 0.1n" in trim_deck and "tran 0.1n" not in dc_deck
+    assert trim_deck.split(".control")[0] == dc_deck.split(".control")[0]
 
     # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
     assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)

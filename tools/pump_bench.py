@@ -14,6 +14,7 @@ import pump_match  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
 COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
+DC_MARK = "* controller and pfd lifted off the pump"
 CELLS = ["pfd", "cp", "latch", "mux2", "ro", "ro_load", "vbulk_gen"]
 LEVELS_ABOVE = ["mux64.sp", "array.sp"]
 REDUCED_ARRAY = ROOT / "benches" / "lib" / "array_trim.sp"
@@ -294,6 +295,35 @@ def includes(netlist):
     return "\n".join(lines)
 
 
+def split_deck(deck):
+    """(trim deck, dc deck) from one rendered deck, both with its netlist.
+
+    The dc sweeps run in a process of their own. In one CI run the dc sweeps that followed the
+    co-simulated trim hung for 40 minutes at one code, while the same sweeps in a fresh process
+    gave the same currents to the last digit.
+    """
+    head, found, control = deck.partition(".control\n")
+    setup, found_trim, rest = control.partition("* trim search\n")
+    trim, found_dc, sweeps = rest.partition(DC_MARK)
+    if not (found and found_trim and found_dc):
+        raise BenchError("the pump deck lacks its .control, trim search or dc part")
+    trim_deck = head + ".control\n" + setup + "* trim search\n" + trim + ".endc\n.end\n"
+    dc_deck = head + ".control\n" + setup + DC_MARK + sweeps
+    return trim_deck, dc_deck
+
+
+def run_ngspice(work, name, deck):
+    """Runs one deck in work; raises on an exit code or a failure line; returns its values."""
+    (work / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {name}.log")
+    check_log(output)
+    return parse_values(output)
+
+
 def run(env, skew_ff=0.0):
     corner = env["SIGNOFF_CORNER"]
     if corner not in CORNERS:
@@ -317,16 +347,9 @@ def run(env, skew_ff=0.0):
     })
     for stale in list(work.glob("up_*.txt")) + list(work.glob("dn_*.txt")):
         stale.unlink()
-    (work / "pump.sp").write_text(deck)
-
-    done = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=work, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (work / "pump.log").write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see pump.log")
-    check_log(output)
-    values = parse_values(output)
-    need(values, ["sweeps"])
+    trim_deck, dc_deck = split_deck(deck)
+    values = run_ngspice(work, "pump", trim_deck)
+    need(run_ngspice(work, "pump_dc", dc_deck), ["sweeps"])
 
     tables = {code: join_sweeps(read_sweep(work / f"up_{code}.txt"),
                                 read_sweep(work / f"dn_{code}.txt")) for code in CODES}
