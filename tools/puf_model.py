@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from pump_bench import BenchError, check_log, need, parse_values  # noqa: E402
+from pump_bench import BenchError, need, parse_values, run_deck  # noqa: E402
 
 CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
 MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
@@ -182,12 +182,16 @@ def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP):
     # threshold offsets that the kit drew for each loop device
     for ring in rings:
         for kind, device in loop_devices():
-            name = f"{ring}_{kind}_{device.replace('.', '_')}"
+            name = threshold_name(ring, kind, device)
             model = "pfet" if kind == "p" else "nfet"
-            lines += [f"let v{name} = @m.x{ring}.{device}.msky130_fd_pr__{model}_01v8[delvto]",
-                      f"echo \"draw: vt_{name} = $&v{name}\""]
+            lines += [f"let {name} = @m.x{ring}.{device}.msky130_fd_pr__{model}_01v8[delvto]",
+                      f"echo \"draw: {name} = $&{name}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def threshold_name(ring, kind, device):
+    return f"vt_{ring}_{kind}_{device.replace('.', '_')}"
 
 
 def loop_devices():
@@ -283,18 +287,6 @@ def noise_deck(header, netlist, vdd, fbb, freq):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(work, name, text, tag):
-    """Runs one deck in work; raises on an exit code or an ngspice failure; returns its tagged values."""
-    (work / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
-    check_log(output)
-    return parse_values(output, tag)
-
-
 def basis_row(temp, vdd, terms=None):
     t = (temp - 25) / 100
     v = vdd - 1.8
@@ -328,7 +320,7 @@ def threshold_sums(values, pairs):
         total = {"p": 0.0, "n": 0.0}
         for side, sign in (("a", -1.0), ("b", 1.0)):
             for kind, device in loop_devices():
-                value = need(values, [f"vt_{side}{pair}_{kind}_{device.replace('.', '_')}"])[0]
+                value = need(values, [threshold_name(f"{side}{pair}", kind, device)])[0]
                 total[kind] += sign * value
                 offsets[kind].append(value)
         sums.append((total["p"], total["n"]))

@@ -273,7 +273,7 @@ def reset_pulse(env, work):
     """The pfd's reset pulse in evaluation, from the puf_model bench's pfd deck on this sample."""
     import puf_model
     deck = puf_model.pfd_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
-    return need(puf_model.run_deck(work, "pfd", deck, "pfd"), ["reset_s"])[0]
+    return need(run_deck(work, "pfd", deck, "pfd"), ["reset_s"])[0]
 
 
 def environment():
@@ -312,16 +312,16 @@ def split_deck(deck):
     return trim_deck, dc_deck
 
 
-def run_ngspice(work, name, deck):
-    """Runs one deck in work; raises on an exit code or a failure line; returns its values."""
-    (work / f"{name}.sp").write_text(deck)
+def run_deck(work, name, text, tag="pump"):
+    """Runs one deck in work; raises on an exit code or an ngspice failure; returns its tagged values."""
+    (work / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (work / f"{name}.log").write_text(output)
     if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {name}.log")
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}, see {name}.log")
     check_log(output)
-    return parse_values(output)
+    return parse_values(output, tag)
 
 
 def run(env, skew_ff=0.0):
@@ -348,8 +348,8 @@ def run(env, skew_ff=0.0):
     for stale in list(work.glob("up_*.txt")) + list(work.glob("dn_*.txt")):
         stale.unlink()
     trim_deck, dc_deck = split_deck(deck)
-    values = run_ngspice(work, "pump", trim_deck)
-    need(run_ngspice(work, "pump_dc", dc_deck), ["sweeps"])
+    values = run_deck(work, "pump", trim_deck)
+    need(run_deck(work, "pump_dc", dc_deck), ["sweeps"])
 
     tables = {code: join_sweeps(read_sweep(work / f"up_{code}.txt"),
                                 read_sweep(work / f"dn_{code}.txt")) for code in CODES}
