@@ -2,7 +2,7 @@
 
 module ctrl #(
   parameter int T_WAKE = 100,
-  parameter int N_TRIM = 32,
+  parameter int N_TRIM = 16,
   parameter int N_EVAL = 64,
   parameter int N_CLEAR = 4
 ) (

@@ -20,7 +20,7 @@ def records(mismatch=0.0, weight_a=(0.004,), weight_b=(0.0,), jitter=0.0, thresh
     base = [("clk_period_s", 0, 20e-9), ("vdd_v", 0, 1.8), ("vref_v", 0, 0.9), ("icp_a", 0, 10e-6),
             ("cint_f", 0, 0.34e-12), ("reset_pulse_s", 0, 1e-9), ("trim_overlap_s", 0, 5e-9),
             ("start_cycles", 0, 0.5), ("latch_sigma_v", 0, 0.0), ("jitter_period_s", 0, jitter),
-            ("screen_threshold_v", 0, threshold), ("eval_clk", 0, 64), ("trim_clk", 0, 32),
+            ("screen_threshold_v", 0, threshold), ("eval_clk", 0, 64), ("trim_clk", 0, 16),
             ("screen_clk", 0, 8), ("instances", 0, 32), ("seed", 0, 7), ("enrol_point", 0, 7)]
     base += [("pump_mismatch", c, mismatch) for c in range(16)]
     base += [("freq_coef", n, 65e6 if n == 0 else 0.0) for n in range(12)]

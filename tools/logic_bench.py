@@ -15,7 +15,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-N_TRIM = 32
+N_TRIM = 16
 N_EVAL = 64
 CODES = 16
 PAIRS = 64

@@ -44,7 +44,7 @@ FBB_TARGET = 0.18
 # product timing
 CLK_PERIOD = 20e-9
 N_EVAL = 64
-N_TRIM = 32
+N_TRIM = 16
 N_SCREEN = 8
 CINT = 0.34e-12
 VREF = 0.9

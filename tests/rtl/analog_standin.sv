@@ -4,7 +4,7 @@
 // gets the wrong answer and a protocol error, so the testbench cannot pass on
 // the response alone.
 module analog_standin #(
-  parameter int N_TRIM = 32,
+  parameter int N_TRIM = 16,
   parameter int N_EVAL = 64
 ) (
   input  logic        clk,

@@ -3,7 +3,7 @@
 module ctrl_tb;
 
   localparam int T_WAKE = 100;
-  localparam int N_TRIM = 32;
+  localparam int N_TRIM = 16;
   localparam int N_EVAL = 64;
   localparam int N_CLEAR = 4;
   localparam int RELEASE_CLOCKS = 2;
