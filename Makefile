@@ -34,10 +34,22 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
+# the drawn cells' configurations run beside cunora's, which sets the length of the run
+CELL_CONFIGS := $(filter-out signoff/cunora.toml,$(RUN_CONFIGS))
+
 signoff: rtl layout
-	@status=0; for config in $(RUN_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j 1 --out build/signoff/$$name $$config > build/logs/signoff_$$name.log 2>&1 & \
+	  pids="$$pids $$!:$$name"; \
+	done; \
+	echo "== signoff run signoff/cunora.toml"; \
+	signoff run signoff/cunora.toml || status=1; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run signoff/$$name.toml"; cat build/logs/signoff_$$name.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
