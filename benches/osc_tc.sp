@@ -39,6 +39,7 @@ btemp tsense 0 v=temper
 .control
 set num_threads=1
 option itl1=500
+option klu
 set target = 0.18
 op
 let t_row = v(tsense)

@@ -41,6 +41,7 @@ vvb0 vb0 0 0
 .control
 set num_threads=1
 option itl1=500
+option klu
 save i(vdd) i(vctrl) v(vbulk) v(vdd) v(cp_rst) v(en0) v(ready)
 tran 1n 300n uic
 meas tran i_pd avg i(vdd) from=200n to=300n
