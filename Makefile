@@ -43,7 +43,7 @@ signoff: rtl layout
 	exit $$status
 
 # whole circuit at the typical corner
-demo: rtl
+demo: rtl layout
 	signoff sim signoff/cunora.toml whole --corner tt
 
 # recorded sweeps, outside CI
@@ -51,7 +51,7 @@ ring_sweep:
 	$(PYTHON) tools/ring_sweep.py
 
 pair_mc:
-	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/pair_mc
+	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 --at vdd=1.8 -j 4 --out build/pair_mc
 
 draw_step:
 	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step

@@ -236,14 +236,19 @@ set dp {vdd vdd vdd}
 
 set rows {}
 
-# nmos sources and the reference units they mirror
+# nmos sources and the reference units they mirror, in two fingers each
+# every unit is centred on the down pair, so a gradient along the row leaves the ratios alone
 lappend rows [list n [list \
-    [list dmy n 4 2 N $dn {t t u}] \
-    [list nd1 n 4 2 N {vss nc vbn} {t u u}] \
-    [list nrs n 4 2 N {vss nr vbn} {t u u}] \
-    [list nps n 4 2 N {vss np vbn} {t u u}] \
-    [list nd2 n 4 2 N {vss nc vbn} {t u u}] \
-    [list dmy n 4 2 N $dn {t t u}]]]
+    [list dmy n 2 2 N $dn {t t u}] \
+    [list nd1a n 2 2 N {vss nc vbn} {t u u}] \
+    [list nrsa n 2 2 N {vss nr vbn} {t u u}] \
+    [list nd2a n 2 2 N {vss nc vbn} {t u u}] \
+    [list npsa n 2 2 N {vss np vbn} {t u u}] \
+    [list npsb n 2 2 N {vss np vbn} {t u u}] \
+    [list nd2b n 2 2 N {vss nc vbn} {t u u}] \
+    [list nrsb n 2 2 N {vss nr vbn} {t u u}] \
+    [list nd1b n 2 2 N {vss nc vbn} {t u u}] \
+    [list dmy n 2 2 N $dn {t t u}]]]
 
 # nmos cascodes
 lappend rows [list n [list \
