@@ -1,59 +1,119 @@
-latch tran: offset from a slow ramp, then decision time at +-5 mv
-.param ramp=1
-.param trip=0
-.param span=0.04
-.param tramp=805n
+latch tran: trip point with the macro's input loading, then decision time at +-5 mv
+.param delta=0
+.param qinit=0
 
 xdut inp inn clk q vdd 0 latch
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* clock, rising edges at 2 ns + k 5 ns
-vclk sclk 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
+* strobe and pump reset from the controller's flops
+* the reset falls, the window runs 40 ns, then the clock is high for one clk as the reset rises
+vclk sclk 0 pulse(0 {vdd} 50n 100p 100p 20n 200n)
 rclk sclk clk 1k
+vrst srst 0 pulse({vdd} 0 10n 100p 100p 60n 200n)
+rrst srst rst 1k
 
-* reference side
+* plus input: the pump's integrating cap, set through a copy of its reset pass gate
+* the minimum pass gate barely conducts near mid-supply at ss_cold, so every strobe starts
+* from the operating point with the level already on the cap
+vlevel slevel 0 {0.9+delta}
+rlevel slevel level 1k
+clevel level 0 10p
+xrsp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrsn rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassn inp rst level 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassp inp rstb level vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcint inp 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* output latch state before the strobe
+.ic v(q)={qinit*vdd}
+
+* minus input: the reference pin
 vref sref 0 0.9
-rinn sref inn 1k
-
-* input side: ramp of +-span, or steps of -5, +5, -5 mv about the trip point
-vcm scm 0 pwl(0 {0.9-span*ramp} {tramp} {0.9+span*ramp})
-vstep sinp scm pwl(0 {(trip-5m)*(1-ramp)} 5n {(trip-5m)*(1-ramp)} 5.1n {(trip+5m)*(1-ramp)} 10n {(trip+5m)*(1-ramp)} 10.1n {(trip-5m)*(1-ramp)})
-rinp sinp inp 1k
+rref sref inn 1k
+cref inn 0 10p
 
 * next stage, a logic input
 xlp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xln qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* meter for the integrating cap at the corner
+vmeter meter 0 dc 0 ac 1
+xcmeter meter 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
 .control
 set num_threads=1
+save v(q) v(clk) v(half) v(inp)
 
-* offset: the ramp value half a clock before the first edge that sets q
-* the search starts after the first edge because the operating point leaves q anywhere
-tran 5p 805n
-meas tran tq when v(q)=v(half) rise=1 from=4n
-let edge = 2n + floor((tq - 2n) / 5n) * 5n
-let offset_mv = (-0.04 + 0.08 * (edge - 2.5n) / 805n) * 1000
-let trip_v = offset_mv / 1000
+* trip point: bisection on the level, one strobe from the operating point each
+* q is read near the end of the strobe, after the decision and before the reset returns
+set low = -0.06
+set high = 0.06
+repeat 13
+  let mid = ($low + $high) / 2
+  alterparam delta = $&mid
+  reset
+  tran 5p 69n
+  meas tran qend find v(q) at=69n
+  meas tran hv find v(half) at=69n
+  if qend > hv
+    set high = "$&mid"
+  else
+    set low = "$&mid"
+  end
+  destroy all
+end
+let trip_v = ($low + $high) / 2
+let above = trip_v + 5m
+let below = trip_v - 5m
+set above = "$&above"
+set below = "$&below"
+let offset_mv = trip_v * 1000
+let bracket_mv = ($high - $low) * 1000
 echo "offset_mv = $&offset_mv"
+echo "bracket_mv = $&bracket_mv"
 
-* decision time about the trip point
-alterparam ramp=0
-alterparam trip=$&trip_v
+* decision time at 5 mv either side of the trip point, q set the other way before the strobe
+alterparam delta = $above
+alterparam qinit = 0
 reset
-tran 2p 16n
-meas tran tc1 when v(clk)=v(half) rise=2
-meas tran tq1 when v(q)=v(half) rise=1 from=7n
-meas tran tc2 when v(clk)=v(half) rise=3
-meas tran tq2 when v(q)=v(half) fall=1 from=12n
-meas tran qhi find v(q) at=11n
-meas tran qlo find v(q) at=16n
-let t_rise = (tq1 - tc1) * 1e9
-let t_fall = (tq2 - tc2) * 1e9
-let t_decide_ns = max(t_rise, t_fall)
-meas tran hv find v(half) at=16n
-let sign_errors = (qhi lt hv) + (qlo gt hv)
+tran 2p 69n
+meas tran tc when v(clk)=v(half) rise=1
+meas tran tq when v(q)=v(half) rise=1
+meas tran qhi find v(q) at=69n
+meas tran hv find v(half) at=69n
+meas tran v_before find v(inp) at=49n
+meas tran v_low min v(inp) from=50n to=69n
+let t_rise = (tq - tc) * 1e9
+let kickback_mv = (v_before - v_low) * 1000
+let high_errors = qhi lt hv
+set t_rise = "$&t_rise"
+set kickback = "$&kickback_mv"
+set high_errors = "$&high_errors"
+destroy all
+
+alterparam delta = $below
+alterparam qinit = 1
+reset
+tran 2p 69n
+meas tran tc when v(clk)=v(half) rise=1
+meas tran tq when v(q)=v(half) fall=1
+meas tran qlo find v(q) at=69n
+meas tran hv find v(half) at=69n
+let t_fall = (tq - tc) * 1e9
+let t_decide_ns = max($t_rise, t_fall)
+let sign_errors = $high_errors + (qlo gt hv)
+let kickback_mv = $kickback
+echo "t_rise_ns = $t_rise"
+echo "t_fall_ns = $&t_fall"
 echo "t_decide_ns = $&t_decide_ns"
 echo "sign_errors = $&sign_errors"
+echo "kickback_mv = $&kickback_mv"
+destroy all
+
+* integrating cap from its admittance at 1 mhz
+ac lin 1 1meg 1meg
+let cint_ff = -imag(i(vmeter)) / (2 * pi * 1e6) * 1e15
+echo "cint_ff = $&cint_ff"
 .endc
 .end
