@@ -84,6 +84,7 @@ module puf_stats;
     require(path, "reset_pulse_s", 1);
     require(path, "trim_overlap_s", 1);
     require(path, "start_cycles", 1);
+    require(path, "latch_offset_v", 1);
     require(path, "latch_sigma_v", 1);
     require(path, "jitter_period_s", 1);
     require(path, "screen_threshold_v", 1);
@@ -116,7 +117,7 @@ module puf_stats;
         comp_a[m][p] = gauss();
         comp_b[m][p] = gauss();
       end
-      vos[m] = latch_sigma_v * gauss();
+      vos[m] = latch_offset_v + latch_sigma_v * gauss();
       code[m] = trim_search(freq, vos[m]);
       residual[m] = pump_mismatch[code[m]];
     end

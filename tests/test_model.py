@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import sys
@@ -15,11 +16,11 @@ POINTS = [(t, v) for v in (1.62, 1.8, 1.98) for t in (-40, 0, 25, 85, 125)]
 EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
 
 
-def records(mismatch=0.0, weight_a=(0.004,), weight_b=(0.0,), jitter=0.0, threshold=0.0):
+def records(mismatch=0.0, weight_a=(0.004,), weight_b=(0.0,), jitter=0.0, threshold=0.0, latch_offset=0.0):
     """A flat 65 mhz ring, weights as basis coefficients, the pump's residual the same at every code."""
     base = [("clk_period_s", 0, 20e-9), ("vdd_v", 0, 1.8), ("vref_v", 0, 0.9), ("icp_a", 0, 10e-6),
             ("cint_f", 0, 0.34e-12), ("reset_pulse_s", 0, 1e-9), ("trim_overlap_s", 0, 5e-9),
-            ("start_cycles", 0, 0.5), ("latch_sigma_v", 0, 0.0), ("jitter_period_s", 0, jitter),
+            ("start_cycles", 0, 0.5), ("latch_offset_v", 0, latch_offset), ("latch_sigma_v", 0, 0.0), ("jitter_period_s", 0, jitter),
             ("screen_threshold_v", 0, threshold), ("eval_clk", 0, 64), ("trim_clk", 0, 16),
             ("screen_clk", 0, 8), ("instances", 0, 32), ("seed", 0, 7), ("enrol_point", 0, 7)]
     base += [("pump_mismatch", c, mismatch) for c in range(16)]
@@ -76,6 +77,23 @@ def test_noise_alone_flips_half(tmp_path):
     # jitter far above the spread: each reading is a coin
     figures = stats(tmp_path, weight_a=(1e-7,), jitter=1e-9)
     assert 40 <= figures["ber_pct"] <= 60
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_latch_offset_moves_the_ones(tmp_path, sign):
+    # a systematic offset of one level sigma leaves the pairs above it: 15.9% ones, or 84.1% below
+    weight = 1e-5
+    n = 83
+    level = 10e-6 * weight / 65e6 * (n * 0.5 + n * (n - 1) / 2) / 0.34e-12
+    figures = stats(tmp_path, weight_a=(weight,), latch_offset=sign * level)
+    expected = 100 * 0.5 * math.erfc(sign / math.sqrt(2))
+    assert figures["ones_pct"] == pytest.approx(expected, abs=4)
+
+
+def test_missing_latch_offset_fails(tmp_path):
+    text = puf_model.format_params([r for r in records() if r[0] != "latch_offset_v"])
+    with pytest.raises(BenchError):
+        puf_model.run_model(tmp_path, text)
 
 
 def test_missing_record_fails(tmp_path):

@@ -185,14 +185,29 @@ def test_pump_figures_garbled():
 
 
 def test_latch_sigma_known():
-    values = {f"offset{k}": (0.003 if k % 2 else -0.003) for k in range(puf_model.LATCHES)}
-    assert puf_model.latch_sigma(values) == pytest.approx(0.003)
-    values["offset0"] = 0.0299
+    # draws 3 mv either side of a 17 mv trip point: the sigma is about the trip point, not zero
+    values = {f"offset{k}": (0.020 if k % 2 else 0.014) for k in range(puf_model.LATCHES)}
+    assert puf_model.latch_sigma(values, 0.017) == pytest.approx(0.003)
+    assert puf_model.latch_sigma(values, 0.0) == pytest.approx(math.sqrt((0.020 ** 2 + 0.014 ** 2) / 2))
+
+
+def test_latch_offsets_fail():
+    values = {f"offset{k}": 0.01 for k in range(puf_model.LATCHES)}
+    assert puf_model.latch_offsets(values) == [0.01] * puf_model.LATCHES
+    values["offset2"] = -0.99 * puf_model.LATCH_SPAN
     with pytest.raises(BenchError):
-        puf_model.latch_sigma(values)
-    del values["offset0"]
+        puf_model.latch_offsets(values)
+    del values["offset2"]
     with pytest.raises(BenchError):
-        puf_model.latch_sigma(values)
+        puf_model.latch_offsets(values)
+
+
+def test_latch_deck_loads_each_latch():
+    deck = puf_model.latch_deck("header.sp", "cells.spice", 1.8, 3)
+    assert deck.count(" sky130_fd_pr__cap_mim_m3_1 w=13 l=13") == 3
+    assert "rref2 sref inn2 1k" in deck and "cref2 inn2 0 10p" in deck
+    assert deck.count("latch: offset") == 3
+    assert f"repeat {puf_model.LATCH_STEPS}" in deck
 
 
 def test_agreement_worst_both_orders():

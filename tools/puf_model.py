@@ -35,6 +35,8 @@ DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
 LATCH_SEED = 201
 LATCHES = 4
+LATCH_STEPS = 13
+LATCH_SPAN = 0.06
 MODEL_SEED = 20261
 INSTANCES = 32
 
@@ -249,24 +251,45 @@ def pump_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def latch_deck(header, netlist, vdd):
-    """Offsets of separately drawn latches from one slow ramp, 1.5 mv a strobe."""
-    lines = ["latch offsets from a slow ramp", f".include {header}", f".include {netlist}",
-             f"vdd vdd 0 {vdd}",
-             f"vclk sclk 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)", "rclk sclk clk 1k",
-             "vref sref 0 0.9", "rinn sref inn 1k",
-             "vcm sinp 0 pwl(0 0.87 200n 0.93)", "rinp sinp inp 1k"]
-    for k in range(LATCHES):
-        lines += [f"xl{k} inp inn clk q{k} vdd 0 latch",
+def latch_deck(header, netlist, vdd, count=LATCHES):
+    """Trip points of separately drawn latches, each on its own copy of the macro's inputs.
+
+    The plus input is the pump's integrating cap, set through a copy of its reset pass gate and
+    released 40 ns before the strobe; the minus input is the reference through 1 kohm and 10 pF.
+    Each step of the bisection is one strobe from the operating point.
+    """
+    lines = ["latch trip points with the macro's input loading", f".include {header}",
+             f".include {netlist}", f"vdd vdd 0 {vdd}",
+             f"vclk sclk 0 pulse(0 {vdd} 50n 100p 100p 20n 200n)",
+             f"vrst srst 0 pulse({vdd} 0 10n 100p 100p 60n 200n)", "vref sref 0 0.9"]
+    for k in range(count):
+        lines += [f"rclk{k} sclk clk{k} 1k", f"rrst{k} srst rst{k} 1k",
+                  f"vlevel{k} slevel{k} 0 0.9", f"rlevel{k} slevel{k} level{k} 1k", f"clevel{k} level{k} 0 10p",
+                  f"xrsp{k} rstb{k} rst{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+                  f"xrsn{k} rstb{k} rst{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f"xpassn{k} inp{k} rst{k} level{k} 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f"xpassp{k} inp{k} rstb{k} level{k} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f"xcint{k} inp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13",
+                  f"rref{k} sref inn{k} 1k", f"cref{k} inn{k} 0 10p",
+                  f"xl{k} inp{k} inn{k} clk{k} q{k} vdd 0 latch",
                   f"xlp{k} qn{k} q{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-                  f"xln{k} qn{k} q{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
-    lines += [".control", "save " + " ".join(f"v(q{k})" for k in range(LATCHES)), "tran 5p 200n"]
-    for k in range(LATCHES):
-        # the first strobe's result depends on the operating point, so the search starts after it
-        lines += [f"meas tran tq{k} when v(q{k})={vdd / 2} rise=1 from=4n",
-                  f"let edge{k} = 2n + floor((tq{k} - 2n) / 5n) * 5n",
-                  f"let offset{k} = -0.03 + 0.06 * (edge{k} - 2.5n) / 200n",
-                  f"echo \"latch: offset{k} = $&offset{k}\""]
+                  f"xln{k} qn{k} q{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f".ic v(q{k})=0"]
+    lines += [".control", "save " + " ".join(f"v(q{k})" for k in range(count))]
+    for k in range(count):
+        lines += [f"set low{k} = {-LATCH_SPAN}", f"set high{k} = {LATCH_SPAN}"]
+
+    # q is read at the end of the strobe, after the decision and before the reset returns
+    lines.append(f"repeat {LATCH_STEPS}")
+    for k in range(count):
+        lines += [f"  let mid{k} = ($low{k} + $high{k}) / 2", f"  alter vlevel{k} dc = 0.9 + mid{k}"]
+    lines.append("  tran 5p 69n")
+    for k in range(count):
+        lines += [f"  meas tran qend{k} find v(q{k}) at=69n", f"  if qend{k} > {vdd / 2}",
+                  f"    set high{k} = \"$&mid{k}\"", "  else", f"    set low{k} = \"$&mid{k}\"", "  end"]
+    lines += ["  destroy all", "end"]
+    for k in range(count):
+        lines += [f"let offset{k} = ($low{k} + $high{k}) / 2", f"echo \"latch: offset{k} = $&offset{k}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -413,12 +436,19 @@ def pump_figures(values):
     return icp, mismatch
 
 
-def latch_sigma(values):
-    offsets = need(values, [f"offset{k}" for k in range(LATCHES)])
+def latch_offsets(values, count=LATCHES):
+    """Trip points of the latch deck in volts; raises on one at the end of the search range."""
+    offsets = need(values, [f"offset{k}" for k in range(count)])
     for offset in offsets:
-        if abs(offset) >= 0.029:
-            raise BenchError(f"latch offset {offset} V at the end of the ramp")
-    return math.sqrt(sum(x * x for x in offsets) / len(offsets))
+        if abs(offset) >= 0.98 * LATCH_SPAN:
+            raise BenchError(f"latch offset {offset} V at the end of the search range")
+    return offsets
+
+
+def latch_sigma(values, systematic):
+    """Rms of the drawn latches' trip points about the trip point without mismatch."""
+    offsets = latch_offsets(values)
+    return math.sqrt(sum((x - systematic) ** 2 for x in offsets) / len(offsets))
 
 
 def screen_threshold(freq, sigma, icp):
@@ -496,7 +526,10 @@ def run(env):
     icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
     latch_header = work / f"header_{LATCH_SEED}.sp"
     latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
-    latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"))
+    latch_offset = latch_offsets(run_deck(work, "latch_systematic", latch_deck(header_path, netlist, corner_vdd, 1),
+                                          "latch"), 1)[0]
+    latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
+                          latch_offset)
 
     # ring over the fit grid and the check points
     points = [ENROL] + [p for p in GRID if p != ENROL] + CHECKS
@@ -555,6 +588,7 @@ def run(env):
     records = [("clk_period_s", 0, CLK_PERIOD), ("vdd_v", 0, corner_vdd), ("vref_v", 0, VREF),
                ("icp_a", 0, icp), ("cint_f", 0, CINT), ("reset_pulse_s", 0, reset_s),
                ("trim_overlap_s", 0, overlap_s), ("start_cycles", 0, start),
+               ("latch_offset_v", 0, latch_offset),
                ("latch_sigma_v", 0, latch_v), ("jitter_period_s", 0, jitter),
                ("screen_threshold_v", 0, screen_threshold(enrol_freq, sigma, icp)),
                ("eval_clk", 0, N_EVAL), ("trim_clk", 0, N_TRIM), ("screen_clk", 0, N_SCREEN),
@@ -590,6 +624,7 @@ def run(env):
         "reset_ps": reset_s * 1e12,
         "overlap_ns": overlap_s * 1e9,
         "icp_ua": icp * 1e6,
+        "latch_offset_mv": latch_offset * 1e3,
         "latch_sigma_mv": latch_v * 1e3,
         "jitter_period_ps": jitter * 1e12,
     })
