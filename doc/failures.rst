@@ -246,3 +246,37 @@ Pump dc sweeps hung after the trim search
    run in their own process (pump_dc.sp). With the split, ``sim pump
    --corner ff_hot --samples 2`` gives the CI run's figures for samples 1
    and 2 unchanged (codes 7 and 10, 0.5963% and 1.1085%).
+
+Latch offset with the macro's source impedances
+   The latch bench and the model's latch deck drove both inputs through equal
+   1 kohm resistors, and the trip point read 0.5 mV. In the macro the plus
+   input is the pump's integrating cap, which is left floating when the reset
+   switch opens, while the minus input sees the reference's 1 kohm and 10 pF.
+   The strobe's kickback pulls the cap down by 28 mV at tt and the reference by
+   about 1 mV, so the trip point moves to +16.5 mV (tt), +12.1 mV (ss_cold) and
+   +22.0 mV (ff_hot), about 0.2 of a pump trim step at every corner. Fixed:
+   the bench and the model's deck take the macro's loading, find the trip
+   point by bisection, and the model adds this systematic part to each
+   instance's drawn offset (``sim latch_tran``, extracted latch).
+
+Pump reset near mid-supply at ss_cold
+   The first version of the new latch bench stepped its test level through a
+   copy of the pump's reset pass gate between strobes, and at ss_cold the
+   plus input did not follow. With 1.62 V at -40 C both minimum devices of
+   the pass gate are near threshold at 0.9 V, so after the controller's 4 clk
+   of reset the cap is still 129 mV above vref from a start at +0.7 V and
+   199 mV below it from -0.7 V, and 47 mV and 131 mV after 400 ns. At tt and
+   ff_hot it settles to 1.1 mV or better in 80 ns. The latch bench now starts
+   every strobe from the operating point with the level on the cap. The pump's
+   reset switch itself is unchanged and still leaves this error at ss_cold.
+
+VBulk trim far from binary
+   The four bypass switches were one w=4 pmos each, whose on resistance is
+   about one trim unit. The lower bits lost most of their weight, the weights
+   were near 1 : 3.3 : 9.4 : 23, and the step from code 7 to 8 was 16.8 mV
+   against a mean step of 3.8 mV (3.4 LSB of step error). Fixed: each bit's
+   bypass is 8 / units w=2 switches in parallel, so every on resistance is a
+   quarter of its segment and every weight shrinks by the same factor. The
+   worst step error is now 0.22 LSB at tt, 0.24 at ss_cold and 0.20 at ff_hot
+   (``sim vbulk_codes``, 25 C, 1.8 V, schematic), and the span from code 0 to
+   15 is 51.9 mV instead of 57.5 mV at tt.
