@@ -266,7 +266,9 @@ Pump reset near mid-supply at ss_cold
    the pass gate are near threshold at 0.9 V, so after the controller's 4 clk
    of reset the cap is still 129 mV above vref from a start at +0.7 V and
    199 mV below it from -0.7 V, and 47 mV and 131 mV after 400 ns. At tt and
-   ff_hot it settles to 1.1 mV or better in 80 ns. The latch bench now starts
+   ff_hot it settles to 1.1 mV or better in 80 ns. These figures come from a
+   schematic copy of the pass gate on the kit's MIM cap, loaded by the
+   extracted latch, in a study deck that is not kept. The latch bench now starts
    every strobe from the operating point with the level on the cap. The pump's
    reset switch itself is unchanged and still leaves this error at ss_cold.
 
