@@ -269,8 +269,18 @@ Pump reset near mid-supply at ss_cold
    ff_hot it settles to 1.1 mV or better in 80 ns. These figures come from a
    schematic copy of the pass gate on the kit's MIM cap, loaded by the
    extracted latch, in a study deck that is not kept. The latch bench now starts
-   every strobe from the operating point with the level on the cap. The pump's
-   reset switch itself is unchanged and still leaves this error at ss_cold.
+   every strobe from the operating point with the level on the cap.
+
+   In the pump itself the same switch left vcp 126 mV above or 200 mV below
+   vref after the 80 ns clear at ss_cold, from 1.6 V or 0.2 V, which is 2 to
+   4 trim steps carried into the next trim window. Wider standard devices
+   gave 95 and 116 mV at w=1, 79 and 72 mV at w=2 and 60 and 45 mV at w=4.
+   Fixed: the reset pass gate is an nfet_01v8_lvt 1/0.15 and a pfet_01v8_lvt
+   1/0.35, which leave 0.19 mV at ss_cold and under 0.01 mV at tt and
+   ff_hot. Held open for 1.3 us at ff_hot the low-threshold gate moves a cap
+   at 1.2 V by the same 5.3 mV as the standard one. These runs used a study
+   deck on the schematic pump with vcp preset through a bench switch, which
+   is not kept. The drawn cp passes DRC and LVS with the new devices.
 
 VBulk trim far from binary
    The four bypass switches were one w=4 pmos each, whose on resistance is

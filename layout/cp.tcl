@@ -95,9 +95,9 @@ proc kitcell {kind w l gate} {
     } elseif {$kind eq "cap"} {
         set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     } else {
-        set type [expr {$kind eq "n" ? "nfet" : "pfet"}]
+        set type [dict get {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt} $kind]
         set topc [expr {$gate eq "d" ? 0 : 1}]
-        set c [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
             w $w l $l nf 1 guard 0 topc $topc botc [expr {1 - $topc}]]
     }
     load $c
@@ -155,7 +155,7 @@ proc device {spec} {
             ext [bbox $shapes] base $base ends $ends]
     }
 
-    set diffc [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set diffc [expr {[string index $kind 0] eq "n" ? "ndiffc" : "pdiffc"}]
     set contacts [lsort -real -index 0 [dict get $rects $diffc]]
     set left [lindex $contacts 0]
     set right [lindex $contacts end]
@@ -267,7 +267,7 @@ foreach {name a y} $inverters {
 }
 lappend devs [list npd1 n 0.42 0.15 N {vss vbn pd} {t d u}]
 lappend devs [list npd2 n 0.42 0.15 N {vss vbnc pd} {t d u}]
-lappend devs [list rsn n 0.42 0.15 N {vref vcp rst} {u u d}]
+lappend devs [list rsn nl 1 0.15 N {vref vcp rst} {u u d}]
 lappend devs [list sdd n 0.5 0.15 N {vref nx dnb} {u d d}]
 lappend devs [list sd n 0.5 0.15 N {nx vcp dn} {d u d}]
 lappend rows [list n $devs 2.0]
@@ -285,7 +285,7 @@ lappend devs [list ts3 p 1.68 0.15 N {vdd t3 tb3} {t d d}]
 lappend devs [list ts2 p 0.84 0.15 N {vdd t2 tb2} {t d d}]
 lappend devs [list ts1 p 0.42 0.15 N {vdd t1 tb1} {t d d}]
 lappend devs [list ts0 p 0.42 0.15 N {vdd t0 tb0} {t d d}]
-lappend devs [list rsp p 0.42 0.15 N {vref vcp rstb} {d d u}]
+lappend devs [list rsp pl 1 0.35 N {vref vcp rstb} {d d u}]
 lappend devs [list sud p 1 0.15 N {vref px up} {d u u}]
 lappend devs [list su p 1 0.15 N {px vcp upb} {u d u}]
 lappend rows [list p $devs 2.0]

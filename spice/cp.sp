@@ -80,8 +80,10 @@ xsd vcp dn nx vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xsdd vref dnb nx vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xsd
 
 * reset to vref
-xrsn vcp rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small injection
-xrsp vcp rstb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small injection
+* low-threshold devices, since at ss and -40 c both standard ones sit near threshold at 0.9 v
+* and left vcp 126 mv high or 200 mv low after the 80 ns clear, even at w=4
+xrsn vcp rst vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 mv left after 80 ns at ss_cold
+xrsp vcp rstb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the lvt pmos's minimum length
 
 * integrating capacitor
 xcint vcp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pf, near 29 mv per 1% of icp over the trim window at ss_cold
