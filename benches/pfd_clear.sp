@@ -1,7 +1,8 @@
 pfd cleared between pairs: a flip-flop left set must not carry into the next bit
 
 xpfd a b en 0 up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vdd 0 0 0 vdd 0 vref vcp vdd 0 cp
+xcp up upb dn dnb vdd 0 0 0 cp_rst 0 vref vcp vdd 0 cp
+xlatch vcp vref 0 dec vdd 0 latch
 vvref vrefin 0 0.9
 rvref vrefin vref 1k
 cvref vref 0 10p
@@ -22,9 +23,14 @@ ra ain a 1k
 rb bin b 1k
 ren enin en 1k
 
+* pump reset as the controller drives it
+* held while the pfd is cleared and released as en rises, so a flip-flop left set would pump from the release on
+vrst rstin 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 135n 0 135.1n {vdd} 190n {vdd} 190.1n 0)
+rrst rstin cp_rst 1k
+
 .control
 set num_threads=1
-save v(up) v(dn) v(vdd)
+save v(up) v(dn) v(vdd) v(vcp)
 
 * the row's step cap, then half of it for the convergence figure
 foreach cap 10p 5p
@@ -37,25 +43,25 @@ foreach cap 10p 5p
   meas tran dn_set find v(dn) at=165n
   meas tran dn_clear find v(dn) at=188n
 
-  * charge sense of the bit after each clear
-  meas tran up_b integ v(up) from=75n to=130n
-  meas tran dn_b integ v(dn) from=75n to=130n
-  meas tran up_a integ v(up) from=205n to=260n
-  meas tran dn_a integ v(dn) from=205n to=260n
+  * pump output from the reset level before each release to the end of its bit
+  meas tran vcp_b0 find v(vcp) at=59n
+  meas tran vcp_b1 find v(vcp) at=133n
+  meas tran vcp_a0 find v(vcp) at=189n
+  meas tran vcp_a1 find v(vcp) at=263n
 
+  let b_lead_dvcp_mv = (vcp_b1 - vcp_b0)*1e3
+  let a_lead_dvcp_mv = (vcp_a1 - vcp_a0)*1e3
   let set_errors = (up_set lt half) + (dn_set lt half)
-  let clear_errors = set_errors + (up_clear gt half) + (dn_clear gt half) + (up_b ge dn_b) + (dn_a ge up_a)
-  let b_lead_dn_ns = (dn_b - up_b)/v(vdd)[0]*1e9
-  let a_lead_up_ns = (up_a - dn_a)/v(vdd)[0]*1e9
-  echo "cap $cap set_errors $&set_errors clear_errors $&clear_errors b_lead_dn_ns $&b_lead_dn_ns a_lead_up_ns $&a_lead_up_ns"
+  let clear_errors = set_errors + (up_clear gt half) + (dn_clear gt half) + (b_lead_dvcp_mv ge 0) + (a_lead_dvcp_mv le 0)
+  echo "cap $cap set_errors $&set_errors clear_errors $&clear_errors b_lead_dvcp_mv $&b_lead_dvcp_mv a_lead_dvcp_mv $&a_lead_dvcp_mv"
   if $cap eq 10p
     set row_set = "$&set_errors"
     set row_clear = "$&clear_errors"
-    set row_b = "$&b_lead_dn_ns"
-    set row_a = "$&a_lead_up_ns"
+    set row_b = "$&b_lead_dvcp_mv"
+    set row_a = "$&a_lead_dvcp_mv"
   else
-    set half_b = "$&b_lead_dn_ns"
-    set half_a = "$&a_lead_up_ns"
+    set half_b = "$&b_lead_dvcp_mv"
+    set half_a = "$&a_lead_dvcp_mv"
   end
   destroy all
 end
@@ -64,8 +70,8 @@ end
 let step_change_pct = 100*max(abs($half_b/$row_b - 1), abs($half_a/$row_a - 1))
 echo "set_errors = $row_set"
 echo "clear_errors = $row_clear"
-echo "b_lead_dn_ns = $row_b"
-echo "a_lead_up_ns = $row_a"
+echo "b_lead_dvcp_mv = $row_b"
+echo "a_lead_dvcp_mv = $row_a"
 echo "step_change_pct = $&step_change_pct"
 .endc
 .end
