@@ -1,9 +1,9 @@
 whole circuit from power-down: wake, trim, and pairs 0 and 1 with opposite skews
 
-.include spice/mux64.sp
-.include spice/array.sp
-.include spice/cunora.sp
-.include benches/lib/array_pair01.sp
+.include $ROOT/spice/mux64.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/cunora.sp
+.include $ROOT/benches/lib/array_pair01.sp
 
 * macro with pairs 0 and 1 as rings
 xarray en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
@@ -207,7 +207,9 @@ meas tran b1_45 when v(b)=$half rise=45 from=t_on1
 let bit0 = r1 gt $half
 let bit1 = r2 gt $half
 let bit_errors = (bit0 ne 1) + (bit1 ne 0)
-let idd_eval_ua = -i_eval*1e6
+let idd_analog_ua = -i_eval*1e6
+let eval_start_us = t_on*1e6
+let eval_stop_us = t_off*1e6
 let trim_code = 8*(c3 gt $half) + 4*(c2 gt $half) + 2*(c1 gt $half) + (c0 gt $half)
 let ready_us = t_ready*1e6
 
@@ -219,7 +221,7 @@ let start_pair1_ps = (b1_first - a1_first)*1e12
 let gathered_pair0_ps = df_pair0_pct/100*1.28e-6*1e12
 let gathered_pair1_ps = df_pair1_pct/100*1.28e-6*1e12
 echo "bit_errors = $&bit_errors"
-echo "idd_eval_ua = $&idd_eval_ua"
+echo "idd_analog_ua = $&idd_analog_ua"
 echo "trim_code = $&trim_code"
 echo "bit_pair0 = $&bit0"
 echo "bit_pair1 = $&bit1"
@@ -236,5 +238,7 @@ echo "vcp_trim1 = $&vcp3"
 echo "vcp_trim0 = $&vcp4"
 echo "vcp_pair0 = $&vcp5"
 echo "vcp_pair1 = $&vcp6"
+echo "eval_start_us = $&eval_start_us"
+echo "eval_stop_us = $&eval_stop_us"
 .endc
 .end
