@@ -246,3 +246,25 @@ Pump dc sweeps hung after the trim search
    run in their own process (pump_dc.sp). With the split, ``sim pump
    --corner ff_hot --samples 2`` gives the CI run's figures for samples 1
    and 2 unchanged (codes 7 and 10, 0.5963% and 1.1085%).
+
+Charge sense of pfd_clear
+   The bench integrated the PFD's up and dn logic levels while the pump reset
+   was held, so it measured no pump charge. Fixed: the pump reset follows the
+   controller's order (held while the PFD is cleared, released as en rises),
+   the latch loads vcp, and each bit's sign is read from the change of vcp over
+   the bit. ``signoff sim signoff/cunora.toml pfd_clear --corner
+   tt,ss_cold,ff_hot`` (extracted pfd and cp) gives -87.4, -63.7 and -103.7 mV
+   with b leading and +76.7, +58.8 and +99.2 mV with a leading, and no clear
+   errors. Eight mismatch samples at tt (``--samples 8``) give -97.2 to
+   -74.8 mV and +66.5 to +83.5 mV, with no clear errors. A copy of the tt deck with the first clear left out read 2 clear
+   errors, with vcp rising by 320 mV in the bit where it must fall.
+
+Gate-level controller run at a fine step cap
+   The controller's routed gates (2,872 MOSFETs of the kit's cell SPICE) with
+   a 100 ps step cap and the default sparse solver advanced about 1.3 ns of
+   simulated time a second, so the 6 us up to the end of the first evaluation
+   window would have taken about 80 minutes, twice the whole bench. Fixed: KLU
+   and a 1 ns cap. The gate run then took 16 minutes at tt beside the analog
+   run, and at a 0.5 ns cap its current moved by 0.10% (45.46 against
+   45.41 uA, ``signoff sim signoff/cunora.toml whole_ctrl_half_step --corner
+   tt``).
