@@ -253,10 +253,11 @@ Charge sense of pfd_clear
    controller's order (held while the PFD is cleared, released as en rises),
    the latch loads vcp, and each bit's sign is read from the change of vcp over
    the bit. ``signoff sim signoff/cunora.toml pfd_clear --corner
-   tt,ss_cold,ff_hot`` (extracted pfd and cp) gives -87.4, -63.7 and -103.7 mV
-   with b leading and +76.7, +58.8 and +99.2 mV with a leading, and no clear
-   errors. Eight mismatch samples at tt (``--samples 8``) give -97.2 to
-   -74.8 mV and +66.5 to +83.5 mV, with no clear errors. A copy of the tt deck with the first clear left out read 2 clear
+   tt,ss_cold,ff_hot`` (extracted pfd and cp) gives -86.9, -63.2 and -103.5 mV
+   with b leading and +76.4, +58.3 and +99.0 mV with a leading, and no clear
+   errors. Eight mismatch samples at tt (``--samples 8``, run on the cp
+   layout before its nmos sources went to two fingers) gave -97.2 to -74.8 mV
+   and +66.5 to +83.5 mV, with no clear errors. A copy of the tt deck with the first clear left out read 2 clear
    errors, with vcp rising by 320 mV in the bit where it must fall.
 
 Gate-level controller run at a fine step cap
