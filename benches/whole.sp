@@ -154,7 +154,8 @@ option itl1=500
 save v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(vdd) v(a) v(b)
 option klu
-tran 1n 8.6u 0 25p uic
+* the second bit leaves near 7.2 us with 16-clk trim windows
+tran 1n 7.3u 0 25p uic
 write whole.raw
 
 meas tran vdd_avg avg v(vdd) from=50n to=100n
