@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test unit rtl-test signoff demo ring_sweep pair_mc draw_step array_address_full crossings plots clean
+.PHONY: all rtl layout test unit rtl-test signoff demo ring_sweep pair_mc draw_step array_address_full crossings plots freq_bound clean
 
 all: rtl layout
 
@@ -62,17 +62,17 @@ demo: rtl layout
 ring_sweep:
 	$(PYTHON) tools/ring_sweep.py
 
-pair_mc:
+pair_mc: rtl layout
 	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 --at vdd=1.8 -j 4 --out build/pair_mc
 
-draw_step:
+draw_step: rtl layout
 	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step
 
-array_address_full:
+array_address_full: rtl layout
 	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full
 
 # block benches at the corners where the ranges cross
-crossings:
+crossings: rtl layout
 	signoff sim benches/crossings/crossings.toml startup load_check pfd_tran cp_dc latch_tran pfd_clear -j 2 --out build/crossings
 
 clean:
@@ -81,3 +81,7 @@ clean:
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
 	$(PYTHON) tools/plots.py
+
+# bounds of the frequency-error row over the ring sweep record
+freq_bound:
+	$(PYTHON) tools/freq_bound.py
