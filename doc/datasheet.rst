@@ -141,6 +141,63 @@ trimmed code, and by about 0.06 V for each 0.18 V of supply. The trim code
 changes the divider share. In power-down a pmos ties the wells to VDD and the
 stack's foot switch opens.
 
+Frequency error over temperature
+--------------------------------
+
+The specification's frequency-error row (6% against 25 C at the same process
+and supply) is not met. With the production trim at 25 C, the worst error is
+8.69% at ff, 1.62 V and 125 C, 8.29% at ss_cold and 7.54% at tt (``sim
+osc_tc`` at every corner, schematic). The ring's drift from 25 C changes sign
+with supply: at 1.62 V the pmos is threshold-limited and the ring speeds up
+when hot, at 1.98 V it is mobility-limited and slows down.
+
+The bound of the row comes from the ring sweep record (``make freq_bound``,
+which runs ``tools/freq_bound.py`` on that record, schematic). A law is a
+change of forward bias from its 25 C value of 0.2 V, with the wells inside
+VDD - 0.4 V to VDD, and each figure is the least worst-case error that a
+minimax search over the law's free values reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Law of forward bias
+     - Free values
+     - Worst error
+     - Where
+   * - One law of temperature for every process and supply
+     - one change at each temperature
+     - 7.99%
+     - 125 C, ff at 1.62 V against ss at 1.98 V
+   * - One curved law of temperature per process
+     - one change at each temperature and process
+     - 6.08%
+     - ss, 125 C
+   * - One straight law of temperature per process
+     - one slope per process
+     - 6.25%
+     - ss, at +1.081 mV/K
+   * - A free law of temperature and supply per process
+     - any bias in the window at every point and temperature
+     - 3.53%
+     - ss, 1.98 V
+   * - The same, with the 25 C bias free at every point
+     - as above, and the 25 C bias
+     - 3.20%
+     - ss, 1.98 V, with 0.187 V at 25 C
+
+A generator whose forward bias follows temperature alone stays over 6%, even
+with a trim set for each process. The row can be met only by a forward-bias
+slope that rises with supply: at ss the slopes that keep 6% are +1.2 mV/K or
+more at 1.98 V and +1.06 mV/K or less at 1.62 V (design review, case R7). A
+divider of diode-connected nmos and res_high_po cannot give that, because
+resistor ratios carry no temperature term and the diodes' slope falls with
+supply through body effect and well sag. Three recorded ring attempts
+reached 6.34%, 7.84% and 6.04% (design failures). The record's frequencies
+are rounded to 0.01 MHz, so the first figure reads 7.99% here against 7.98%
+from the sweep's full-precision rows. The design review's per-process figures
+(5.91% curved, 6.15% straight) are not reproduced with the 25 C bias at 0.2 V,
+and they move with the 25 C bias that is assumed.
+
 Electrical characteristics
 --------------------------
 
