@@ -1,7 +1,8 @@
-pfd tran: reset pulse, phase sense, trim overlap, enable hold
+pfd tran: reset pulse, phase sense, held set in trim, enable hold
 .param per=17.5n
 .param lead=2n
 .param trim=0
+.param en_off=200n
 
 xdut a b en tm up upb dn dnb vddp 0 pfd
 vdd vdd 0 {vdd}
@@ -21,8 +22,8 @@ vb sb 0 pulse(0 {vdd} {5n+lead*(1-trim)} 150p 150p {per/2-150p} {per})
 ra sa a 1k
 rb sb b 1k
 
-* enable from 20 ns, trim_mode static
-ven sen 0 pwl(0 0 20n 0 20.1n {vdd})
+* enable from 20 ns to en_off, trim_mode static
+ven sen 0 pwl(0 0 20n 0 20.1n {vdd} {en_off} {vdd} {en_off+0.1n} 0)
 ren sen en 1k
 vtm stm 0 {vdd*trim}
 rtm stm tm 1k
@@ -62,16 +63,21 @@ let lag_dn_ns = dn2_s * 1e9
 echo "lag_up_ns = $&lag_up_ns"
 echo "lag_dn_ns = $&lag_dn_ns"
 
-* trim: a on both inputs, long reset delay
+* trim: a on both inputs, both flip-flops held set until en falls
 alterparam lead=0
 alterparam trim=1
+alterparam en_off=80n
 reset
 tran 5p 100n
-meas tran ur when v(up)=v(half) rise=3
-meas tran dr when v(dn)=v(half) rise=3
-meas tran uf when v(up)=v(half) fall=3
-meas tran df when v(dn)=v(half) fall=3
-let overlap_ns = (min(uf, df) - max(ur, dr)) * 1e9
-echo "overlap_ns = $&overlap_ns"
+meas tran hv find v(half) at=1n
+meas tran set_up min v(up) from=30n to=80n
+meas tran set_dn min v(dn) from=30n to=80n
+meas tran trim_rst max v(xdut.rst) from=30n to=80n
+meas tran clear_up max v(up) from=85n to=100n
+meas tran clear_dn max v(dn) from=85n to=100n
+let trim_set_errors = (set_up lt 1.8*hv) + (set_dn lt 1.8*hv) + (trim_rst gt 0.2*hv)
+let trim_clear_errors = (clear_up gt hv) + (clear_dn gt hv)
+echo "trim_set_errors = $&trim_set_errors"
+echo "trim_clear_errors = $&trim_clear_errors"
 .endc
 .end

@@ -393,28 +393,21 @@ set drive {
     {d3 0.15 0.84 1.68 vss dn2% OUTB vdd dn2% OUTB}
 }
 
-# reset nand on the axis, the long chain and its nand to its left, the short chain,
-# delay select and reset gate to its right, so that the evaluation path stays local
+# reset nand on the axis, six equal pairs each side so the drivers sit mirrored about it.
+# The trim hold and the reset gate are to its left, the short chain to its right.
 set reset {
-    {xs2_b 0.15 0.84 0.84 vss trim_mode sn2 vdd trim_mode s2}
-    {xs2_a 0.15 0.84 0.84 sn2 rlong s2 s2 rlong vdd}
-    {xl4 1.2 0.42 0.42 rlong l3 vss rlong l3 vdd}
-    {xl3 1.2 0.42 0.42 l3 l2 vss l3 l2 vdd}
-    {xl2 1.2 0.42 0.42 l2 l1 vss l2 l1 vdd}
-    {xl1 1.2 0.42 0.42 l1 rshort vss l1 rshort vdd}
+    {xtm 0.15 0.42 0.84 vss trim_mode tmb vdd trim_mode tmb}
+    {xsel_b 0.15 0.84 0.84 vss tmb sn1 vdd tmb rsel}
+    {xsel_a 0.15 0.84 0.84 sn1 rshortb rsel rsel rshortb vdd}
+    {xrs_b 0.15 0.84 0.84 vss rsel rsn vdd rsel rst}
+    {xrs_a 0.15 0.84 0.84 rsn en rst rst en vdd}
     {xrn_a 0.15 0.84 0.84 r0 qa rn1 vdd qa r0}
     {xrn_b 0.15 0.84 0.84 rn1 qb vss r0 qb vdd}
     {xr1 0.15 0.42 0.84 vss r0 r1 vdd r0 r1}
     {xr2 0.15 0.42 0.84 vss r1 r2 vdd r1 r2}
     {xr3 0.15 0.42 0.84 vss r2 r3 vdd r2 r3}
     {xr4 0.15 0.42 0.84 vss r3 rshort vdd r3 rshort}
-    {xtm 0.15 0.42 0.84 vss trim_mode tmb vdd trim_mode tmb}
-    {xs1_b 0.15 0.84 0.84 vss tmb sn1 vdd tmb s1}
-    {xs1_a 0.15 0.84 0.84 sn1 rshort s1 s1 rshort vdd}
-    {xs3_a 0.15 0.84 0.84 rsel s1 sn3 vdd s1 rsel}
-    {xs3_b 0.15 0.84 0.84 sn3 s2 vss rsel s2 vdd}
-    {xrs_b 0.15 0.84 0.84 vss rsel rsn vdd rsel rst}
-    {xrs_a 0.15 0.84 0.84 rsn en rst rst en vdd}
+    {xrb 0.15 0.42 0.84 vss rshort rshortb vdd rshort rshortb}
 }
 
 set side_a {IN a Q qa OUTB upb OUT up}
@@ -442,7 +435,7 @@ foreach {left right} {ckb_a ckb_b ck_a ck_b mb_a mb_b m_a m_b x_a x_b a b} {
 foreach {left right} {dn1_a dn1_b dn2_a dn2_b up dn upb dnb} {
     place_twin_columns $left $right out
 }
-foreach net {r0 r1 r2 r3 rshort l1 l2 l3 rlong trim_mode tmb s1 s2 rsel en} {
+foreach net {r0 r1 r2 r3 rshort rshortb trim_mode tmb rsel en} {
     place_column $net out
 }
 set half [expr {max($halves(ff), $halves(out))}]

@@ -18,18 +18,10 @@ xr2 r1 r2 vdd vss pfd_inv
 xr3 r2 r3 vdd vss pfd_inv
 xr4 r3 rshort vdd vss pfd_inv
 
-* long delay for trim
-* long-channel stages stretch the overlap so the pump's dc mismatch, not switch skew, sets the drift
-xl1 rshort l1 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2 $ four stages give 4.6 ns overlap at ff_hot with the drawn wiring, 2.6 ns without
-xl2 l1 l2 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
-xl3 l2 l3 vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
-xl4 l3 rlong vdd vss pfd_inv wn=0.42 wp=0.42 l=1.2
-
-* delay select
+* trim holds the reset off, so both flip-flops stay set through the window
 xtm trim_mode tmb vdd vss pfd_inv
-xs1 rshort tmb s1 vdd vss pfd_nand2
-xs2 rlong trim_mode s2 vdd vss pfd_nand2
-xs3 s1 s2 rsel vdd vss pfd_nand2
+xrb rshort rshortb vdd vss pfd_inv
+xsel rshortb tmb rsel vdd vss pfd_nand2
 
 * reset, also held while en=0
 xrs en rsel rst vdd vss pfd_nand2
