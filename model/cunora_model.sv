@@ -27,7 +27,6 @@ module cunora_model (
     require(path, "icp_a", 1);
     require(path, "cint_f", 1);
     require(path, "reset_pulse_s", 1);
-    require(path, "trim_overlap_s", 1);
     require(path, "start_cycles", 1);
     require(path, "ring_freq_hz", 1);
     require(path, "latch_offset_v", 1);
@@ -63,8 +62,9 @@ module cunora_model (
     end else if (pfd_en && en_pair[sel]) begin
       first = cycles;
       cycles = cycles + ring_freq_hz * clk_period_s;
+      // in trim the pfd holds both sources on, so the pump's dc mismatch flows all clk
       if (trim_mode) begin
-        charge = pump_mismatch[cp_trim] * icp_a * trim_overlap_s * ring_freq_hz * clk_period_s;
+        charge = pump_mismatch[cp_trim] * icp_a * clk_period_s;
       end else begin
         for (int k = $rtoi($ceil(first)); k < cycles; k++)
           charge = charge + cycle_charge(pair_dfdf[sel], k, pump_mismatch[cp_trim]);

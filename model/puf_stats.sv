@@ -25,16 +25,14 @@ module puf_stats;
     return $dist_normal(state, 0, 1000000) / 1.0e6;
   endfunction
 
-  // the controller's binary search, MSB first, on the model's trim window
-  function automatic int trim_search(real freq, real offset);
+  // the controller's binary search, MSB first, with both sources on through each window
+  function automatic int trim_search(real offset);
     int trial;
-    int n;
     real vcp;
     trial = 8;
-    n = window_cycles(freq, trim_clk);
     for (int b = 3; b >= 0; b--) begin
       trial[b] = 1'b1;
-      vcp = clamp_vcp(vref_v + n * pump_mismatch[trial] * icp_a * trim_overlap_s / cint_f);
+      vcp = clamp_vcp(vref_v + pump_mismatch[trial] * icp_a * trim_clk * clk_period_s / cint_f);
       if (vcp - vref_v > offset) trial[b] = 1'b0;
     end
     return trial;
@@ -82,7 +80,6 @@ module puf_stats;
     require(path, "icp_a", 1);
     require(path, "cint_f", 1);
     require(path, "reset_pulse_s", 1);
-    require(path, "trim_overlap_s", 1);
     require(path, "start_cycles", 1);
     require(path, "latch_sigma_v", 1);
     require(path, "jitter_period_s", 1);
@@ -117,7 +114,7 @@ module puf_stats;
         comp_b[m][p] = gauss();
       end
       vos[m] = latch_sigma_v * gauss();
-      code[m] = trim_search(freq, vos[m]);
+      code[m] = trim_search(vos[m]);
       residual[m] = pump_mismatch[code[m]];
     end
 

@@ -12,7 +12,7 @@ PATTERN = 0xB3C5_0F96_6A17_E248
 def records(trim_zero=9.4, pattern=PATTERN, drop=None):
     lines = ["# test parameters", "clk_period_s 0 2e-08", "vdd_v 0 1.8", "vref_v 0 0.9",
              "icp_a 0 1e-05", "cint_f 0 3.4e-13", "reset_pulse_s 0 3e-10",
-             "trim_overlap_s 0 3e-09", "start_cycles 0 0.5", "ring_freq_hz 0 6.5e+07",
+             "start_cycles 0 0.5", "ring_freq_hz 0 6.5e+07",
              "latch_offset_v 0 0.002"]
     lines += [f"pump_mismatch {code} {0.006 * (code - trim_zero):.6g}" for code in range(16)]
     for pair in range(64):

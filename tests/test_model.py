@@ -18,7 +18,7 @@ EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
 def records(mismatch=0.0, weight_a=(0.004,), weight_b=(0.0,), jitter=0.0, threshold=0.0):
     """A flat 65 mhz ring, weights as basis coefficients, the pump's residual the same at every code."""
     base = [("clk_period_s", 0, 20e-9), ("vdd_v", 0, 1.8), ("vref_v", 0, 0.9), ("icp_a", 0, 10e-6),
-            ("cint_f", 0, 0.34e-12), ("reset_pulse_s", 0, 1e-9), ("trim_overlap_s", 0, 5e-9),
+            ("cint_f", 0, 0.34e-12), ("reset_pulse_s", 0, 1e-9),
             ("start_cycles", 0, 0.5), ("latch_sigma_v", 0, 0.0), ("jitter_period_s", 0, jitter),
             ("screen_threshold_v", 0, threshold), ("eval_clk", 0, 64), ("trim_clk", 0, 16),
             ("screen_clk", 0, 8), ("instances", 0, 32), ("seed", 0, 7), ("enrol_point", 0, 7)]
@@ -149,3 +149,29 @@ def test_offset_known(tmp_path):
     expected = (2e-3 * 0.34e-12 + 83 * 0.0024 * 10e-6 * 0.3e-9) / (10e-6 * (41.5 + 3403)) * 65e6 * 100
     line = [x for x in done.stdout.splitlines() if x.startswith("offset_pct = ")][0]
     assert float(line.split("=")[1]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_clocked_trim_charge_known(tmp_path):
+    # 16 clk of 20 ns at 10 ua into 0.34 pf is 9.41 v per unit mismatch: code 9 (1.5e-4) rises
+    # 1.41 mv and keeps its bit under the 2 mv latch offset, code 10 (3.5e-4) rises 3.29 mv and
+    # clears it. Half the charge would keep code 10, twice the charge would clear code 9.
+    lines = [x for x in EXAMPLE.read_text().splitlines() if not x.startswith("pump_mismatch")]
+    lines += [f"pump_mismatch {code} {2e-4 * (code - 8.25):.6g}" for code in range(16)]
+    params = tmp_path / "trim.params"
+    params.write_text("\n".join(lines) + "\n")
+    done = clocked(tmp_path, params, "0")
+    assert "code = 9" in done.stdout
+
+
+@pytest.mark.parametrize("sign, code", [(1.0, 9), (-1.0, 0)])
+def test_trim_search_lands_below_zero(tmp_path, sign, code):
+    # with no latch offset the search keeps the last code whose window drifts down, code 9 for
+    # mismatch 0.006 (c - 9.4); a trim of the wrong sense clears every bit
+    mismatch = [sign * 0.006 * (c - 9.4) for c in range(16)]
+    text = puf_model.format_params([r for r in records(weight_a=(1e-7,)) if r[0] != "pump_mismatch"]
+                                   + [("pump_mismatch", c, m) for c, m in enumerate(mismatch)])
+    figures = puf_model.run_model(tmp_path, text)
+    n = int(65e6 * 64 * 20e-9)
+    residual = mismatch[code]
+    expected = n * residual * 1e-9 / (n * 0.5 + n * (n - 1) / 2) * 65e6 * 100
+    assert figures["offset_pct"] == pytest.approx(-expected, rel=1e-4)

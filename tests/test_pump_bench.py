@@ -20,11 +20,13 @@ def trim_values(bits=(1, 0, 0, 1), decisions=None):
     if decisions is None:
         decisions = [1 - bit for bit in bits]
     values = {
-        "t_ready": 2.27e-6, "t_trim_on": 2.55e-6, "t_trim_off": 5.7e-6, "t_strobe4": 5.68e-6,
-        "t_window_on": 2.65e-6, "t_window_off": 3.29e-6,
+        "t_ready": 0.09e-6, "t_trim_on": 0.13e-6, "t_trim_off": 1.97e-6, "t_strobe4": 1.95e-6,
+        "t_window_on": 0.21e-6, "t_window_off": 0.55e-6, "t_window_on2": 0.67e-6,
+        "t_window_on3": 1.13e-6, "t_window_on4": 1.59e-6,
         "vcp1": 0.95, "vcp2": 0.85, "vcp3": 0.92, "vcp4": 0.88,
-        "ta11": 2.8e-6, "ta30": 2.8e-6 + 19 * 15e-9, "tb11": 2.8e-6 + 3e-12,
-        "tb30": 2.8e-6 + 19 * 15e-9 + 5e-12,
+        "vbp1": 0.81, "vbp2": 0.83, "vbp3": 0.82, "vbp4": 0.84,
+        "ta2": 0.25e-6, "ta6": 0.25e-6 + 4 * 15e-9, "tb2": 0.25e-6 + 3e-12,
+        "tb6": 0.25e-6 + 4 * 15e-9 + 5e-12,
     }
     for k, dec in enumerate(decisions, 1):
         values[f"dec{k}"] = VDD * dec
@@ -43,6 +45,17 @@ def table(error):
 def tables(best):
     """Sixteen codes, 1% off at best and 1% more for each code away from it."""
     return {code: table(0.01 * (1 + abs(code - best))) for code in range(16)}
+
+
+def tables_at_vref(best):
+    """Sixteen codes whose mismatch at 0.9 V is 0.5% a code away from best, and 5% at 1.2 V."""
+    result = {}
+    for code in range(16):
+        rows = [(vcp, 10e-6 * (1 + 0.005 * (code - best)) if vcp == 0.9 else 10e-6, 10e-6)
+                for vcp in GRID[:-1]]
+        rows.append((1.2, 10.5e-6, 10e-6))
+        result[code] = rows
+    return result
 
 
 def write(tmp_path, name, text):
@@ -90,9 +103,11 @@ def test_template_fills():
     text = pump_bench.TEMPLATE.read_text()
     deck = pump_bench.render(text, {
         "HEADER": "h", "NETLIST": "n", "INCLUDES": "", "STEP_CAP": "50p", "SKEW_CAP": "0f",
+        "PD_SOURCE": "dc 0", "RESET_RELEASE": "20n", "SOLVER": "option klu",
         "START_TIME": "2.5u", "STOP_TIME": "5.9u", "COSIM": "c", "HALF": 0.9,
         "SWEEPS": pump_bench.sweep_block(VDD)})
     assert "dc vforce 0.6 1.2 0.01" in deck
+    assert "vrst rst_n 0 pwl(0 0 20n 0 {20n+0.1n} {vdd})" in deck
 
 
 def test_sweep_block_levels():
@@ -190,6 +205,10 @@ def test_trim_broken():
     with pytest.raises(BenchError):
         pump_bench.trim_result(values, VDD)
     values = trim_values()
+    values["t_window_off"] = values["t_window_on"] + 33 * 20e-9
+    with pytest.raises(BenchError):
+        pump_bench.trim_result(values, VDD)
+    values = trim_values()
     values["t_strobe4"] = 14e-6
     with pytest.raises(BenchError):
         pump_bench.trim_result(values, VDD)
@@ -204,22 +223,45 @@ def test_figures_known():
     assert result["match_untrimmed_pct"] == pytest.approx(0.05 / 1.025 * 100, rel=1e-9)
     assert result["match_best_pct"] == pytest.approx(0.01 / 1.005 * 100, rel=1e-9)
     assert [result[f"vcp_trim{bit}"] for bit in (3, 2, 1, 0)] == [0.95, 0.85, 0.92, 0.88]
+    assert [result[f"vbp_window{bit}"] for bit in (3, 2, 1, 0)] == [0.81, 0.83, 0.82, 0.84]
     assert result["trim_skew_ps"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("best", [5, 11])
+def test_figures_best_code_at_vref(best):
+    result = pump_bench.figures(trim_values((1, 0, 0, 0)), tables_at_vref(best), VDD)
+    assert result["best_code_vref"] == best
+    assert result["vref_code_distance"] == abs(8 - best)
+
+
+def test_figures_missing_window_bias():
+    values = trim_values()
+    del values["vbp3"]
+    with pytest.raises(BenchError):
+        pump_bench.figures(values, tables(best=8), VDD)
 
 
 def test_trim_skew_sign_and_pairing():
     values = trim_values()
-    values["tb11"], values["ta11"] = values["ta11"], values["tb11"]
-    values["tb30"], values["ta30"] = values["ta30"] - 5e-12, values["tb30"] - 5e-12
+    values["tb2"], values["ta2"] = values["ta2"], values["tb2"]
+    values["tb6"], values["ta6"] = values["ta6"] - 5e-12, values["tb6"] - 5e-12
     assert pump_bench.trim_skew_ps(values) == pytest.approx(-4.0, rel=1e-3)
     values = trim_values()
-    values["tb11"] = values["ta11"] + 7.5e-9
+    values["tb2"] = values["ta2"] + 7.5e-9
     with pytest.raises(BenchError):
         pump_bench.trim_skew_ps(values)
     values = trim_values()
-    del values["tb30"]
+    del values["tb6"]
     with pytest.raises(BenchError):
         pump_bench.trim_skew_ps(values)
+
+
+def test_ring_period_known():
+    assert pump_bench.ring_period(trim_values()) == pytest.approx(15e-9, rel=1e-9)
+    values = trim_values()
+    values["ta6"], values["ta2"] = values["ta2"], values["ta6"]
+    with pytest.raises(BenchError):
+        pump_bench.ring_period(values)
 
 
 def test_figures_distance_either_side():
@@ -234,7 +276,7 @@ def test_figures_missing_code():
         pump_bench.figures(trim_values(), partial, VDD)
 
 
-def fake_run(tmp_path, monkeypatch, script):
+def fake_run(tmp_path, monkeypatch, script, **options):
     """run() against a stand-in ngspice that executes script in the run folder."""
     tools = tmp_path / "bin"
     tools.mkdir()
@@ -252,7 +294,7 @@ def fake_run(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:{icarus}:/usr/bin:/bin")
     env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
            "SIGNOFF_DIR": str(work), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
-    return pump_bench.run(env), work
+    return pump_bench.run(env, **options), work
 
 
 def finished_output(tmp_path):
@@ -279,6 +321,28 @@ def test_run_known(tmp_path, monkeypatch):
 
     # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
     assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)
+
+    # awake start: pd low from the operating point and a controller with a 2-clk wake
+    assert "vpdin pdin 0 dc 0" in trim_deck
+    assert "option klu" in trim_deck and "tran 0.1n 2u 0 100p" in trim_deck
+    assert "ctrl #(.T_WAKE(2)) core (" in (work / "ctrl_cosim_awake.sv").read_text()
+    assert str(work / "ctrl_cosim_awake.vvp") in trim_deck
+
+
+def test_run_from_power_down(tmp_path, monkeypatch):
+    result, work = fake_run(tmp_path, monkeypatch, finished_output(tmp_path), from_power_down=True,
+                            solver="sparse", step_cap="50p")
+    assert result["trimmed_code"] == 9
+    trim_deck = (work / "pump.sp").read_text()
+    assert "vpdin pdin 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)" in trim_deck
+    assert "tran 0.1n 5.9u 0 50p" in trim_deck and "option klu" not in trim_deck
+    assert str(tmp_path / "ctrl_cosim.vvp") in trim_deck
+
+
+def test_run_trim_past_stop(tmp_path, monkeypatch):
+    script = finished_output(tmp_path).replace("t_trim_off = 1.97e-06", "t_trim_off = 2.5e-06")
+    with pytest.raises(BenchError):
+        fake_run(tmp_path, monkeypatch, script)
 
 
 def test_run_without_reset_pulse(tmp_path, monkeypatch):

@@ -44,6 +44,28 @@ def test_best_code_either_order():
     assert match == pytest.approx(0.1e-6 / 10.05e-6 * 100, rel=1e-9)
 
 
+def test_best_code_at_vref_either_order():
+    # near is worse over the range but matched at 0.9 V, where far is 2% off
+    near = [(0.6, 10e-6, 10.5e-6), (0.9, 10e-6, 10.01e-6), (1.2, 10e-6, 10.6e-6)]
+    far = [(0.6, 10e-6, 10.1e-6), (0.9, 10.2e-6, 10e-6), (1.2, 10e-6, 10.1e-6)]
+    assert pump_match.best_code_at({4: near, 5: far}, 0.9) == 4
+    assert pump_match.best_code_at({4: far, 5: near}, 0.9) == 5
+    assert pump_match.best_code({4: near, 5: far})[0] == 5
+    assert pump_match.best_code_at({4: near, 5: far}, 0.6) == 5
+
+
+def test_best_code_at_tie_and_missing():
+    same = [(0.9, 10e-6, 10.1e-6)]
+    assert pump_match.best_code_at({3: same, 2: same}, 0.9) == 2
+    coarse = [(0.6, 10e-6, 10e-6), (0.7, 10e-6, 10e-6)]
+    with pytest.raises(ValueError):
+        pump_match.best_code_at({3: coarse}, 0.9)
+    with pytest.raises(ValueError):
+        pump_match.best_code_at({3: []}, 0.9)
+    with pytest.raises(ValueError):
+        pump_match.best_code_at({}, 0.9)
+
+
 def test_read_table(tmp_path):
     path = write(tmp_path, "t.txt", " 6.0e-01  1.0e-05  1.02e-05\n 1.2e+00  1.0e-05  1.0e-05\n")
     rows = pump_match.read_table(path)

@@ -20,7 +20,7 @@ N_EVAL = 64
 CODES = 16
 PAIRS = 64
 SCALARS = ("clk_period_s", "vdd_v", "vref_v", "icp_a", "cint_f", "reset_pulse_s",
-           "trim_overlap_s", "start_cycles", "ring_freq_hz", "latch_offset_v")
+           "start_cycles", "ring_freq_hz", "latch_offset_v")
 FIGURE = re.compile(r"^(failures|reset_unknowns) = (\d+)\s*$")
 
 
@@ -58,9 +58,8 @@ def clamp(vcp, params):
 
 
 def trim_decision(params, code):
-    """The latch's answer after one trim window at code."""
-    step = (params["pump_mismatch"][code] * params["icp_a"] * params["trim_overlap_s"]
-            * params["ring_freq_hz"] * params["clk_period_s"])
+    """The latch's answer after one trim window at code, both sources on throughout."""
+    step = params["pump_mismatch"][code] * params["icp_a"] * params["clk_period_s"]
     vcp = params["vref_v"]
     for _ in range(N_TRIM):
         vcp = clamp(vcp + step / params["cint_f"], params)

@@ -204,10 +204,9 @@ def loop_devices():
 
 
 def pfd_deck(header, netlist, vdd):
-    """Reset pulse of the pfd in evaluation and its overlap in trim, a and b rising together, pump as load."""
-    lines = ["pfd reset pulse and trim overlap with the pump as load", f".include {header}",
-             f".include {netlist}", f".param trim=0",
-             "xpfd a b en tm up upb dn dnb vdd 0 pfd",
+    """Reset pulse of the pfd in evaluation, a and b rising together, pump as load."""
+    lines = ["pfd reset pulse with the pump as load", f".include {header}", f".include {netlist}",
+             "xpfd a b en 0 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb c3 c2 c1 c0 rst 0 vref vcp vdd 0 cp",
              "vvref vrefin 0 0.9", "rvref vrefin vref 1k", "cvref vref 0 10p",
              f"vdd vdd 0 {vdd}", f"vc3 c3 0 {vdd}", "vc2 c2 0 0", "vc1 c1 0 0", "vc0 c0 0 0",
@@ -215,15 +214,13 @@ def pfd_deck(header, netlist, vdd):
              f"va sa 0 pulse(0 {vdd} 5n 100p 100p 14.9n 30n)", "ra sa a 500",
              f"vb sb 0 pulse(0 {vdd} 5n 100p 100p 14.9n 30n)", "rb sb b 500",
              f"ven sen 0 pwl(0 0 2n 0 2.1n {vdd})", "ren sen en 500",
-             f"vtm stm 0 {{{vdd}*trim}}", "rtm stm tm 500",
              ".control", "save v(up) v(dn)"]
     half = vdd / 2
-    for mode, name in ((0, "reset"), (1, "overlap")):
-        lines += [f"alterparam trim={mode}", "reset", "tran 5p 50n",
-                  f"meas tran up_s trig v(up) val={half} rise=2 targ v(up) val={half} fall=2",
-                  f"meas tran dn_s trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2",
-                  "let width = (up_s + dn_s)/2",
-                  f"echo \"pfd: {name}_s = $&width\"", "destroy all"]
+    lines += ["tran 5p 50n",
+              f"meas tran up_s trig v(up) val={half} rise=2 targ v(up) val={half} fall=2",
+              f"meas tran dn_s trig v(dn) val={half} rise=2 targ v(dn) val={half} fall=2",
+              "let width = (up_s + dn_s)/2",
+              "echo \"pfd: reset_s = $&width\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -492,7 +489,7 @@ def run(env):
 
     # pfd, pump and latch at the corner
     pfd = run_deck(work, "pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
-    reset_s, overlap_s = need(pfd, ["reset_s", "overlap_s"])
+    reset_s = need(pfd, ["reset_s"])[0]
     icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
     latch_header = work / f"header_{LATCH_SEED}.sp"
     latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
@@ -554,7 +551,7 @@ def run(env):
     enrol_freq = surface(freq_coef, *ENROL)
     records = [("clk_period_s", 0, CLK_PERIOD), ("vdd_v", 0, corner_vdd), ("vref_v", 0, VREF),
                ("icp_a", 0, icp), ("cint_f", 0, CINT), ("reset_pulse_s", 0, reset_s),
-               ("trim_overlap_s", 0, overlap_s), ("start_cycles", 0, start),
+               ("start_cycles", 0, start),
                ("latch_sigma_v", 0, latch_v), ("jitter_period_s", 0, jitter),
                ("screen_threshold_v", 0, screen_threshold(enrol_freq, sigma, icp)),
                ("eval_clk", 0, N_EVAL), ("trim_clk", 0, N_TRIM), ("screen_clk", 0, N_SCREEN),
@@ -588,7 +585,6 @@ def run(env):
         "start_cycles": start,
         "vbulk_code": code,
         "reset_ps": reset_s * 1e12,
-        "overlap_ns": overlap_s * 1e9,
         "icp_ua": icp * 1e6,
         "latch_sigma_mv": latch_v * 1e3,
         "jitter_period_ps": jitter * 1e12,

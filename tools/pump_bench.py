@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,16 +15,30 @@ import pump_match  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
 COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
+RTL = [ROOT / "rtl" / "ctrl.sv", ROOT / "rtl" / "ctrl_cosim.sv"]
 DC_MARK = "* controller and pfd lifted off the pump"
 CELLS = ["pfd", "cp", "latch", "mux2", "ro", "ro_load", "vbulk_gen"]
 LEVELS_ABOVE = ["mux64.sp", "array.sp"]
 REDUCED_ARRAY = ROOT / "benches" / "lib" / "array_trim.sp"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# the trim ends 156 clk after start; the step cap is the convergence run's
-START_TIME = 2.5e-6
-STOP_TIME = 5.9e-6
-STEP_CAP = "25p"
+# The bench starts awake, with pd low at the operating point and a controller image whose
+# wake lasts WAKE_CLK clk, and stops after the last trim strobe. Only this bench uses that
+# image; the wake itself is run in the whole bench. A run from power-down, with the product's
+# controller and the timing of the full sequence, is kept for comparison.
+WAKE_CLK = 2
+AWAKE = {"pd_source": "dc 0", "reset_release": 20e-9, "start_time": 0.12e-6, "stop_time": 2.0e-6}
+FROM_POWER_DOWN = {"pd_source": "pwl(0 {vdd} 200n {vdd} 200.1n 0)", "reset_release": 100e-9,
+                   "start_time": 2.5e-6, "stop_time": 5.9e-6}
+
+# the trim no longer resolves edges, since the pfd holds both sources on through the window;
+# the cap is the convergence run's
+STEP_CAP = "100p"
+SOLVERS = {"klu": "option klu", "sparse": "* ngspice's default sparse solver"}
+
+# a window is the arm clk and N_TRIM clk of integration
+CLK_PERIOD = 20e-9
+N_TRIM = 16
 SWEEP = (0.6, 1.2, 0.01)
 CODES = range(16)
 
@@ -174,12 +189,12 @@ def trim_result(values, vdd):
     names += [f"vcp{k}" for k in range(1, 5)] + [f"dec{k}" for k in range(1, 5)]
     names += [f"bit{k}" for k in range(4)]
     need(values, names)
-    if values["t_ready"] >= START_TIME:
-        raise BenchError(f"ready came at {values['t_ready'] * 1e6:.2f} us, after start")
+    if values["t_ready"] >= values["t_trim_on"]:
+        raise BenchError(f"ready came at {values['t_ready'] * 1e6:.2f} us, after the trim began")
     if not values["t_trim_on"] < values["t_strobe4"] < values["t_trim_off"]:
         raise BenchError("the four trim strobes do not lie inside the trim")
-    window_clk = (values["t_window_off"] - values["t_window_on"]) / 20e-9
-    if not 30 < window_clk < 36:
+    window_clk = (values["t_window_off"] - values["t_window_on"]) / CLK_PERIOD
+    if abs(window_clk - (N_TRIM + 1)) > 1:
         raise BenchError(f"first trim window lasts {window_clk:.1f} clk")
 
     code = sum(logic_bit(f"bit{k}", values[f"bit{k}"], vdd) << k for k in range(4))
@@ -191,14 +206,28 @@ def trim_result(values, vdd):
     return code, [values[f"vcp{k}"] for k in range(1, 5)]
 
 
+def ring_period(values):
+    """Ring a0's period in the first trim window, from its rising edges 2 and 6."""
+    need(values, ["ta2", "ta6"])
+    period = (values["ta6"] - values["ta2"]) / 4
+    if period <= 0:
+        raise BenchError(f"ring edges out of order: {values['ta2']} and {values['ta6']}")
+    return period
+
+
 def trim_skew_ps(values):
     """Mean lag of b behind a at the pfd in trim, over two edge pairs; raises on an edge off its pair."""
-    need(values, ["ta11", "ta30", "tb11", "tb30"])
-    lags = [values["tb11"] - values["ta11"], values["tb30"] - values["ta30"]]
-    period = (values["ta30"] - values["ta11"]) / 19
-    if period <= 0 or any(abs(lag) > period / 4 for lag in lags):
+    need(values, ["ta2", "ta6", "tb2", "tb6"])
+    lags = [values["tb2"] - values["ta2"], values["tb6"] - values["ta6"]]
+    period = ring_period(values)
+    if any(abs(lag) > period / 4 for lag in lags):
         raise BenchError(f"trim edges of a and b do not pair up: lags {lags}, period {period}")
     return 1e12 * sum(lags) / len(lags)
+
+
+def window_bias(values):
+    """The up source's bias node at the start of each trim window, MSB first."""
+    return need(values, [f"vbp{k}" for k in range(1, 5)])
 
 
 def figures(values, tables, vdd):
@@ -208,17 +237,22 @@ def figures(values, tables, vdd):
     if missing:
         raise BenchError(f"no dc sweep for codes {missing}")
     best, _ = pump_match.best_code(tables)
+    best_vref = pump_match.best_code_at(tables, MODEL_VREF)
     result = {
         "match_trimmed_pct": pump_match.match_pct(tables[code]),
         "match_untrimmed_pct": pump_match.match_pct(tables[8]),
         "trimmed_code": code,
+        "best_code_vref": best_vref,
         "best_code": best,
+        "vref_code_distance": abs(code - best_vref),
         "code_distance": abs(code - best),
         "match_best_pct": pump_match.match_pct(tables[best]),
         "trim_skew_ps": trim_skew_ps(values),
     }
     for bit, vcp in zip((3, 2, 1, 0), vcps):
         result[f"vcp_trim{bit}"] = vcp
+    for bit, vbp in zip((3, 2, 1, 0), window_bias(values)):
+        result[f"vbp_window{bit}"] = vbp
     return result
 
 
@@ -324,40 +358,75 @@ def run_deck(work, name, text, tag="pump"):
     return parse_values(output, tag)
 
 
-def run(env, skew_ff=0.0):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def awake_image(work):
+    """A controller image in work whose wake lasts WAKE_CLK clk; raises if the build fails."""
+    wrapper = RTL[1].read_text()
+    instance = "  ctrl core ("
+    if wrapper.count(instance) != 1:
+        raise BenchError(f"{RTL[1].name} does not instantiate ctrl as core exactly once")
+    source = work / "ctrl_cosim_awake.sv"
+    source.write_text(wrapper.replace(instance, f"  ctrl #(.T_WAKE({WAKE_CLK})) core ("))
+    image = work / "ctrl_cosim_awake.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL[0]), str(source)],
+                           capture_output=True, text=True)
+    if built.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog: {built.stderr.strip()}")
+    return image
+
+
+def run(env, skew_ff=0.0, from_power_down=False, solver="klu", step_cap=STEP_CAP):
     corner = env["SIGNOFF_CORNER"]
     if corner not in CORNERS:
         raise BenchError(f"unknown corner {corner}")
-    if not COSIM.is_file():
-        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
+    if solver not in SOLVERS:
+        raise BenchError(f"unknown solver {solver}")
     vdd = float(env["SIGNOFF_VDD"])
     work = Path(env["SIGNOFF_DIR"])
+    if from_power_down:
+        if not COSIM.is_file():
+            raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
+        timing, image = FROM_POWER_DOWN, COSIM
+    else:
+        timing, image = AWAKE, awake_image(work)
 
     deck = render(TEMPLATE.read_text(), {
         "HEADER": env["SIGNOFF_HEADER"],
         "NETLIST": env["SIGNOFF_NETLIST"],
         "INCLUDES": includes(env["SIGNOFF_NETLIST"]),
-        "STEP_CAP": STEP_CAP,
+        "PD_SOURCE": timing["pd_source"],
+        "RESET_RELEASE": f"{timing['reset_release'] * 1e9:g}n",
+        "SOLVER": SOLVERS[solver],
+        "STEP_CAP": step_cap,
         "SKEW_CAP": f"{skew_ff}f",
-        "START_TIME": f"{START_TIME * 1e6}u",
-        "STOP_TIME": f"{STOP_TIME * 1e6}u",
-        "COSIM": COSIM,
+        "START_TIME": f"{timing['start_time'] * 1e6:g}u",
+        "STOP_TIME": f"{timing['stop_time'] * 1e6:g}u",
+        "COSIM": image,
         "HALF": vdd / 2,
         "SWEEPS": sweep_block(vdd),
     })
     for stale in list(work.glob("up_*.txt")) + list(work.glob("dn_*.txt")):
         stale.unlink()
     trim_deck, dc_deck = split_deck(deck)
+    before = child_cpu()
     values = run_deck(work, "pump", trim_deck)
+    trim_cpu = child_cpu() - before
+    if values.get("t_trim_off", math.inf) >= timing["stop_time"]:
+        raise BenchError("the trim did not end before the stop time")
     need(run_deck(work, "pump_dc", dc_deck), ["sweeps"])
+    print(f"cpu time: trim transient {trim_cpu:.0f} s, dc sweeps {child_cpu() - before - trim_cpu:.0f} s",
+          file=sys.stderr)
 
     tables = {code: join_sweeps(read_sweep(work / f"up_{code}.txt"),
                                 read_sweep(work / f"dn_{code}.txt")) for code in CODES}
     result = figures(values, tables, vdd)
 
     # comparison offset through the model, at the found code and the ring's period in trim
-    period = (values["ta30"] - values["ta11"]) / 19
-    records = offset_params(tables, result["trimmed_code"], reset_pulse(env, work), period)
+    records = offset_params(tables, result["trimmed_code"], reset_pulse(env, work), ring_period(values))
     result["model_offset_pct"] = model_offset_pct(work, records)
     return result
 
@@ -366,9 +435,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--skew-ff", type=float, default=0.0,
                         help="bench capacitor on the pfd's a input, for the skew run")
+    parser.add_argument("--from-power-down", action="store_true",
+                        help="start in power-down with the product's wake, for comparison")
+    parser.add_argument("--solver", choices=sorted(SOLVERS), default="klu")
+    parser.add_argument("--step-cap", default=STEP_CAP, help="step cap of the trim transient")
     args = parser.parse_args(argv)
     try:
-        result = run(environment(), args.skew_ff)
+        result = run(environment(), args.skew_ff, args.from_power_down, args.solver, args.step_cap)
     except (BenchError, ValueError, OSError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         return 1

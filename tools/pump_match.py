@@ -56,6 +56,25 @@ def best_code(tables):
     return code, matches[code]
 
 
+def best_code_at(tables, vcp):
+    """The code whose |i_up - i_dn| is smallest at the row nearest vcp, the lower code on a tie."""
+    if not tables:
+        raise ValueError("no tables")
+    errors = {}
+    for code, rows in tables.items():
+        if not rows:
+            raise ValueError(f"code {code} has no rows")
+        near, i_up, i_dn = min(rows, key=lambda row: abs(row[0] - vcp))
+        spacing = min((abs(a[0] - b[0]) for a, b in zip(rows, rows[1:])), default=0.0)
+        if abs(near - vcp) > max(spacing, 1e-9):
+            raise ValueError(f"code {code} has no row near {vcp} V")
+        mean = (i_up + i_dn) / 2
+        if mean <= 0:
+            raise ValueError(f"mean current not positive at vcp={near} for code {code}")
+        errors[code] = abs(i_up - i_dn) / mean
+    return min(errors, key=lambda c: (errors[c], c))
+
+
 def main(argv):
     if not argv:
         print(__doc__, file=sys.stderr)

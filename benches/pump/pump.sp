@@ -8,11 +8,11 @@ pump: controller trim search on pfd, cp and latch, then dc match of the same dra
 
 vdd vdd 0 {vdd}
 
-* host: pd released at 0.2 us, reset, one start once ready
+* host: pd released, reset, one start once ready
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vpdin pdin 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+vpdin pdin 0 {{PD_SOURCE}}
 rpd pdin pd 500
-vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
+vrst rst_n 0 pwl(0 0 {{RESET_RELEASE}} 0 {{{RESET_RELEASE}}+0.1n} {vdd})
 vstart start 0 pwl(0 0 {start_time} 0 {start_time+0.1n} {vdd} {start_time+40n} {vdd}
 + {start_time+40.1n} 0)
 
@@ -104,9 +104,9 @@ rforce fvcp vcp 1e12
 .control
 set num_threads=1
 set wr_singlescale
-option klu
+{{SOLVER}}
 save v(vcp) v(vref) v(dec) v(ready) v(trim_mode) v(pfd_en) v(latch_clk) v(cp3) v(cp2) v(cp1)
-+ v(cp0) v(en0) v(a) v(b) i(vforce)
++ v(cp0) v(en0) v(a) v(b) v(xcp.vbp) i(vforce)
 
 * trim search
 tran 0.1n {{STOP_TIME}} 0 {{STEP_CAP}}
@@ -126,11 +126,20 @@ meas tran vcp3 find v(vcp) at=t_strobe3
 meas tran vcp4 find v(vcp) at=t_strobe4
 meas tran vref1 find v(vref) at=t_strobe1
 
-* a-to-b skew at the pfd in trim, over edges 11 to 30 of the first step
-meas tran ta11 when v(a)=half rise=11 from=t_trim_on
-meas tran ta30 when v(a)=half rise=30 from=t_trim_on
-meas tran tb11 when v(b)=half rise=11 from=t_trim_on
-meas tran tb30 when v(b)=half rise=30 from=t_trim_on
+* up source bias at each window start
+meas tran t_window_on2 when v(pfd_en)=half rise=2
+meas tran t_window_on3 when v(pfd_en)=half rise=3
+meas tran t_window_on4 when v(pfd_en)=half rise=4
+meas tran vbp1 find v(xcp.vbp) at=t_window_on
+meas tran vbp2 find v(xcp.vbp) at=t_window_on2
+meas tran vbp3 find v(xcp.vbp) at=t_window_on3
+meas tran vbp4 find v(xcp.vbp) at=t_window_on4
+
+* a-to-b skew at the pfd in trim, over edges 2 to 6 of the first window
+meas tran ta2 when v(a)=half rise=2 from=t_window_on
+meas tran ta6 when v(a)=half rise=6 from=t_window_on
+meas tran tb2 when v(b)=half rise=2 from=t_window_on
+meas tran tb6 when v(b)=half rise=6 from=t_window_on
 meas tran dec1 find v(dec) at=t_strobe1+15n
 meas tran dec2 find v(dec) at=t_strobe2+15n
 meas tran dec3 find v(dec) at=t_strobe3+15n
@@ -145,10 +154,17 @@ echo "pump: t_trim_off = $&t_trim_off"
 echo "pump: t_strobe4 = $&t_strobe4"
 echo "pump: t_window_on = $&t_window_on"
 echo "pump: t_window_off = $&t_window_off"
-echo "pump: ta11 = $&ta11"
-echo "pump: ta30 = $&ta30"
-echo "pump: tb11 = $&tb11"
-echo "pump: tb30 = $&tb30"
+echo "pump: t_window_on2 = $&t_window_on2"
+echo "pump: t_window_on3 = $&t_window_on3"
+echo "pump: t_window_on4 = $&t_window_on4"
+echo "pump: vbp1 = $&vbp1"
+echo "pump: vbp2 = $&vbp2"
+echo "pump: vbp3 = $&vbp3"
+echo "pump: vbp4 = $&vbp4"
+echo "pump: ta2 = $&ta2"
+echo "pump: ta6 = $&ta6"
+echo "pump: tb2 = $&tb2"
+echo "pump: tb6 = $&tb6"
 echo "pump: vcp1 = $&vcp1"
 echo "pump: vcp2 = $&vcp2"
 echo "pump: vcp3 = $&vcp3"

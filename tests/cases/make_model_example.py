@@ -11,7 +11,6 @@ def records():
     yield "icp_a", 0, 10e-6
     yield "cint_f", 0, 0.34e-12
     yield "reset_pulse_s", 0, 0.3e-9
-    yield "trim_overlap_s", 0, 3e-9
     yield "start_cycles", 0, 0.5
     yield "ring_freq_hz", 0, 65e6
     yield "latch_offset_v", 0, 0.002
