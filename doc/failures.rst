@@ -246,3 +246,22 @@ Pump dc sweeps hung after the trim search
    run in their own process (pump_dc.sp). With the split, ``sim pump
    --corner ff_hot --samples 2`` gives the CI run's figures for samples 1
    and 2 unchanged (codes 7 and 10, 0.5963% and 1.1085%).
+
+Trim nulled the charge a cycle, not the dc match
+   In trim the PFD stretched its reset to 4.6 to 9 ns a cycle, so the search
+   nulled the net charge a cycle, which holds the PFD's pulse-width
+   difference, the switch-edge charge and the latch kickback as well as the
+   pump's dc mismatch. On the extracted core the trimmed code landed 3 to 5
+   LSB from the best dc code at ss_cold, and cp_match_trimmed read 2.20,
+   4.20 and 2.30% worst at tt, ss_cold and ff_hot against the 2% limit.
+   Fixed: in trim the PFD holds both flip-flops set for the whole window, so
+   both sources conduct without a break and vcp drifts by the dc mismatch
+   alone. The long delay chain is gone, and the trim window is 16 clk.
+
+Pump dc sweeps hung in their own process
+   In ``sim pump --corner tt,ss_cold,ff_hot --samples 8`` the dc sweeps of
+   tt sample 1 stopped after code 1 and sat at under 1% of a core for 12
+   minutes, in a fresh process after a finished trim. The co-simulated
+   controller was still in that deck, lifted off through 1e12 ohm. Fixed:
+   the dc deck leaves out the controller and its bridges, so no Icarus
+   process runs beside the dc sweeps.

@@ -223,3 +223,12 @@ def test_format_params_not_finite():
     assert puf_model.format_params([("icp_a", 0, 1e-5)]).splitlines()[1] == "icp_a 0 1e-05"
     with pytest.raises(BenchError):
         puf_model.format_params([("icp_a", 0, float("nan"))])
+
+
+def test_pfd_deck_reset_pulse_only():
+    deck = puf_model.pfd_deck("h.spice", "n.spice", 1.62)
+    assert sum(line.startswith("tran ") for line in deck.splitlines()) == 1
+    assert "echo \"pfd: reset_s = $&width\"" in deck
+    assert "overlap" not in deck and "alterparam" not in deck
+    assert "xpfd a b en 0 up upb dn dnb vdd 0 pfd" in deck
+    assert "trig v(up) val=0.81 rise=2 targ v(up) val=0.81 fall=2" in deck
