@@ -264,4 +264,6 @@ Pump dc sweeps hung in their own process
    minutes, in a fresh process after a finished trim. The co-simulated
    controller was still in that deck, lifted off through 1e12 ohm. Fixed:
    the dc deck leaves out the controller and its bridges, so no Icarus
-   process runs beside the dc sweeps.
+   process runs beside the dc sweeps. Without the bridges the controller's
+   output nodes hung on 1e12 ohm alone, and each sweep took about 40 s
+   instead of 1 s, so in the dc deck those nodes are held to ground by 1 kohm.

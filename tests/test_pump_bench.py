@@ -322,6 +322,8 @@ def test_run_known(tmp_path, monkeypatch):
     assert "tran 0.1n" in trim_deck and "tran 0.1n" not in dc_deck
     assert "d_cosim" in trim_deck and "d_cosim" not in dc_deck and "actrl" not in dc_deck
     assert "rpfd_en o_pfd_en pfd_en 500" in dc_deck
+    assert "rhold_o_pfd_en o_pfd_en 0 1k" in dc_deck and "rhold_o_cp3 o_cp3 0 1k" in dc_deck
+    assert "rhold_" not in trim_deck
 
     # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
     assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)

@@ -348,8 +348,15 @@ def split_deck(deck):
     _, found_end, after = controller.partition(CONTROLLER_END)
     if not (found_start and found_end):
         raise BenchError("the pump deck lacks its controller part")
+    # the controller's output nodes are held by resistors to ground in its place, since nodes
+    # left on 1e12 ohm alone slowed every dc sweep about 40 times
+    outputs = sorted(set(re.findall(r"\bo_\w+|\bready\b", controller)))
+    if not outputs:
+        raise BenchError("the pump deck's controller drives no o_ node")
+    held = "".join(f"rhold_{node} {node} 0 1k\n" for node in outputs)
     trim_deck = head + ".control\n" + setup + "* trim search\n" + trim + ".endc\n.end\n"
-    dc_deck = before + CONTROLLER_END + after + ".control\n" + setup + DC_MARK + sweeps
+    dc_deck = (before + "* controller outputs held low in the dc part\n" + held + "\n" + CONTROLLER_END
+               + after + ".control\n" + setup + DC_MARK + sweeps)
     return trim_deck, dc_deck
 
 
