@@ -262,8 +262,8 @@ Pump dc sweeps hung in their own process
    In ``sim pump --corner tt,ss_cold,ff_hot --samples 8`` the dc sweeps of
    tt sample 1 stopped after code 1 and sat at under 1% of a core for 12
    minutes, in a fresh process after a finished trim. The co-simulated
-   controller was still in that deck, lifted off through 1e12 ohm. Fixed:
-   the dc deck leaves out the controller and its bridges, so no Icarus
-   process runs beside the dc sweeps. Without the bridges the controller's
-   output nodes hung on 1e12 ohm alone, and each sweep took about 40 s
-   instead of 1 s, so in the dc deck those nodes are held to ground by 1 kohm.
+   controller was in that deck, lifted off through 1e12 ohm. A dc deck
+   without the controller and its bridges took about 40 s a sweep instead
+   of 1 s, also with the controller's output nodes held to ground by 1 kohm,
+   so the controller stays in the dc deck. Open: the cause of the hang was
+   not found, and the sample was run again.

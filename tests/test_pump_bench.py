@@ -97,9 +97,6 @@ def test_split_deck_garbled():
         pump_bench.split_deck("title\n.control\n* trim search\ntran 1n 2n\n.endc\n.end\n")
     with pytest.raises(BenchError):
         pump_bench.split_deck("title\n" + pump_bench.DC_MARK + "\n.end\n")
-    text = pump_bench.TEMPLATE.read_text().replace(pump_bench.CONTROLLER_END, "* outputs")
-    with pytest.raises(BenchError):
-        pump_bench.split_deck(text)
 
 
 def test_template_fills():
@@ -320,10 +317,7 @@ def test_run_known(tmp_path, monkeypatch):
     trim_deck, dc_deck = (work / "pump.sp").read_text(), (work / "pump_dc.sp").read_text()
     assert "dc vforce" in dc_deck and "dc vforce" not in trim_deck
     assert "tran 0.1n" in trim_deck and "tran 0.1n" not in dc_deck
-    assert "d_cosim" in trim_deck and "d_cosim" not in dc_deck and "actrl" not in dc_deck
-    assert "rpfd_en o_pfd_en pfd_en 500" in dc_deck
-    assert "rhold_o_pfd_en o_pfd_en 0 1k" in dc_deck and "rhold_o_cp3 o_cp3 0 1k" in dc_deck
-    assert "rhold_" not in trim_deck
+    assert trim_deck.split(".control")[0] == dc_deck.split(".control")[0]
 
     # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
     assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)
