@@ -267,3 +267,22 @@ Pump dc sweeps hung in their own process
    of 1 s, also with the controller's output nodes held to ground by 1 kohm,
    so the controller stays in the dc deck. Open: the cause of the hang was
    not found, and the sample was run again.
+
+Held-set trim missed the dc code at ss_cold, first attempt
+   With the held-set PFD, a 16-clk window and the 100 ps cap, ``sim pump
+   --corner tt,ss_cold,ff_hot --samples 8`` on the extracted core put the
+   trimmed code 0 to 2 LSB from the best dc code at vref at tt (worst
+   cp_match_trimmed 1.69%, 7 samples) and 0 to 1 LSB at ff_hot (0.79%, 3
+   samples), but 1 to 3 LSB off at ss_cold, both ways (1.51, 1.95, 1.01,
+   2.52 and 2.03% in samples 1 to 5), so the row is missed. The drift of a
+   window is not the dc mismatch of its code: in ss_cold sample 2 code 4
+   rose 74 mV in its window where its dc currents give -74 mV, and code 12
+   of sample 5 fell 19 mV against +143 mV. The error follows the last code
+   change. The trim legs are switched at their sources, and a leg that is
+   switched off keeps conducting while its source node runs down to pc. The
+   extracted pump alone at ss_cold, both sources on and vcp held at 0.9 V,
+   still moved 144 nA between 80 ns and 490 ns after a change from code 8
+   to 4, and 43 nA over the same time after 6 to 5, against an LSB near
+   70 nA. Not fixed here. The fix needs a change in the pump (legs that
+   settle within the 4-clk clear, for example each leg's source tied to pc
+   while its bit is off), so it stands as the first of the row's attempts.
