@@ -281,8 +281,9 @@ Held-set trim missed the dc code at ss_cold, first attempt
    change. The trim legs are switched at their sources, and a leg that is
    switched off keeps conducting while its source node runs down to pc. The
    extracted pump alone at ss_cold, both sources on and vcp held at 0.9 V,
-   still moved 144 nA between 80 ns and 490 ns after a change from code 8
-   to 4, and 43 nA over the same time after 6 to 5, against an LSB near
-   70 nA. Not fixed here. The fix needs a change in the pump (legs that
+   gave a net current of +526, +93 and -40 nA at 80, 200 and 420 ns after a
+   change from code 8 to 4, and +170, +56 and +16 nA after 6 to 5, which
+   reached +7 nA only 1.4 us later, against an LSB near 70 nA. Not fixed
+   here. The fix needs a change in the pump (legs that
    settle within the 4-clk clear, for example each leg's source tied to pc
    while its bit is off), so it stands as the first of the row's attempts.
