@@ -280,10 +280,11 @@ Held-set trim missed the dc code at ss_cold, first attempt
    of sample 5 fell 19 mV against +143 mV. The error follows the last code
    change. The trim legs are switched at their sources, and a leg that is
    switched off keeps conducting while its source node runs down to pc. The
-   extracted pump alone at ss_cold, both sources on and vcp held at 0.9 V,
-   gave a net current of +526, +93 and -40 nA at 80, 200 and 420 ns after a
-   change from code 8 to 4, and +170, +56 and +16 nA after 6 to 5, which
-   reached +7 nA only 1.4 us later, against an LSB near 70 nA. Not fixed
-   here. The fix needs a change in the pump (legs that
+   extracted pump alone at ss_cold (sample 5's draw in a deck of its own),
+   both sources on and vcp held at 0.9 V, gave a net current of +412, -24
+   and -155 nA at 80, 200 and 420 ns after a change from code 8 to 4, where
+   it settles near -165 nA, and +55, -60 and -99 nA after 6 to 5, settling
+   at -108 nA, against an LSB near 65 nA. A bit switched on lags by 100 to
+   200 ns. Not fixed here. The fix needs a change in the pump (legs that
    settle within the 4-clk clear, for example each leg's source tied to pc
    while its bit is off), so it stands as the first of the row's attempts.
