@@ -280,7 +280,7 @@ Held-set trim missed the dc code at ss_cold, first attempt
    of sample 5 fell 19 mV against +143 mV. The error follows the last code
    change. The trim legs are switched at their sources, and a leg that is
    switched off keeps conducting while its source node runs down to pc. The
-   extracted pump alone at ss_cold (sample 5's draw in a deck of its own),
+   extracted pump alone at ss_cold (a hand-run deck, not committed),
    both sources on and vcp held at 0.9 V, gave a net current of +412, -24
    and -155 nA at 80, 200 and 420 ns after a change from code 8 to 4, where
    it settles near -165 nA, and +55, -60 and -99 nA after 6 to 5, settling

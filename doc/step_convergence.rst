@@ -49,7 +49,7 @@ signoff/cunora.toml step_pair --corner ss_cold`` and ``--corner ff_hot``.
 
 At 25 ps the frequency difference is within 0.2% (ss_cold) and 3.2% (ff_hot)
 of its value at 12.5 ps, and at 50 ps it is 5.4% and 25% off. The whole bench
-and the pump bench use a 25 ps cap. The tt run of this deck did not finish
+uses a 25 ps cap. The pump bench's cap is in the section on the held-set trim. The tt run of this deck did not finish
 its operating point and was stopped, so tt has no record here.
 
 As a cross-check at ff_hot, two lone rings with no shared node but ground
@@ -111,3 +111,78 @@ Other benches
 ``pair_mc`` were not rerun at 10 ps and can carry the error found above. ``pfd_clear`` runs at
 10 ps and again at 5 ps in every run, and prints the change of its charge
 figures as ``step_change_pct`` (0.02% at tt).
+
+Pump trim with the held-set PFD
+-------------------------------
+
+In trim the PFD holds both pump sources on through the window, so the trim
+transient no longer resolves edges and its step is set by the ring. The pump
+bench runs it at a 100 ps cap. The run below repeats one sample a corner at
+50 ps on the extracted core, with ``tools/pump_bench.py --step-cap 50p`` in
+the environment of the sample's folder from ``signoff sim
+signoff/cunora.toml pump --corner tt,ss_cold,ff_hot --samples 8 -j 3``. The
+figures are vcp at the four strobes, MSB first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 100 ps (V)
+     - 50 ps (V)
+     - Code
+     - Trim CPU time, 100 / 50 ps
+   * - tt, sample 2
+     - 1.07617, 0.91142, 0.95252, 0.91783
+     - 1.07586, 0.91124, 0.95192, 0.91721
+     - 4 at both caps
+     - 185 / 185 s
+   * - ss_cold, sample 4
+     - 1.03653, 1.09421, 0.98132, 0.86892
+     - 1.03660, 1.09434, 0.98197, 0.86978
+     - 1 at both caps
+     - 133 / 146 s
+   * - ff_hot, sample 1
+     - 0.99736, 0.77680, 0.84221, 0.91919
+     - 0.99741, 0.77664, 0.84213, 0.91924
+     - 6 at both caps
+     - 278 / 213 s
+
+The largest change is 0.87 mV, and each strobe's vcp less vref is within
+3.5% of its value at 50 ps. The CPU times come from a shared machine and
+show that the ring, not the cap, sets the step. The dc sweeps add 10 to 40 s.
+
+The bench starts awake, with pd low at the operating point and a
+controller image whose wake lasts 2 clk, and stops 30 ns after the last
+strobe at 2.0 us. The same samples run from power-down with the product's
+wake to 5.9 us (``--from-power-down``) gave the same codes, with vcp at the
+four strobes as below. The awake start does not yet reproduce the run from
+power-down within 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Awake (V)
+     - From power-down (V)
+     - Trim CPU time, awake / from power-down
+   * - tt, sample 2
+     - 1.07617, 0.91142, 0.95252, 0.91783
+     - 1.07694, 0.91165, 0.95264, 0.91781
+     - 185 / 366 s
+   * - ss_cold, sample 4
+     - 1.03653, 1.09421, 0.98132, 0.86892
+     - 1.08884, 1.11041, 0.98484, 0.87109
+     - 133 / 318 s
+
+At ss_cold the first strobe moves 52 mV. In power-down the trim legs of the
+pump are off with their sources floating, and at -40 C they are still
+running down 2.3 us after pd falls, while the awake operating point starts
+them settled. The same slow legs set the trim error in the failure notes, so
+the comparison is to be repeated once the legs settle within the clear
+phase. The other corner and the second sample of each corner were not run.
+
+With ngspice's default sparse solver in place of KLU, tt sample 2 gave the
+same code 4 and vcp within 0.34 mV (1.07642, 0.91145, 0.95256, 0.91749 V),
+but the dc figures moved in the fourth digit (match_trimmed_pct 1.16102
+against 1.16041), and the run took 223 s of trim and 191 s of dc sweeps
+against 185 s and 27 s.
