@@ -152,8 +152,8 @@ The largest change is 0.87 mV, and each strobe's vcp less vref is within
 show that the ring, not the cap, sets the step. The dc sweeps add 10 to 40 s.
 
 The bench starts awake, with pd low at the operating point and a
-controller image whose wake lasts 2 clk, and stops 30 ns after the last
-strobe at 2.0 us. The same samples run from power-down with the product's
+controller image whose wake lasts 2 clk, and stops at 2.0 us, 50 ns after
+the last strobe. The same samples run from power-down with the product's
 wake to 5.9 us (``--from-power-down``) gave the same codes, with vcp at the
 four strobes as below. The awake start does not yet reproduce the run from
 power-down within 0.1 mV.
