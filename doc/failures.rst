@@ -315,3 +315,45 @@ Gate-level controller run at a fine step cap
    run, and at a 0.5 ns cap its current moved by 0.10% (45.46 against
    45.41 uA, ``signoff sim signoff/cunora.toml whole_ctrl_half_step --corner
    tt``).
+
+Trim nulled the charge a cycle, not the dc match
+   In trim the PFD stretched its reset to 4.6 to 9 ns a cycle, so the search
+   nulled the net charge a cycle, which holds the PFD's pulse-width
+   difference, the switch-edge charge and the latch kickback as well as the
+   pump's dc mismatch. On the extracted core the trimmed code landed 3 to 5
+   LSB from the best dc code at ss_cold, and cp_match_trimmed read 2.20,
+   4.20 and 2.30% worst at tt, ss_cold and ff_hot against the 2% limit.
+   Fixed: in trim the PFD holds both flip-flops set for the whole window, so
+   both sources conduct without a break and vcp drifts by the dc mismatch
+   alone. The long delay chain is gone, and the trim window is 16 clk.
+
+Pump dc sweeps hung in their own process
+   In ``sim pump --corner tt,ss_cold,ff_hot --samples 8`` the dc sweeps of
+   tt sample 1 stopped after code 1 and sat at under 1% of a core for 12
+   minutes, in a fresh process after a finished trim. The co-simulated
+   controller was in that deck, lifted off through 1e12 ohm. A dc deck
+   without the controller and its bridges took about 40 s a sweep instead
+   of 1 s, also with the controller's output nodes held to ground by 1 kohm,
+   so the controller stays in the dc deck. Open: the cause of the hang was
+   not found, and the sample was run again.
+
+Held-set trim missed the dc code at ss_cold, first attempt
+   With the held-set PFD, a 16-clk window and the 100 ps cap, ``sim pump
+   --corner tt,ss_cold,ff_hot --samples 8`` on the extracted core put the
+   trimmed code 0 to 2 LSB from the best dc code at vref at tt (worst
+   cp_match_trimmed 1.69%, 7 samples) and 0 to 1 LSB at ff_hot (0.79%, 3
+   samples), but 1 to 3 LSB off at ss_cold, both ways (1.51, 1.95, 1.01,
+   2.52 and 2.03% in samples 1 to 5), so the row is missed. The drift of a
+   window is not the dc mismatch of its code: in ss_cold sample 2 code 4
+   rose 74 mV in its window where its dc currents give -74 mV, and code 12
+   of sample 5 fell 19 mV against +143 mV. The error follows the last code
+   change. The trim legs are switched at their sources, and a leg that is
+   switched off keeps conducting while its source node runs down to pc. The
+   extracted pump alone at ss_cold (a hand-run deck, not committed),
+   both sources on and vcp held at 0.9 V, gave a net current of +412, -24
+   and -155 nA at 80, 200 and 420 ns after a change from code 8 to 4, where
+   it settles near -165 nA, and +55, -60 and -99 nA after 6 to 5, settling
+   at -108 nA, against an LSB near 65 nA. A bit switched on lags by 100 to
+   200 ns. Not fixed here. The fix needs a change in the pump (legs that
+   settle within the 4-clk clear, for example each leg's source tied to pc
+   while its bit is off), so it stands as the first of the row's attempts.
