@@ -85,13 +85,17 @@ signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot``).
      - ss_cold
      - ff_hot
    * - 25 ps against 10 ps
-     - 0.131%
-     - 0.046%
-     - 0.170%
+     - 0.129%
+     - 0.037%
+     - 0.228%
    * - 10 ps against 5 ps
-     - 0.0032%
-     - 0.0018%
-     - 0.0031%
+     - 0.0029%
+     - 0.0025%
+     - 0.0029%
+
+These figures come from ``make draw_step`` in a fresh clone of commit 875a43a,
+with the binary VBulk trim. Before that change the same run gave 0.131, 0.046
+and 0.170% at 25 ps and 0.0032, 0.0018 and 0.0031% at 10 ps.
 
 The model's bit error rate turns on pairs whose df/f is near zero, so an
 error of 0.1% in one pair at one point reads as drift. At 25 ps one pair at
@@ -99,16 +103,17 @@ error of 0.1% in one pair at one point reads as drift. At 25 ps one pair at
 variants of the deck run by hand and not committed, the 25 ps reading stayed
 with that pair alone, with each of its rings alone, and with 40 pF or 200 pF
 on VBulk instead of 8 pF, so neither the other rings nor the bias couple it. The draw
-decks therefore run at 10 ps, within 0.0032% of 5 ps. A lone ring's frequency
+decks therefore run at 10 ps, within 0.003% of 5 ps. A lone ring's frequency
 changes by 0.1% between these caps, well inside the model's 2% agreement
 row, so the ring deck keeps 25 ps.
 
 Other benches
 -------------
 
-``pair_mc`` and the ring runs of ``osc_tc`` and ``startup`` cap the step at
-20 ps, below the 25 ps that the pair run supports. The drift figures of
-``pair_mc`` were not rerun at 10 ps and can carry the error found above. ``pfd_clear`` runs at
+The ring runs of ``osc_tc`` and ``startup`` cap the step at 20 ps, below the
+25 ps that the pair run supports. ``pair_mc`` compares the two rings of a
+mismatched pair at three points, as the draw decks do, and runs at their
+10 ps cap. ``pfd_clear`` runs at
 10 ps and again at 5 ps in every run, and prints the change of its charge
 figures as ``step_change_pct`` (0.02% at tt).
 

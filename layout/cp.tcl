@@ -270,6 +270,9 @@ lappend devs [list npd2 n 0.42 0.15 N {vss vbnc pd} {t d u}]
 lappend devs [list rsn nl 1 0.15 N {vref vcp rst} {u u d}]
 lappend devs [list sdd n 0.5 0.15 N {vref nx dnb} {u d d}]
 lappend devs [list sd n 0.5 0.15 N {nx vcp dn} {d u d}]
+foreach bit {3 2 1 0} {
+    lappend devs [list toff$bit n 0.42 0.15 N [list vss d$bit tb$bit] {t u u}]
+}
 lappend rows [list n $devs 2.0]
 
 # pmos logic, clamps, trim and steering switches
@@ -281,10 +284,9 @@ foreach {name a y} $inverters {
 lappend devs [list ppd1 p 0.42 0.15 N {vdd vbp pdb} {t d d}]
 lappend devs [list ppd2 p 0.42 0.15 N {vdd vbpc pdb} {t d d}]
 lappend devs [list psw p 2 0.15 N {vdd rtop pd} {t d d}]
-lappend devs [list ts3 p 1.68 0.15 N {vdd t3 tb3} {t d d}]
-lappend devs [list ts2 p 0.84 0.15 N {vdd t2 tb2} {t d d}]
-lappend devs [list ts1 p 0.42 0.15 N {vdd t1 tb1} {t d d}]
-lappend devs [list ts0 p 0.42 0.15 N {vdd t0 tb0} {t d d}]
+foreach bit {3 2 1 0} {
+    lappend devs [list ton$bit p 0.42 0.15 N [list pc d$bit tb$bit] {u d d}]
+}
 lappend devs [list rsp pl 1 0.35 N {vref vcp rstb} {d d u}]
 lappend devs [list sud p 1 0.15 N {vref px up} {d u u}]
 lappend devs [list su p 1 0.15 N {px vcp upb} {u d u}]
@@ -312,7 +314,7 @@ lappend rows [list p [list \
 # trim legs, bits interleaved about the centre
 set devs [list [list dmy p 1 12 R $dp {u d u}]]
 foreach bit {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3} {
-    lappend devs [list leg$bit p 1 12 R [list t$bit pc vbp] {u d u}]
+    lappend devs [list leg$bit p 1 12 R [list vdd d$bit vbp] {u d u}]
 }
 lappend devs [list dmy p 1 12 R $dp {u d u}]
 lappend rows [list p $devs]

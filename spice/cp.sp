@@ -44,27 +44,34 @@ xpuc1 px vbpc pc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xpuc2 px vbpc pc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
 * balance trim, binary weighted on the up source
+* every leg conducts at all times and its bit steers it into pc or dumps it to vss, so a code
+* change moves no charge through the legs' sources or vbp. switched sources had left an off leg
+* conducting for hundreds of ns while its source ran down
 * repeated units, since narrow-width effects keep wider legs far from binary
 * the unit is 1 um wide because narrower legs lost their ratio to the sources over corners
-xts3 t3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch, drop under 1 mv per unit it carries
-xtd3_0 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_1 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_2 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_3 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_4 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_5 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_6 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd3_7 pc vbp t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xts2 t2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, drop under 1 mv per unit it carries
-xtd2_0 pc vbp t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd2_1 pc vbp t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd2_2 pc vbp t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd2_3 pc vbp t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xts1 t1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, drop under 1 mv per unit it carries
-xtd1_0 pc vbp t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xtd1_1 pc vbp t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
-xts0 t0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, drop under 1 mv per unit it carries
-xtd0_0 pc vbp t0 vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit, near 0.9% of icp
+xtd3_0 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xton3 pc tb3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers into pc, under 1 mv drop
+xtoff3 d3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps to vss, the leg stays saturated
+xtd2_0 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xton2 pc tb2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers into pc, under 1 mv drop
+xtoff2 d2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps to vss, the leg stays saturated
+xtd1_0 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xtd1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit
+xton1 pc tb1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers into pc, under 1 mv drop
+xtoff1 d1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps to vss, the leg stays saturated
+xtd0_0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lsb unit, near 0.9% of icp
+xton0 pc tb0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers into pc, under 1 mv drop
+xtoff0 d0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps to vss, the leg stays saturated
 
 * down source
 xnd1 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
