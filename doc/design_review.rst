@@ -98,6 +98,9 @@ Review of the architecture
 Cases from the second reading
 -----------------------------
 
+These cases were numbered R1 to R3 when they were found; they are S1 to S3
+here, since the review of the completed specification below uses R1 to R9.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -107,7 +110,7 @@ Cases from the second reading
      - Severity
      - Fix, or reason for none
      - Run or test
-   * - R1
+   * - S1
      - pd raised mid-evaluation with clk stopped leaves a synchronous reset
        unapplied, so a pair keeps running and the wake is skipped after
        release.
@@ -117,7 +120,7 @@ Cases from the second reading
        release.
      - The controller test raises pd at pair 20 with clk stopped and checks
        en_pair, pfd_en and ready at once, then a full wake.
-   * - R2
+   * - S2
      - Nothing clears the PFD between pairs, so a flip-flop left set by one
        bit corrupts the next.
      - high
@@ -128,7 +131,7 @@ Cases from the second reading
        set, clears the PFD and checks the sign of the next bit's charge on
        the transistor PFD and pump. ``whole`` runs one transition (1 then 0)
        on the whole circuit.
-   * - R3
+   * - S3
      - Only addresses 0 and 1 run on transistors, so a miswired select in
        the mux trees passes every row.
      - medium
@@ -263,3 +266,110 @@ Reading of the revised plan
      - medium
      - Merged into L5.
      - The README's bench timings.
+
+Review of the completed specification
+-------------------------------------
+
+This review was held after the specification's parts were all built. Its
+cases were found by rerunning ``make demo`` and ``make pair_mc`` in a fresh
+clone, profiling one pump run, a bound study over the ring sweep and one
+reading of the netlists, benches, layout scripts and model. R1, R3 and R4 are
+closed by the work on response stability that follows this one, so their
+cover is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test
+   * - R1
+     - The bit error row is met at the model's one seed of 32 instances
+       (4.44 to 4.74%), but 64 instances or another seed give 5.2 to 5.5%,
+       so its expected value is at the limit.
+     - high
+     - Still open. The rate is to be the expected value over enough
+       instances, the model is to be checked pair by pair against
+       transistor draws, and the ring's nmos is to get more gate area at the
+       same W/L.
+     - To come: ``puf_model`` with the expected rate and its spread, the
+       pair-by-pair agreement, and ``make pair_mc`` on the new ring.
+   * - R2
+     - The latch saw equal 1 kohm sources in its benches, while in the macro
+       its plus input floats on C_int and its minus input sits on 1 kohm and
+       10 pF, so kickback moves the trip point by about 17 mV.
+     - medium
+     - The latch bench and the model's latch deck load the latch as the
+       macro does, and the model adds the systematic offset to each
+       instance's draw. The offset is about 0.2 trim LSB at every corner, so
+       no circuit change is needed.
+     - ``latch_tran`` in ``signoff/latch.toml`` (extracted): +16.5, +12.1 and
+       +22.0 mV at tt, ss_cold and ff_hot, 3.8 to 3.9 mV sigma over 8
+       samples.
+   * - R3
+     - The ring's stage nodes carry no wire estimate.
+     - medium
+     - Still open, with the ring change of the next work.
+     - To come: ``make ring_sweep`` and ``osc_tc`` on the ring with wire
+       estimates.
+   * - R4
+     - The model trims every instance on one nominal pump, its offset
+       equation leaves out the switch-edge charge, and C_int is the typical
+       value at every corner.
+     - medium
+     - Still open. The trim equation follows the held-set trim (R8).
+     - To come: ``puf_model`` with a drawn pump mismatch and trim per
+       instance.
+   * - R5
+     - ``make demo`` failed in a fresh clone for want of the drawn cells, and
+       ``make pair_mc`` stopped on a deck that ignored the corner's supply.
+     - high
+     - Every make target that simulates builds the controller image and the
+       drawn cells first. ``pair_mc`` takes its enrolment supply from the
+       corner and runs with the supply held at 1.8 V, at the draw decks'
+       10 ps cap.
+     - Each make target of the README run once from a fresh clone, with its
+       outcome in the README.
+   * - R6
+     - CI took 85 to 110 minutes against its 120-minute limit.
+     - high
+     - The lock orders its rows longest run first. The pump bench starts
+       awake, stops after the last strobe and runs its trim at a 100 ps cap.
+       The trim window is 16 clk, osc_tc and powerdown run on KLU, and the
+       drawn cells' configurations run beside cunora's.
+     - The clean-clone CI time and the bench timings in the README.
+   * - R7
+     - The frequency-error row is out of reach with a diode-nmos divider on
+       the landed ring, because its drift changes sign with supply.
+     - high
+     - No fix within the specified generator. The bound is a script over
+       the ring sweep record, and the datasheet states it with the slope
+       that would meet the row (one that rises with supply).
+     - ``make freq_bound``: 7.99% for one law of temperature, 6.08% and
+       6.25% per process, 3.53% for a free law of temperature and supply.
+   * - R8
+     - The trim nulled the net charge a cycle, so the trimmed code landed 3
+       to 5 LSB from the best DC code at ss_cold.
+     - high
+     - In trim the PFD holds both flip-flops set, so the pump drifts by its
+       DC mismatch. The reset pass gate is on low-threshold devices, since
+       at ss_cold it left vcp 126 to 200 mV off vref after the clear, and
+       the trim legs are steered instead of switched at their sources,
+       since an off leg conducted for hundreds of ns.
+     - ``pump`` prints the trimmed code, the best DC codes and their
+       distance, and ``cp_match_trimmed`` at every corner, 8 samples
+       (extracted core).
+   * - R9
+     - The VBulk trim was far from binary, pfd_clear measured no pump
+       charge, idd_eval left out the controller's gates, and the cp's nmos
+       source row was not common-centroid.
+     - medium
+     - Bypass switches scaled by bit, pfd_clear on vcp with the pump's
+       reset released, the gates' current from a gate-level run in the
+       whole bench, and the nmos sources and reference units in two
+       fingers about the down pair's centre.
+     - ``vbulk_trim_dnl`` (0.20 to 0.24 LSB), ``pfd_clear``, ``whole``
+       (``idd_ctrl_ua``), ``signoff run signoff/cp.toml``.
