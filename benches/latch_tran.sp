@@ -14,15 +14,14 @@ vrst srst 0 pulse({vdd} 0 10n 100p 100p 60n 200n)
 rrst srst rst 1k
 
 * plus input: the pump's integrating cap, set through a copy of its reset pass gate
-* the minimum pass gate barely conducts near mid-supply at ss_cold, so every strobe starts
-* from the operating point with the level already on the cap
+* every strobe starts from the operating point with the level already on the cap
 vlevel slevel 0 {0.9+delta}
 rlevel slevel level 1k
 clevel level 0 10p
 xrsp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrsn rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassn inp rst level 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpassp inp rstb level vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpassn inp rst level 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassp inp rstb level vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint inp 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * output latch state before the strobe
