@@ -62,19 +62,20 @@ After pd falls with clk running, the controller counts 100 clk (2 us) for VBulk 
 pump bias to settle, then raises ready. Each start runs the pump trim and then
 the 64 pairs.
 
-The trim runs ring A of pair 0 alone into both PFD inputs, with the PFD's long
-reset delay switched in, so both pump sources conduct for most of each cycle
-and the pump output drifts by their DC mismatch. The controller searches the
-4-bit balance code from the most significant bit: for each bit it resets the
-pump output to vref, runs 32 clk, strobes the latch, and clears the bit when
-the output rose (the up source was too strong). A trim step takes 39 clk.
+The trim runs ring A of pair 0 alone into both PFD inputs. In trim the PFD
+holds both flip-flops set after the first ring edge, so both pump sources
+conduct through the whole window and the pump output drifts by their DC
+mismatch. The controller searches the 4-bit balance code from the most
+significant bit: for each bit it resets the pump output to vref, runs 16 clk,
+strobes the latch, and clears the bit when the output rose (the up source was
+too strong). A trim step takes 23 clk.
 
 Each pair takes 71 clk. The PFD is held cleared and the pump output reset to
 vref while the pair address changes, then the PFD is enabled and one clk later
 both rings start together. After 64 clk the rings stop and the PFD is cleared
 in the same clk, the latch is strobed on the next, and the bit leaves on resp
 with resp_valid on the one after. resp is 1 when ring A is faster. One
-evaluation takes 4,700 clk, about 94 us.
+evaluation takes 4,636 clk, about 93 us.
 
 Pump self-trim
 --------------
@@ -82,19 +83,22 @@ Pump self-trim
 The controller trims the pump after every start, with no host action:
 
 #. Ring A of pair 0 is enabled alone, and both PFD inputs take tree A's root
-   through one matched gate each. trim_mode switches the PFD's long reset
-   delay in, so both pump sources conduct for most of each ring cycle.
+   through one matched gate each. trim_mode holds the PFD's reset off while
+   it is enabled, so the first ring edge sets both flip-flops and both pump
+   sources conduct until the window ends.
 #. The balance code starts at 8. For each bit from the most significant, the
-   pump output is reset to vref, the PFD runs for 32 clk, and the latch is
+   pump output is reset to vref, the PFD runs for 16 clk, and the latch is
    strobed. The bit is cleared when the output rose (the up source was too
    strong) and kept when it fell, and the next bit is set for the next step.
 #. After the fourth step the code is held until the next start, pd or reset.
 
-The search nulls the net charge a cycle, which holds the DC mismatch and any
-charge that the switch edges move. The pass gates of the PFD's output
-drivers are sized so that the edges move no net charge, and the ``null_codes``
-bench shows the trim null within 0.5 LSB of the DC null at every corner on
-the extracted pfd and cp.
+With both sources held on, the drift of the window is the DC mismatch at vcp
+near vref, and one LSB (one trim unit, about 0.85% of the pump current)
+moves vcp by 79, 54 and 105 mV in 16 clk at tt, ss_cold and ff_hot. The
+latch's systematic offset on the macro's inputs (+16.5, +12.1 and +22.0 mV)
+is about 0.2 LSB at each corner. Each trim leg always conducts and its bit
+steers it into the up source or dumps it to VSS, so a code change settles
+within the 4-clk clear.
 
 Enrolment and stable-pair screening
 -----------------------------------

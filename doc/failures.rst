@@ -357,3 +357,14 @@ Held-set trim missed the dc code at ss_cold, first attempt
    200 ns. Not fixed here. The fix needs a change in the pump (legs that
    settle within the 4-clk clear, for example each leg's source tied to pc
    while its bit is off), so it stands as the first of the row's attempts.
+
+Held-set trim with steered legs and a low-threshold reset, second attempt
+   Two changes in the pump followed the first attempt. Each trim leg now has
+   its source on VDD and conducts at all times, and its bit steers its drain
+   into pc through a pmos or dumps it to VSS through an nmos, so a code change
+   moves no charge through the legs' sources or through vbp. The reset pass
+   gate is on low-threshold devices (see the pump reset note above). With
+   both, ``sim pump --corner ss_cold --samples 8`` on the extracted core puts
+   the trimmed code on the best dc code at vref in all 8 samples, and
+   cp_match_trimmed reads 0.13 to 0.48% against 1.01 to 2.52% before. The
+   drawn cp passes DRC and LVS with the new legs.

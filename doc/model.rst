@@ -54,9 +54,9 @@ of one ring stage at its switching point from ``.noise``, integrated from the
 ring frequency to 1 THz, divided by the stage's slew, and summed over the 62
 edges of a period.
 
-The trim is the controller's binary search on the same equation in trim
-mode, where both PFD inputs follow ring A and the charge is
-``n e(code) Icp t_ov`` with ``t_ov`` the long reset overlap.
+The trim is the controller's binary search in trim mode, where the PFD holds
+both flip-flops set, so both sources conduct through the window and the
+charge is ``N_trim T_clk e(code) Icp``, with ``N_trim`` = 16.
 
 Figures and where they come from
 --------------------------------
@@ -73,9 +73,14 @@ parameter              simulation in the bench                        netlist
                        pairs' threshold sums that the kit drew, the
                        spreads from all 744 drawn loop devices
 ``s``                  first edges of those pairs at the mux outputs   schematic
-``t_rst``, ``t_ov``    pfd with a and b rising together, pump as load  extracted
+``t_rst``              pfd with a and b rising together, pump as load  extracted
 ``Icp``, ``e(code)``   pump currents at vref at each code              extracted
-latch offset sigma     6 latches from seed 201 on one slow ramp        extracted
+``V_os``               trip point of a latch without mismatch, and of  extracted
+                       4 latches from seed 201 for the sigma about it,
+                       each on the macro's input loading (C_int set
+                       through the pump's reset pass gate and
+                       released, vref through 1 kohm and 10 pF),
+                       by bisection
 ``sigma_T``            ``.noise`` of one stage with its next two       schematic
 ====================== ============================================== ==========
 
@@ -87,7 +92,8 @@ Statistics
 ----------
 
 32 instances of 64 pairs are drawn with a fixed seed. Each instance has its
-own latch offset and its own trim. The enrolment is one noisy evaluation at
+own latch offset, the systematic trip point plus a drawn part, and its own
+trim. The enrolment is one noisy evaluation at
 25 C and 1.8 V. The bit error rate at each of the 15 points of -40, 0, 25,
 85 and 125 C by 1.62, 1.8 and 1.98 V is the mean over the instances of the
 share of bits that differ from enrolment, and the row takes the worst point.
@@ -116,7 +122,6 @@ pair sigma (%)      0.448   0.453   0.441
 sum residual (%)    0.013   0.013   0.013
 start_cycles        0.893   0.891   0.894
 reset pulse (ps)    1290    2071    964
-trim overlap (ns)   5.94    8.99    4.60
 icp (uA)            10.13   7.59    12.93
 latch sigma (mV)    1.84    2.77    1.84
 jitter_period_ps    11.5    5.7     13.0
