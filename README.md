@@ -149,11 +149,12 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the controller image and runs the whole circuit at the typical corner, printing the response bits, the trim code and the supply current |
+| `make demo` | builds the controller image and the drawn cells, and runs the whole circuit at the typical corner, printing the response bits, the trim code and the supply current |
 | `make test` | unit tests of the measurement scripts, the controller test in Icarus, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make ring_sweep` | the ring sweep, recorded in `doc/ring_sweep.rst` |
 | `make layout` | draws pfd, cp and latch in Magic into `build/layout/` |
-| `make pair_mc` | 30 mismatch samples of a ring pair at tt, ss_cold and ff_hot (spread and drift of each pair) |
+| `make pair_mc` | 30 mismatch samples of a ring pair at tt, ss_cold and ff_hot with the supply held at 1.8 V for enrolment, at a 10 ps cap (spread and drift of each pair) |
+| `make freq_bound` | the bounds of the frequency-error row over the ring sweep record |
 | `make draw_step` | step convergence of the puf_model bench's mismatch draws at tt, ss_cold and ff_hot, recorded in `doc/step_convergence.rst` |
 | `make crossings` | the block benches at the four corners where the ranges cross, recorded in `doc/crossings.rst` |
 | `make array_address_full` | all 64 pair addresses on the full array at tt |
