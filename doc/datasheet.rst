@@ -251,24 +251,38 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - signoff run signoff/cp.toml
    * - Pump match after trim
      - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot, extracted core
-     - 2.20 / 4.20 / 2.30% at most, over the specification's 2%
-     - CI run, pump
+     - 0.61 / 0.48 / 0.69% at most; the trimmed code is the best DC code at
+       vref in 22 of the 24 samples and 1 LSB from it in two at tt
+     - sim pump, 8 samples at every corner
+   * - Pump match before trim
+     - code 8, as above
+     - 3.02 / 3.21 / 2.05% at most
+     - sim pump, 8 samples at every corner
+   * - Latch trip point
+     - macro's input loading, no mismatch, tt / ss_cold / ff_hot, extracted
+     - +16.5 / +12.4 / +21.4 mV, about 0.2 trim LSB
+     - signoff sim signoff/latch.toml latch_tran
    * - Latch offset
-     - 8 mismatch samples, tt / ss_cold / ff_hot, schematic
-     - 4.25 / 4.11 / 4.21 mV sigma
-     - sim latch_tran
+     - 8 mismatch samples about the trip point, as above
+     - 3.80 / 3.75 / 3.90 mV sigma
+     - signoff sim signoff/latch.toml latch_tran --samples 8
    * - Latch decision time
-     - 5 mV input, tt / ss_cold / ff_hot, extracted
-     - 1.33 / 1.87 / 1.03 ns
-     - signoff run signoff/latch.toml
+     - 5 mV either side of the trip point, tt / ss_cold / ff_hot, extracted
+     - 1.32 / 1.95 / 1.02 ns
+     - signoff sim signoff/latch.toml latch_tran
    * - PFD reset pulse
      - evaluation, ff_hot, extracted
-     - 0.84 ns
+     - 0.743 ns
      - signoff run signoff/pfd.toml
-   * - PFD overlap in trim
-     - extracted, ff_hot / tt / ss_cold
-     - 4.60 / 5.93 / 8.97 ns
+   * - PFD in trim
+     - both flip-flops held set through the window, cleared at en=0,
+       ff_hot, extracted
+     - 0 errors
      - sim pfd_block in signoff/pfd.toml
+   * - VBulk trim step
+     - 25 C, 1.8 V, worst step error of the 16 codes, tt / ss_cold / ff_hot
+     - 0.22 / 0.24 / 0.20 LSB (3.46 mV LSB at tt)
+     - sim vbulk_codes
    * - Supply current, evaluating
      - tt, controller not included, extracted core
      - 165.6 uA

@@ -157,11 +157,15 @@ The largest change is 0.87 mV, and each strobe's vcp less vref is within
 show that the ring, not the cap, sets the step. The dc sweeps add 10 to 40 s.
 
 The bench starts awake, with pd low at the operating point and a
-controller image whose wake lasts 2 clk, and stops at 2.0 us, 50 ns after
-the last strobe. The same samples run from power-down with the product's
-wake to 5.9 us (``--from-power-down``) gave the same codes, with vcp at the
-four strobes as below. The awake start does not yet reproduce the run from
-power-down within 0.1 mV.
+controller image whose wake lasts 2 clk, and stops 50 ns after the last
+strobe. A run from power-down with the product's wake, to 5.9 us, is the
+``pump_from_pd`` bench (``tools/pump_bench.py --from-power-down``). The
+first comparison, on the pump whose trim legs were switched at their
+sources, moved the first strobe of ss_cold sample 4 by 52 mV, because the
+off legs were still running down 2.3 us after pd fell. With the legs
+steered, ``signoff sim signoff/cunora.toml pump_from_pd --corner
+tt,ss_cold --samples 2`` against the same samples of ``pump`` gives the same
+codes and vcp at the four strobes, MSB first, as below (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -169,22 +173,30 @@ power-down within 0.1 mV.
    * - Sample
      - Awake (V)
      - From power-down (V)
-     - Trim CPU time, awake / from power-down
+     - Largest difference
+   * - tt, sample 1
+     - 1.10596, 0.85912, 0.99247, 0.92561
+     - 1.10600, 0.85895, 0.99115, 0.92627
+     - 1.33 mV
    * - tt, sample 2
-     - 1.07617, 0.91142, 0.95252, 0.91783
-     - 1.07694, 0.91165, 0.95264, 0.91781
-     - 185 / 366 s
-   * - ss_cold, sample 4
-     - 1.03653, 1.09421, 0.98132, 0.86892
-     - 1.08884, 1.11041, 0.98484, 0.87109
-     - 133 / 318 s
+     - 1.05103, 0.79671, 0.92923, 0.86230
+     - 1.05066, 0.79674, 0.92931, 0.86242
+     - 0.37 mV
+   * - ss_cold, sample 1
+     - 1.05494, 0.89005, 0.98024, 0.93540
+     - 1.05489, 0.88960, 0.98003, 0.93511
+     - 0.45 mV
+   * - ss_cold, sample 2
+     - 1.00994, 0.83881, 0.92908, 0.88335
+     - 1.00996, 0.83811, 0.92924, 0.88306
+     - 0.70 mV
 
-At ss_cold the first strobe moves 52 mV. In power-down the trim legs of the
-pump are off with their sources floating, and at -40 C they are still
-running down 2.3 us after pd falls, while the awake operating point starts
-them settled. The same slow legs set the trim error in the failure notes, so
-the comparison is to be repeated once the legs settle within the clear
-phase. The other corner and the second sample of each corner were not run.
+The differences reach 1.33 mV, over the 0.1 mV aimed at, and they are of
+the size of the step cap's own effect (up to 0.87 mV between 100 and 50 ps
+above, on the pump before the legs were steered). One trim LSB moves vcp by
+54 to 105 mV, so neither changes a decision. The 100 and 50 ps comparison was
+not repeated on the steered legs, and the ff_hot samples of ``pump_from_pd``
+were still running when this was written.
 
 With ngspice's default sparse solver in place of KLU, tt sample 2 gave the
 same code 4 and vcp within 0.34 mV (1.07642, 0.91145, 0.95256, 0.91749 V),
