@@ -78,3 +78,17 @@ def test_gate_deck_options():
 def test_gate_deck_without_the_kit_fails():
     with pytest.raises(ValueError):
         whole_run.ctrl_deck("header.spice", "cells.spice", None)
+
+
+def test_gate_run_at_the_typical_corner_only():
+    assert whole_run.runs_gates("tt")
+    assert not whole_run.runs_gates("ss_cold")
+    assert not whole_run.runs_gates("ff_hot")
+    assert whole_run.runs_gates("ff_hot", ctrl_only=True)
+
+
+def test_gate_run_without_a_corner_fails():
+    with pytest.raises(whole_run.BenchError):
+        whole_run.runs_gates("")
+    with pytest.raises(whole_run.BenchError):
+        whole_run.runs_gates(None)

@@ -23,6 +23,10 @@ CTRL_FIGURES = ["idd_ctrl_ua", "idle_ctrl_ua", "ctrl_ready_us", "ctrl_eval_start
 # one clk period; the two runs share the host's clock, so their windows must agree to within it
 WINDOW_TOLERANCE_US = 0.02
 
+# the evaluating-current row is bounded at the typical corner only, and the gate run costs about
+# half of the analog one, so the other corners run the analog deck alone
+GATE_CORNERS = ("tt",)
+
 
 class BenchError(Exception):
     pass
@@ -43,6 +47,13 @@ def combine(main, ctrl):
     figures.update(ctrl)
     figures["idd_eval_ua"] = main["idd_analog_ua"] + ctrl["idd_ctrl_ua"]
     return figures
+
+
+def runs_gates(corner, ctrl_only=False):
+    """Whether this corner's run includes the controller's gate-level deck."""
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set")
+    return ctrl_only or corner in GATE_CORNERS
 
 
 def ctrl_deck(header, netlist, pdk_root, step_cap=None, dec_level=None):
@@ -92,14 +103,21 @@ def main(argv=None):
         pdk_root = os.environ.get("PDK_ROOT")
         (work / ".spiceinit").write_text(locked_run.SPICEINIT)
 
+        gates = runs_gates(os.environ.get("SIGNOFF_CORNER"), args.ctrl_only)
+
         # both runs at once, since the gate run is a fraction of the analog one
-        runs["ctrl"] = start(work, "ctrl", ctrl_deck(header, netlist, pdk_root, args.step_cap, args.dec_level))
+        if gates:
+            runs["ctrl"] = start(work, "ctrl", ctrl_deck(header, netlist, pdk_root, args.step_cap, args.dec_level))
         if not args.ctrl_only:
             if not COSIM.is_file():
                 raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
             runs["whole"] = start(work, "whole", locked_run.build_deck(MAIN.read_text(), header, netlist, ROOT))
-        ctrl = finish(work, "ctrl", runs["ctrl"][0], CTRL_FIGURES)
-        figures = ctrl if args.ctrl_only else combine(finish(work, "whole", runs["whole"][0], MAIN_FIGURES), ctrl)
+        ctrl = finish(work, "ctrl", runs["ctrl"][0], CTRL_FIGURES) if gates else None
+        if args.ctrl_only:
+            figures = ctrl
+        else:
+            main_figures = finish(work, "whole", runs["whole"][0], MAIN_FIGURES)
+            figures = combine(main_figures, ctrl) if gates else main_figures
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"whole_run.py: {error}", file=sys.stderr)
         return 1
