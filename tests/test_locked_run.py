@@ -61,17 +61,14 @@ def test_deck_without_title_fails():
         locked_run.build_deck("", "/h", "/n", Path("/p"))
 
 
-def test_two_slots_then_none(tmp_path):
-    first = locked_run.BigDeckSlot(tmp_path).__enter__()
-    second = locked_run.BigDeckSlot(tmp_path).__enter__()
-    assert first.handle.name != second.handle.name
+def test_one_slot_then_none(tmp_path):
     import fcntl
-    for slot in range(2):
-        with open(tmp_path / f"full_array.{slot}.lock", "w") as handle:
-            with pytest.raises(BlockingIOError):
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    assert locked_run.BigDeckSlot.SLOTS == 1
+    first = locked_run.BigDeckSlot(tmp_path).__enter__()
+    with open(tmp_path / "full_array.0.lock", "w") as handle:
+        with pytest.raises(BlockingIOError):
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     first.__exit__(None, None, None)
-    third = locked_run.BigDeckSlot(tmp_path).__enter__()
-    assert third.handle.name == first.handle.name
+    second = locked_run.BigDeckSlot(tmp_path).__enter__()
+    assert second.handle.name == first.handle.name
     second.__exit__(None, None, None)
-    third.__exit__(None, None, None)

@@ -1,8 +1,8 @@
-"""Runs one ngspice deck for a signoff command bench, at most two such runs at once.
+"""Runs one ngspice deck for a signoff command bench, one such run at a time.
 
 The deck is the bench text after its title line, with the corner's header and
-netlist included ahead of it. Two lock files hold the limit, because a deck
-with all 128 rings as transistors takes about 8 GB. The figures are the deck's
+netlist included ahead of it. A lock file holds the limit, because a deck
+with all 128 rings as transistors takes 8 to 9.5 GB. The figures are the deck's
 'name = number' lines; a missing figure, an ngspice error or a value that is
 not a number fails the run.
 """
@@ -57,7 +57,8 @@ def parse_figures(output, names):
 class BigDeckSlot:
     """Holds one of SLOTS lock files, waiting for the first one free."""
 
-    SLOTS = 2
+    # two at once with the rest of a CI run went past the machine's 23 GB and were ended
+    SLOTS = 1
 
     def __init__(self, lock_dir):
         self.lock_dir = Path(lock_dir)
