@@ -104,28 +104,28 @@ Screening runs an 8 clk window at enrolment and masks the pairs whose
 Results
 -------
 
-Figures from ``signoff sim signoff/cunora.toml puf_model --corner CORNER``,
-rings, muxes and bias from the schematic, pfd, cp and latch from their
-extracted layout, from the bench as committed. The statistics come from the
+Figures from the puf_model runs of the clean-clone CI run of commit
+819a058, rings, muxes and bias from the schematic, pfd, cp and latch from
+their extracted layout. The statistics come from the
 model.
 
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit
 =================== ======= ======= ======= =========
-ones_pct            50.29   50.20   50.39   45 to 55
-hd_inter_pct        50.04   50.01   50.05   45 to 55
-ber_pct             4.44    4.35    4.74    5
-ber_screened_pct    1.93    1.77    2.10    2
-freq_agree_pct      0.060   0.065   0.160   2
-masked_pct          8.84    8.79    9.18
+ones_pct            50.20   50.10   50.44   45 to 55
+hd_inter_pct        50.03   49.99   50.06   45 to 55
+ber_pct             4.39    4.30    4.79    5
+ber_screened_pct    3.23    4.13    3.10    2
+freq_agree_pct      0.064   0.059   0.180   2
+masked_pct          10.16   9.57    9.81
 pair sigma (%)      0.448   0.453   0.441
-sum residual (%)    0.013   0.013   0.013
-start_cycles        0.893   0.891   0.894
-reset pulse (ps)    1290    2071    964
-icp (uA)            10.13   7.59    12.93
-latch sigma (mV)    1.84    2.77    1.84
-jitter_period_ps    11.5    5.7     13.0
-CPU minutes         10      12      10
+sum residual (%)    0.013   0.012   0.014
+start_cycles        0.893   0.892   0.894
+reset pulse (ps)    1145    1841    858
+icp (uA)            10.07   7.53    12.90
+latch offset (mV)   16.47   12.40   21.38
+latch sigma (mV)    2.83    2.77    3.12
+jitter_period_ps    11.6    5.7     13.3
 =================== ======= ======= ======= =========
 
 The bit error rate meets its row at every corner, with its worst point at
@@ -138,7 +138,9 @@ made the pull-up stronger, so the two weights turn by 9 to 10 degrees
 between these points. That turn sets the bit error rate, about 5% by itself
 for a turn of 9 degrees. 2,048 bits give the rate a sampling spread of about
 0.5%, so the margin to the row is within two sampling spreads. The screened
-rate misses the stretch row at ff_hot.
+rate misses the stretch row at every corner (3.1 to 4.1%) since the latch's
+systematic offset joined the model: the screen still masks the pairs nearest
+vref, while the decision turns about 12 to 21 mV above it.
 
 Two earlier forms of this bench read higher. At the 25 ps cap of the whole
 bench the draws' df/f was off by up to 0.17% (see the step convergence

@@ -37,33 +37,33 @@ each passes DRC and LVS in its own configuration (`signoff/pfd.toml`,
 that runs one of them uses its extracted netlist; the rings, muxes and well
 bias stay schematic with estimated wire loads. "sim" is `signoff sim
 signoff/cunora.toml BENCH` at the named corners; "CI run" is the clean-clone
-`.ci/run` of commit 442b8fd (114.6 minutes, with other runs sharing the
-machine). Its only failing row outside the pending list was idd_pd. At ss
-the hold-repair delay cells of the controller drew 35.9 uA, and at ff_hot
-the run was ended for lack of memory while two more power-down runs shared
-the machine. The flow was changed after it, and idd_pd now comes from
-`sim powerdown` at every corner.
+`.ci/run` of commit 819a058 (77 minutes, exit 1, with a full-array run of
+`make array_address_full`, `make pair_mc` and `make demo` sharing the machine).
+Its only failing row was idd_pd: the memory ran out and two of its three runs
+were ended, since two power-down decks (8.7 and 9.5 GB) ran beside that
+full-array run and the rest of CI. The full-array decks now run one at a
+time, and idd_pd at tt and ss_cold comes from `sim powerdown` after the CI
+run. The pfd, cp and latch configurations passed.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| osc_freq_error | 6% | **unmet**, worst 8.68%; at most 3.2% at 1.8 V (schematic) | ff, 1.62 V, 125 C | sim osc_tc, every corner |
-| vbulk_window | 0 to 0.4 V | 0.095 to 0.266 V (schematic) | every row point | sim osc_tc, every corner |
-| osc_startup | 10 us | 0.28 us at most (ss_cold), 0.17 us at least, schematic | | CI run |
-| cp_match_trimmed | 2% | **unmet** (extracted core): worst 2.20% (tt), 4.20% (ss_cold), 2.30% (ff_hot) over 8 samples; 10 of 24 runs over 2%; trimmed code 0 to 2 LSB from the best dc code at tt and ff_hot, up to 5 at ss_cold | every corner, 8 samples | CI run |
-| cp_match_untrimmed | reported | up to 4.44% (tt), 5.06% (ss_cold), 3.15% (ff_hot) | every corner, 8 samples | CI run |
-| idd_pd | 10 uA | 5.87 uA (ff), 1.24 uA (tt), 0.43 uA (ss) with the controller's routed gates, which draw 0.40, 0.034 and 0.012 uA; rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | sim powerdown at every corner, after the clean-clone CI run read 36.3 uA at ss with the delay cells of hold repair |
-| idd_eval | 600 uA | 165.6 uA at tt, controller not included (extracted core); 88.4 uA at ss_cold and 291.8 uA at ff_hot in sim whole | tt | CI run |
-| function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 10, 8 and 11 in sim whole | every corner | CI run |
+| osc_freq_error | 6% | **out of reach**, worst 8.69% (7.54 / 8.29 / 8.69% at tt / ss_cold / ff_hot); bound 7.99% for one law of temperature (`make freq_bound`), schematic | ff, 1.62 V, 125 C | CI run |
+| vbulk_window | 0 to 0.4 V | 0.095 to 0.259 V (schematic) | every row point | CI run |
+| osc_startup | 10 us | 0.25 / 0.25 / 0.17 us at tt / ss_cold / ff_hot, schematic | | CI run |
+| cp_match_trimmed | 2% | 0.61 / 0.48 / 0.69% worst over 8 samples at tt / ss_cold / ff_hot (extracted core); trimmed code on the best dc code at vref in 22 of 24 samples, 1 LSB off in two at tt | every corner, 8 samples | CI run |
+| cp_match_untrimmed | reported | up to 3.02% (tt), 3.21% (ss_cold), 2.05% (ff_hot) | every corner, 8 samples | CI run |
+| idd_pd | 10 uA | 5.71 uA (ff, CI run), 1.21 uA (tt) and 0.43 uA (ss) with the controller's routed gates (0.38, 0.034 and 0.013 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run at ff_hot, sim powerdown at tt and ss_cold |
+| idd_eval | 600 uA | 209.2 uA at tt: 163.8 uA analog (extracted core) and 45.5 uA in the controller's routed gates from a gate-level run | tt | CI run |
+| function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
-| osc_freq_error, vbulk_window | | CI run: 8.68% worst, fbb 0.095 to 0.266 V, as above | | CI run |
-| offset_trimmed | 0.1% | 0.0042% (tt), 0.0129% (ss_cold), 0.0027% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
-| ones | 45 to 55% | 50.29 / 50.20 / 50.39% (model) | tt / ss_cold / ff_hot | sim puf_model |
-| hd_inter | 45 to 55% | 50.04 / 50.01 / 50.05% (model) | tt / ss_cold / ff_hot | sim puf_model |
-| ber | 5% | 4.44 / 4.35 / 4.74% (model, jitter from a .noise estimate); met at the row's 32 instances, but 64 instances give 5.35% at tt, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | sim puf_model |
-| ber_screened (stretch) | 2% | unmet, 1.93 / 1.77 / 2.10% (model) | as ber | sim puf_model |
-| model_freq_agree | 2% | 0.060 / 0.065 / 0.160% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | sim puf_model |
+| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
+| ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
+| hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
+| ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
+| ber_screened (stretch) | 2% | unmet, 3.23 / 4.13 / 3.10% (model) | as ber | CI run |
+| model_freq_agree | 2% | 0.064 / 0.059 / 0.180% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | CI run |
 | logic_bench | 0 failures | 0 | tt | sim logic |
 | logic_reset | 0 unknowns | 0 | tt | sim logic |
 | flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | sim flow |
