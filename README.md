@@ -58,7 +58,7 @@ run. The pfd, cp and latch configurations passed.
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
-| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
+| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | sim pump, 8 samples at every corner |
 | ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
 | ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
