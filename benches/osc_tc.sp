@@ -87,11 +87,15 @@ meas tran ta when v(outa)=$v_row/2 rise=4
 meas tran tb when v(outa)=$v_row/2 rise=14
 let f_ref = 10/(tb - ta)
 set f_ref = "$&f_ref"
+* the row run stops once its ring has had room for 25% more time than the reference's 14 rises
+* (the worst row error is under 10%); the steps before the stop are those of a longer run
+let row_stop = ta + 1.25*(tb - ta) + 5n
+set row_stop = "$&row_stop"
 destroy all
 
 * row temperature
 option temp=$t_row
-tran 0.1n 600n 0 20p
+tran 0.1n $row_stop 0 20p
 meas tran tc when v(outa)=$v_row/2 rise=4
 meas tran td when v(outa)=$v_row/2 rise=14
 meas tran vb_avg avg v(vbulk) from=tc to=td

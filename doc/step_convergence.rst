@@ -117,6 +117,47 @@ mismatched pair at three points, as the draw decks do, and runs at their
 10 ps and again at 5 ps in every run, and prints the change of its charge
 figures as ``step_change_pct`` (0.02% at tt).
 
+Latch trip points of the model
+------------------------------
+
+The ``puf_model`` bench finds each latch's trip point by a bisection of 13
+strobes over +-60 mV (one step is 15 uV), each strobe a 69 ns transient. The
+same four mismatched latches and their macro loading (the decks that the clean-
+clone CI run of b30f660 wrote at each corner) were run again with the strobe's
+step capped at 10 and 20 ps instead of 5 ps, by editing the ``tran`` line of
+each deck and running it with ngspice in its own folder. Extracted latch; trip
+points in mV, latches 0 to 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 ps
+     - 10 ps
+     - 20 ps
+     - CPU time, 10 / 20 ps
+   * - tt
+     - 13.147, 18.875, 19.534, 14.041
+     - 13.147, 18.860, 19.534, 14.041
+     - 13.132, 18.860, 19.519, 14.026
+     - 92 / 57 s
+   * - ss_cold
+     - 9.060, 14.876, 15.139, 9.983
+     - 9.075, 14.876, 15.139, 9.983
+     - 9.075, 14.876, 15.139, 9.983
+     - 120 / 80 s
+   * - ff_hot
+     - 17.688, 23.914, 24.924, 18.845
+     - 17.688, 23.914, 24.924, 18.845
+     - 17.673, 23.899, 24.910, 18.830
+     - 94 / 50 s
+
+Every trip point at 20 ps is within one bisection step of its value at 10
+and at 5 ps, against a latch sigma near 3 mV, so the deck runs at 20 ps. At
+5 ps the deck took 147 to 160 s. The model's tt figures from ``signoff sim
+signoff/cunora.toml puf_model --corner tt --samples 0`` are unchanged but for
+the latch sigma, 2.8335 mV at 5 ps and 2.8339 mV at 20 ps.
+
 Pump trim with the held-set PFD
 -------------------------------
 

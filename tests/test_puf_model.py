@@ -120,6 +120,29 @@ def test_draw_deck_reads_every_loop_device():
     assert " 0 10p" in deck
 
 
+def test_draw_deck_at_one_supply_keeps_grid_indices():
+    periods = {point: 15e-9 for point in puf_model.DRAW_GRID}
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, periods, supplies=(1.8,))
+    kept = [k for k, (_, vdd) in enumerate(puf_model.DRAW_GRID) if vdd == 1.8]
+    assert deck.count("\ntran ") == len(kept) == 3
+    for index in range(len(puf_model.DRAW_GRID)):
+        assert (f"p{index}_a0_r1 " in deck) == (index in kept)
+    assert "alter vdd dc = 1.62" not in deck and "alter vdd dc = 1.98" not in deck
+    assert deck.count("[delvto]") == 4 * 62
+
+
+def test_merge_draws_adds_up_and_checks_the_devices():
+    low = {"p0_a0_r1": 1e-9, "vt_a0_n_xi0_xn": 0.002}
+    high = {"p6_a0_r1": 2e-9, "vt_a0_n_xi0_xn": 0.002}
+    merged = puf_model.merge_draws([low, high])
+    assert merged == {"p0_a0_r1": 1e-9, "p6_a0_r1": 2e-9, "vt_a0_n_xi0_xn": 0.002}
+    assert puf_model.merge_draws([high, low]) == merged
+    with pytest.raises(BenchError):
+        puf_model.merge_draws([low, dict(high, vt_a0_n_xi0_xn=0.0021)])
+    with pytest.raises(BenchError):
+        puf_model.merge_draws([dict(high, vt_a0_n_xi0_xn=0.0021), low])
+
+
 def draw_values(period_a, period_b, start_b=0.0):
     values = {}
     for index in range(len(puf_model.DRAW_GRID)):

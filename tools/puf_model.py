@@ -33,10 +33,14 @@ CHECKS = [(50, 1.7), (-10, 1.9), (100, 1.65)]
 # mismatch draws: one deck a seed, two pairs a deck, every draw kept over the draw grid
 DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
+DRAW_DECKS_AT_ONCE = 6
 LATCH_SEED = 201
 LATCHES = 4
 LATCH_STEPS = 13
 LATCH_SPAN = 0.06
+# each strobe's transient caps its step at this: 5, 10 and 20 ps gave the same trip points to one
+# bisection step (15 uV) at tt, ss_cold and ff_hot (step convergence record)
+LATCH_STEP_CAP = "20p"
 MODEL_SEED = 20261
 INSTANCES = 32
 
@@ -113,7 +117,8 @@ def ring_deck(header, netlist, points):
     lines += ["ven enin 0 pwl(0 0 1n 0 1.1n 1.8)", "ren enin en 500"]
     lines.append(".nodeset " + " ".join(f"v(xa.n{k})={1.8 if k % 2 == 0 else 0}" for k in range(31))
                  + " v(xa.b1)=0")
-    lines += [".control", "option itl1=500", "save v(muxa) v(vbulk) v(xa.n10)"]
+    # klu: the same printed figures as the default solver at tt, 12% faster
+    lines += [".control", "option itl1=500", "option klu", "save v(muxa) v(vbulk) v(xa.n10)"]
 
     # production trim
     lines += ["option temp=25", "alter vdd dc = 1.8", "set best = 99", "set best_code = 0",
@@ -152,8 +157,11 @@ def ring_deck(header, netlist, points):
     return "\n".join(lines) + "\n"
 
 
-def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP):
-    """Ring pairs of one mismatch draw at the trimmed code, kept over the draw grid."""
+def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, supplies=SUPPLIES):
+    """Ring pairs of one mismatch draw at the trimmed code, kept over the draw grid's points at supplies.
+
+    Points keep their index in the grid, so the decks of one draw at each supply add up to the grid.
+    """
     rings = [f"{side}{pair}" for pair in range(PAIRS_PER_DECK) for side in "ab"]
     lines = ["ring pairs of one mismatch draw", f".include {header}", f".include {netlist}"]
     for ring in rings:
@@ -167,8 +175,11 @@ def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP):
     for bit in range(4):
         lines += [f"v{bit} t{bit}in 0 0", f"r{bit} t{bit}in t{bit} 1k"]
     lines += ["ven enin 0 pwl(0 0 1n 0 1.1n 1.8)", "ren enin en 500"]
-    lines += [".control", "option itl1=500", "save " + " ".join(f"v(m{ring})" for ring in rings)]
+    # klu: the same printed figures as the default solver at tt, 14% faster
+    lines += [".control", "option itl1=500", "option klu", "save " + " ".join(f"v(m{ring})" for ring in rings)]
     for index, (temp, vdd) in enumerate(DRAW_GRID):
+        if vdd not in supplies:
+            continue
         half = vdd / 2
         stop = 5.2 * periods[(temp, vdd)]
         lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
@@ -190,6 +201,17 @@ def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP):
                       f"echo \"draw: {name} = $&{name}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def merge_draws(parts):
+    """One draw's values from its decks at each supply; raises if the decks drew different devices."""
+    merged = {}
+    for part in parts:
+        for name, value in part.items():
+            if name in merged and merged[name] != value:
+                raise BenchError(f"the decks of one draw differ in {name}: {merged[name]} and {value}")
+            merged[name] = value
+    return merged
 
 
 def threshold_name(ring, kind, device):
@@ -280,7 +302,7 @@ def latch_deck(header, netlist, vdd, count=LATCHES):
     lines.append(f"repeat {LATCH_STEPS}")
     for k in range(count):
         lines += [f"  let mid{k} = ($low{k} + $high{k}) / 2", f"  alter vlevel{k} dc = 0.9 + mid{k}"]
-    lines.append("  tran 5p 69n")
+    lines.append(f"  tran {LATCH_STEP_CAP} 69n")
     for k in range(count):
         lines += [f"  meas tran qend{k} find v(q{k}) at=69n", f"  if qend{k} > {vdd / 2}",
                   f"    set high{k} = \"$&mid{k}\"", "  else", f"    set low{k} = \"$&mid{k}\"", "  end"]
@@ -517,17 +539,29 @@ def run(env):
     check_netlist(netlist)
     header_text = Path(header_path).read_text()
 
-    # pfd, pump and latch at the corner
-    pfd = run_deck(work, "pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
-    reset_s = need(pfd, ["reset_s"])[0]
-    icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
-    latch_header = work / f"header_{LATCH_SEED}.sp"
-    latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
-    latch_offset = latch_offsets(run_deck(work, "latch_systematic", latch_deck(header_path, netlist, corner_vdd, 1),
-                                          "latch"), 1)[0]
-    latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
-                          latch_offset)
+    # pfd, pump and latch at the corner: one deck after another, beside the ring and its draws
+    def blocks():
+        pfd = run_deck(work, "pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
+        reset_s = need(pfd, ["reset_s"])[0]
+        icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
+        latch_header = work / f"header_{LATCH_SEED}.sp"
+        latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
+        latch_offset = latch_offsets(run_deck(work, "latch_systematic",
+                                              latch_deck(header_path, netlist, corner_vdd, 1), "latch"), 1)[0]
+        latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
+                              latch_offset)
+        return reset_s, icp, mismatch, latch_offset, latch_v
 
+    side = ThreadPoolExecutor(1)
+    try:
+        block_run = side.submit(blocks)
+        return ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_temp, block_run)
+    finally:
+        side.shutdown(wait=True)
+
+
+def ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_temp, block_run):
+    """The ring, its mismatch draws and noise, then the model on them and the block figures of block_run."""
     # ring over the fit grid and the check points
     points = [ENROL] + [p for p in GRID if p != ENROL] + CHECKS
     ring = run_deck(work, "ring", ring_deck(header_path, netlist, points), "ring")
@@ -548,14 +582,21 @@ def run(env):
     period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
     draws, starts, steps, sums = [], [], [], []
     offsets = {"p": [], "n": []}
-    # the three decks run side by side, one ngspice thread each, to keep the bench's wall time
-    def draw(seed):
-        header = work / f"header_{seed}.sp"
-        header.write_text(mismatch_header(header_text, seed))
-        return run_deck(work, f"draw_{seed}", draw_deck(header, netlist, code, period_at), "draw")
+    # one deck for each draw and supply, DRAW_DECKS_AT_ONCE side by side, one ngspice thread each, to keep
+    # the bench's wall time; the decks of one draw read the same netlist and seed, so the kit draws the
+    # same devices in each (merge_draws checks it)
+    for seed in DRAW_SEEDS:
+        (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
 
-    with ThreadPoolExecutor(len(DRAW_SEEDS)) as pool:
-        deck_values = list(pool.map(draw, DRAW_SEEDS))
+    def draw(job):
+        seed, vdd = job
+        deck = draw_deck(work / f"header_{seed}.sp", netlist, code, period_at, supplies=(vdd,))
+        return run_deck(work, f"draw_{seed}_{vdd:g}v", deck, "draw")
+
+    jobs = [(seed, vdd) for seed in DRAW_SEEDS for vdd in SUPPLIES]
+    with ThreadPoolExecutor(DRAW_DECKS_AT_ONCE) as pool:
+        parts = list(pool.map(draw, jobs))
+    deck_values = [merge_draws(parts[k * len(SUPPLIES):(k + 1) * len(SUPPLIES)]) for k in range(len(DRAW_SEEDS))]
     for values in deck_values:
         for dfdf, start, step in draw_rows(values, PAIRS_PER_DECK):
             draws.append(dfdf)
@@ -581,6 +622,7 @@ def run(env):
     onoise = need(noise, ["onoise_v"])[0]
     jitter = jitter_period(onoise, slew)
 
+    reset_s, icp, mismatch, latch_offset, latch_v = block_run.result()
     enrol_freq = surface(freq_coef, *ENROL)
     records = [("clk_period_s", 0, CLK_PERIOD), ("vdd_v", 0, corner_vdd), ("vref_v", 0, VREF),
                ("icp_a", 0, icp), ("cint_f", 0, CINT), ("reset_pulse_s", 0, reset_s),
