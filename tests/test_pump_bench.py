@@ -317,7 +317,8 @@ def test_run_known(tmp_path, monkeypatch):
     trim_deck, dc_deck = (work / "pump.sp").read_text(), (work / "pump_dc.sp").read_text()
     assert "dc vforce" in dc_deck and "dc vforce" not in trim_deck
     assert "tran 0.1n" in trim_deck and "tran 0.1n" not in dc_deck
-    assert trim_deck.split(".control")[0] == dc_deck.split(".control")[0]
+    assert pump_bench.without_controller(trim_deck.split(".control")[0]) == dc_deck.split(".control")[0]
+    assert "d_cosim" in trim_deck and "d_cosim" not in dc_deck
 
     # 85 cycles of 15 ns; the residual of -0.01/1.005 for 1 ns a cycle against 84/2 period steps
     assert result["model_offset_pct"] == pytest.approx(100 * 0.01 / 1.005 * 1e-9 * 2 / 84 / 15e-9, rel=1e-4)
@@ -410,3 +411,34 @@ def test_includes_levels_above_and_missing_cell(tmp_path):
     full = write(tmp_path, "full.spice", "".join(f".subckt {c} a\n.ends\n" for c in pump_bench.CELLS))
     assert [Path(line.split()[1]).name for line in pump_bench.includes(full).splitlines()] == [
         "mux64.sp", "array.sp", "array_trim.sp"]
+
+
+def rendered_template():
+    return pump_bench.render(pump_bench.TEMPLATE.read_text(), {
+        "HEADER": "h", "NETLIST": "n", "INCLUDES": "", "STEP_CAP": "100p", "SKEW_CAP": "0f",
+        "PD_SOURCE": "dc 0", "RESET_RELEASE": "20n", "SOLVER": "option klu",
+        "START_TIME": "0.12u", "STOP_TIME": "2u", "COSIM": "c", "HALF": 0.9,
+        "SWEEPS": pump_bench.sweep_block(VDD)})
+
+
+def test_dc_deck_has_no_controller():
+    trim_deck, dc_deck = pump_bench.split_deck(rendered_template())
+    assert "d_cosim" in trim_deck and "tran " in trim_deck
+    assert "d_cosim" not in dc_deck and "actrl" not in dc_deck and "tran " not in dc_deck
+    lines = dc_deck.splitlines()
+    for net in ("d_en0", "d_trim_mode", "d_pfd_en", "d_cp3", "d_cp0", "d_cp_rst", "d_latch_clk", "d_ready"):
+        assert f"alow_{net} {net} ctrl_absent" in lines
+    assert "alow_d_en1 d_en1 ctrl_absent" not in lines
+    assert any(line.startswith("adac [d_en0") for line in lines)
+    assert "ren0 o_en0 en0 500" in lines
+    assert dc_deck.count("dc vforce") == 32
+
+
+def test_dc_deck_controller_garbled():
+    deck = rendered_template()
+    with pytest.raises(BenchError):
+        pump_bench.without_controller(deck.replace("* controller outputs behind", "* drivers"))
+    with pytest.raises(BenchError):
+        pump_bench.without_controller(deck.replace("adac [", "bdac ["))
+    with pytest.raises(BenchError):
+        pump_bench.without_controller(deck.replace("d_cosim", "d_other"))

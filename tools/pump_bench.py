@@ -17,6 +17,8 @@ TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
 COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
 RTL = [ROOT / "rtl" / "ctrl.sv", ROOT / "rtl" / "ctrl_cosim.sv"]
 DC_MARK = "* controller and pfd lifted off the pump"
+CONTROLLER_MARK = "* controller\n"
+OUTPUTS_MARK = "* controller outputs behind"
 CELLS = ["pfd", "cp", "latch", "mux2", "ro", "ro_load", "vbulk_gen"]
 LEVELS_ABOVE = ["mux64.sp", "array.sp"]
 REDUCED_ARRAY = ROOT / "benches" / "lib" / "array_trim.sp"
@@ -342,8 +344,39 @@ def split_deck(deck):
     if not (found and found_trim and found_dc):
         raise BenchError("the pump deck lacks its .control, trim search or dc part")
     trim_deck = head + ".control\n" + setup + "* trim search\n" + trim + ".endc\n.end\n"
-    dc_deck = head + ".control\n" + setup + DC_MARK + sweeps
+    dc_deck = without_controller(head) + ".control\n" + setup + DC_MARK + sweeps
     return trim_deck, dc_deck
+
+
+def without_controller(netlist):
+    """The netlist with the co-simulated controller replaced by digital pull-downs on the nets
+    that the output bridge reads.
+
+    Every dc analysis sets up a co-simulation of its own, 32 a run. In a clean-clone CI run one
+    such set-up deadlocked: ngspice waited in the co-simulation's set-up for an Icarus thread that
+    waited in turn, with no CPU used, until the bench's time-out. The dc part lifts the
+    controller's outputs off behind 1e12 ohm and forces every line itself, so it needs no
+    controller. The bridges stay, so that each operating point is solved with the event-driven
+    devices as before (without them every sweep point fell back to gmin stepping).
+    """
+    head, found, rest = netlist.partition(CONTROLLER_MARK)
+    block, found_end, tail = rest.partition(OUTPUTS_MARK)
+    if not (found and found_end):
+        raise BenchError("the pump deck lacks its controller block")
+    bridges = re.findall(r"^adac\s*\[([^\]]*)\]", block, re.MULTILINE)
+    cosim = re.search(r"^actrl\b.*?ctrl_model\n\.model ctrl_model d_cosim [^\n]*\n", block,
+                      re.MULTILINE | re.DOTALL)
+    if len(bridges) != 1 or cosim is None:
+        raise BenchError("the pump deck's controller block has no single output bridge and co-simulation")
+    nets = bridges[0].replace("\n+", " ").split()
+    pulls = [f"alow_{net} {net} ctrl_absent" for net in nets]
+    pulls.append(".model ctrl_absent d_pulldown(load=1f)")
+    text = (head + CONTROLLER_MARK + block[:cosim.start()]
+            + "* controller left out of the dc part, the bridge's inputs pulled low\n"
+            + "\n".join(pulls) + "\n" + block[cosim.end():] + OUTPUTS_MARK + tail)
+    if "d_cosim" in text:
+        raise BenchError("a co-simulation is left in the dc part")
+    return text
 
 
 def run_deck(work, name, text, tag="pump"):
