@@ -68,8 +68,8 @@ pair_mc: rtl layout
 draw_step: rtl layout
 	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step
 
-array_address_full: rtl layout
-	signoff sim signoff/cunora.toml array_address_full --corner tt --out build/array_address_full
+array_address_full:
+	signoff sim signoff/array.toml array_address_full --corner tt --out build/array_address_full
 
 # block benches at the corners where the ranges cross
 crossings: rtl layout
