@@ -62,10 +62,10 @@ After pd falls with clk running, the controller counts 100 clk (2 us) for VBulk 
 pump bias to settle, then raises ready. Each start runs the pump trim and then
 the 64 pairs.
 
-The trim runs ring A of pair 0 alone into both PFD inputs. In trim the PFD
-holds both flip-flops set after the first ring edge, so both pump sources
-conduct through the whole window and the pump output drifts by their DC
-mismatch. The controller searches the 4-bit balance code from the most
+The trim runs ring A of pair 0 alone into both PFD inputs, for the first
+4 clk of each window. In trim the PFD holds both flip-flops set after the
+first ring edge, so both pump sources conduct through the whole window and
+the pump output drifts by their DC mismatch. The controller searches the 4-bit balance code from the most
 significant bit: for each bit it resets the pump output to vref, runs 16 clk,
 strobes the latch, and clears the bit when the output rose (the up source was
 too strong). A trim step takes 23 clk.
@@ -85,7 +85,9 @@ The controller trims the pump after every start, with no host action:
 #. Ring A of pair 0 is enabled alone, and both PFD inputs take tree A's root
    through one matched gate each. trim_mode holds the PFD's reset off while
    it is enabled, so the first ring edge sets both flip-flops and both pump
-   sources conduct until the window ends.
+   sources conduct until the window ends. The ring runs the window's first
+   4 clk only (three ring periods at ss_cold), since its later edges would
+   move no charge.
 #. The balance code starts at 8. For each bit from the most significant, the
    pump output is reset to vref, the PFD runs for 16 clk, and the latch is
    strobed. The bit is cleared when the output rose (the up source was too

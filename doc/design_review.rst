@@ -339,7 +339,12 @@ cover is still to come.
      - The lock orders its rows longest run first. The pump bench starts
        awake, stops after the last strobe and runs its trim at a 100 ps cap.
        The trim window is 16 clk, osc_tc and powerdown run on KLU, and the
-       drawn cells' configurations run beside cunora's.
+       drawn cells' configurations run beside cunora's. The ring runs only
+       the first 4 clk of each trim window, which halves the pump bench's
+       trim transient; the array's wiring row has a configuration of its
+       own, started beside cunora's; the whole bench's host starts two clk
+       after ready. The pump's dc sweeps hold no co-simulation, after one
+       of them deadlocked (design failures).
      - The clean-clone CI time and the bench timings in the README.
    * - R7
      - The frequency-error row is out of reach with a diode-nmos divider on

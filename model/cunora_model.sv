@@ -51,7 +51,11 @@ module cunora_model (
     return icp_a * lead + mismatch * icp_a * reset_pulse_s;
   endfunction
 
-  // integration, one clk at a time while the selected pair runs into the pfd
+  // integration, one clk at a time while the selected pair runs into the pfd; in trim
+  // the pfd holds both flip-flops set from the ring's first edges to the window's end,
+  // after the ring has stopped
+  logic held = 1'b0;
+
   always @(posedge clk) begin
     real charge;
     real first;
@@ -59,7 +63,11 @@ module cunora_model (
     if (cp_rst) begin
       vcp = vref_v;
       cycles = 0.0;
-    end else if (pfd_en && en_pair[sel]) begin
+      held = 1'b0;
+    end else if (!pfd_en) begin
+      held = 1'b0;
+    end else if (en_pair[sel] || (trim_mode && held)) begin
+      held = trim_mode;
       first = cycles;
       cycles = cycles + ring_freq_hz * clk_period_s;
       // in trim the pfd holds both sources on, so the pump's dc mismatch flows all clk

@@ -4,7 +4,8 @@ module ctrl #(
   parameter int T_WAKE = 100,
   parameter int N_TRIM = 16,
   parameter int N_EVAL = 64,
-  parameter int N_CLEAR = 4
+  parameter int N_CLEAR = 4,
+  parameter int RING_TRIM = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -161,6 +162,11 @@ module ctrl #(
   // pair enable decode
   assign sel = pair;
 
-  assign en_pair = 64'(run) << pair;
+  // In trim the pfd holds both flip-flops set from the ring's first edges to the
+  // end of the window, so the ring stops after RING_TRIM clk: its later edges move
+  // no charge, and it draws no current for the rest of the window.
+  wire ring_on = run & ~(trim_mode & (timer >= TIMER_BITS'(RING_TRIM)));
+
+  assign en_pair = 64'(ring_on) << pair;
 
 endmodule

@@ -209,18 +209,18 @@ def trim_result(values, vdd):
 
 
 def ring_period(values):
-    """Ring a0's period in the first trim window, from its rising edges 2 and 6."""
-    need(values, ["ta2", "ta6"])
-    period = (values["ta6"] - values["ta2"]) / 4
+    """Ring a0's period in the first trim window, from its rising edges 1 and 3."""
+    need(values, ["ta1", "ta3"])
+    period = (values["ta3"] - values["ta1"]) / 2
     if period <= 0:
-        raise BenchError(f"ring edges out of order: {values['ta2']} and {values['ta6']}")
+        raise BenchError(f"ring edges out of order: {values['ta1']} and {values['ta3']}")
     return period
 
 
 def trim_skew_ps(values):
     """Mean lag of b behind a at the pfd in trim, over two edge pairs; raises on an edge off its pair."""
-    need(values, ["ta2", "ta6", "tb2", "tb6"])
-    lags = [values["tb2"] - values["ta2"], values["tb6"] - values["ta6"]]
+    need(values, ["ta1", "ta3", "tb1", "tb3"])
+    lags = [values["tb1"] - values["ta1"], values["tb3"] - values["ta3"]]
     period = ring_period(values)
     if any(abs(lag) > period / 4 for lag in lags):
         raise BenchError(f"trim edges of a and b do not pair up: lags {lags}, period {period}")

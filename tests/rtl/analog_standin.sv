@@ -33,17 +33,25 @@ module analog_standin #(
     window_bad = 1'b0;
   end
 
-  // integration window
+  // integration window: while the selected pair runs into the enabled pfd, and in
+  // trim also while the pfd holds its flip-flops set after the ring has stopped
+  logic held;
+  initial held = 1'b0;
+
   always @(posedge clk) begin
     if (cp_rst) begin
       window <= 0;
       window_bad <= 1'b0;
-    end else if (pfd_en && en_pair != 64'd0) begin
+      held <= 1'b0;
+    end else if (pfd_en && (en_pair != 64'd0 || (trim_mode && held))) begin
       window <= window + 1;
       window_code <= cp_trim;
       window_trim <= trim_mode;
-      if (en_pair != (64'd1 << sel) || (trim_mode && sel != 6'd0))
+      held <= trim_mode;
+      if (en_pair != 64'd0 && (en_pair != (64'd1 << sel) || (trim_mode && sel != 6'd0)))
         window_bad <= 1'b1;
+    end else if (!pfd_en) begin
+      held <= 1'b0;
     end
   end
 

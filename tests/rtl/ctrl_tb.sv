@@ -6,6 +6,7 @@ module ctrl_tb;
   localparam int N_TRIM = 16;
   localparam int N_EVAL = 64;
   localparam int N_CLEAR = 4;
+  localparam int RING_TRIM = 4;
   localparam int RELEASE_CLOCKS = 2;
 
   logic        clk = 1'b0;
@@ -25,7 +26,8 @@ module ctrl_tb;
   int passed = 0;
   int failed = 0;
 
-  ctrl #(.T_WAKE(T_WAKE), .N_TRIM(N_TRIM), .N_EVAL(N_EVAL), .N_CLEAR(N_CLEAR)) dut (
+  ctrl #(.T_WAKE(T_WAKE), .N_TRIM(N_TRIM), .N_EVAL(N_EVAL), .N_CLEAR(N_CLEAR),
+        .RING_TRIM(RING_TRIM)) dut (
     .clk, .rst_n, .pd, .start, .dec, .en_pair, .sel, .trim_mode, .pfd_en, .cp_trim,
     .cp_rst, .latch_clk, .ready, .resp, .resp_valid, .done
   );
@@ -75,6 +77,7 @@ module ctrl_tb;
   logic        last_trim_mode, last_pfd_en, last_cp_rst;
   int          clear_length = 0;
   int          ring_length = 0;
+  int          window_length = 0;
   int          unknown_errors = 0;
   int          order_errors = 0;
   int          select_errors = 0;
@@ -98,16 +101,20 @@ module ctrl_tb;
           select_errors++;
         if (last_en_pair == 64'd0 && en_pair != 64'd0 && !(last_pfd_en && !last_cp_rst && pfd_en))
           start_errors++;
+        // in eval the rings stop with pfd_en, in trim after RING_TRIM clk inside the window
         if (last_en_pair != 64'd0 && en_pair == 64'd0) begin
-          if (!(last_pfd_en && !pfd_en)) stop_errors++;
-          if (ring_length != (last_trim_mode ? N_TRIM : N_EVAL)) length_errors++;
+          if (last_trim_mode ? !(last_pfd_en && pfd_en) : !(last_pfd_en && !pfd_en)) stop_errors++;
+          if (ring_length != (last_trim_mode ? RING_TRIM : N_EVAL)) length_errors++;
         end
+        if (last_pfd_en && !pfd_en && window_length != (last_trim_mode ? N_TRIM : N_EVAL))
+          length_errors++;
         if (!last_pfd_en && pfd_en && (clear_length < N_CLEAR || cp_rst || en_pair != 64'd0))
           arm_errors++;
       end
 
       clear_length = cp_rst ? clear_length + 1 : 0;
       ring_length = (en_pair != 64'd0) ? ring_length + 1 : 0;
+      window_length = (pfd_en && (en_pair != 64'd0 || window_length > 0)) ? window_length + 1 : 0;
       last_en_pair = en_pair;
       last_sel = sel;
       last_cp_trim = cp_trim;
@@ -119,6 +126,7 @@ module ctrl_tb;
       have_previous = 1'b0;
       clear_length = 0;
       ring_length = 0;
+      window_length = 0;
     end
   end
 
@@ -327,10 +335,11 @@ module ctrl_tb;
           $sformatf("sel, trim_mode, cp_trim change only with pfd_en 0, cp_rst 1 (%0d)",
                     select_errors));
     check(start_errors == 0, $sformatf("pfd_en released before the rings start (%0d)", start_errors));
-    check(stop_errors == 0, $sformatf("rings and pfd_en stop in the same clk (%0d)", stop_errors));
+    check(stop_errors == 0, $sformatf("rings stop with pfd_en in eval and inside the window in trim (%0d)",
+                                      stop_errors));
     check(arm_errors == 0, $sformatf("cp_rst held %0d clk before pfd_en (%0d)", N_CLEAR, arm_errors));
-    check(length_errors == 0, $sformatf("windows of %0d and %0d clk (%0d)", N_TRIM, N_EVAL,
-                                        length_errors));
+    check(length_errors == 0, $sformatf("windows of %0d and %0d clk, ring on %0d clk in trim (%0d)",
+                                        N_TRIM, N_EVAL, RING_TRIM, length_errors));
     check(strobe_errors == 0, $sformatf("latch strobed with rings and pfd off (%0d)", strobe_errors));
 
     $display("%0d passed, %0d failed", passed, failed);

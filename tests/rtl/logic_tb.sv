@@ -6,6 +6,7 @@ module logic_tb;
   localparam int N_TRIM = 16;
   localparam int N_EVAL = 64;
   localparam int N_CLEAR = 4;
+  localparam int RING_TRIM = 4;
   localparam int RELEASE_CLOCKS = 2;
   localparam int PD_PAIR = 37;
 
@@ -25,7 +26,8 @@ module logic_tb;
   int failures = 0;
   int reset_unknowns = 0;
 
-  ctrl #(.T_WAKE(T_WAKE), .N_TRIM(N_TRIM), .N_EVAL(N_EVAL), .N_CLEAR(N_CLEAR)) dut (
+  ctrl #(.T_WAKE(T_WAKE), .N_TRIM(N_TRIM), .N_EVAL(N_EVAL), .N_CLEAR(N_CLEAR),
+        .RING_TRIM(RING_TRIM)) dut (
     .clk, .rst_n, .pd, .start, .dec, .en_pair, .sel, .trim_mode, .pfd_en, .cp_trim,
     .cp_rst, .latch_clk, .ready, .resp, .resp_valid, .done
   );
@@ -80,6 +82,7 @@ module logic_tb;
   logic        last_trim_mode, last_pfd_en, last_cp_rst;
   int          clear_length = 0;
   int          ring_length = 0;
+  int          window_length = 0;
   int          sequence_errors = 0;
 
   task automatic sequence_error(input string name);
@@ -102,17 +105,22 @@ module logic_tb;
           sequence_error("sel, trim_mode or cp_trim moved outside the pump reset");
         if (last_en_pair == 64'd0 && en_pair != 64'd0 && !(last_pfd_en && !last_cp_rst && pfd_en))
           sequence_error("rings started before pfd_en");
+        // in eval the rings stop with pfd_en, in trim after RING_TRIM clk inside the window
         if (last_en_pair != 64'd0 && en_pair == 64'd0) begin
-          if (!(last_pfd_en && !pfd_en)) sequence_error("rings and pfd_en not stopped together");
-          if (ring_length != (last_trim_mode ? N_TRIM : N_EVAL))
-            sequence_error($sformatf("window of %0d clk", ring_length));
+          if (last_trim_mode ? !(last_pfd_en && pfd_en) : !(last_pfd_en && !pfd_en))
+            sequence_error("rings not stopped with pfd_en in eval or inside the window in trim");
+          if (ring_length != (last_trim_mode ? RING_TRIM : N_EVAL))
+            sequence_error($sformatf("rings on for %0d clk", ring_length));
         end
+        if (last_pfd_en && !pfd_en && window_length != (last_trim_mode ? N_TRIM : N_EVAL))
+          sequence_error($sformatf("window of %0d clk", window_length));
         if (!last_pfd_en && pfd_en && (clear_length < N_CLEAR || cp_rst || en_pair != 64'd0))
           sequence_error("pfd_en raised before the pump reset ended");
       end
 
       clear_length = cp_rst ? clear_length + 1 : 0;
       ring_length = (en_pair != 64'd0) ? ring_length + 1 : 0;
+      window_length = (pfd_en && (en_pair != 64'd0 || window_length > 0)) ? window_length + 1 : 0;
       last_en_pair = en_pair;
       last_sel = sel;
       last_cp_trim = cp_trim;
@@ -124,6 +132,7 @@ module logic_tb;
       have_previous = 1'b0;
       clear_length = 0;
       ring_length = 0;
+      window_length = 0;
     end
   end
 
