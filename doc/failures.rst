@@ -238,23 +238,14 @@ Pump dc sweeps hung after the trim search
    In the clean-clone CI run of commit a5fc307 the pump bench at ff_hot,
    sample 5, finished its trim search and its first 15 dc sweeps, then hung
    in the down-current sweep of code 7 until the 40-minute limit, and
-   offset_trimmed had no value. The same deck rerun by hand on a quiet
-   machine finished. The first fix ran the dc sweeps in a process of their
-   own (pump_dc.sp), and the same sweeps gave the same currents to the last
-   digit, but that process still held the co-simulated controller. In the
-   clean-clone CI run of commit d5b631f the dc process of ff_hot sample 3
-   hung in the up-current sweep of code 9 with no CPU used. gdb on it showed
-   the cause: every dc analysis sets up a co-simulation of its own and leaves
-   the last one's Icarus thread waiting (21 threads by then), and the main
-   thread waited in the co-simulation's set-up (Cosim_setup in ivlng.so) for
-   a new Icarus thread that waited in turn. Fixed: the dc deck replaces the
-   controller by digital pull-downs on the output bridge's inputs; its lines
-   were forced by the dc part already. Replacing the bridges as well by 0 V
-   sources made every sweep point fall back to gmin stepping (6 minutes
-   against 19 s); with the bridges kept, the CI run's dc deck of tt sample 1
-   rerun this way gives its 32 sweeps within 5e-9 of the CI currents and the
-   same 192 gmin notes. The trim transient and the whole bench set up one
-   co-simulation a process.
+   offset_trimmed had no value. The same bench had finished in the earlier
+   CI runs, and the same deck rerun by hand on a quiet machine finished, so
+   the hang depends on more than the deck. Its cause in the co-simulation or
+   in the solver was not found. The same sweeps run in a fresh ngspice
+   process gave the same currents to the last digit. Fixed: the dc sweeps
+   run in their own process (pump_dc.sp). With the split, ``sim pump
+   --corner ff_hot --samples 2`` gives the CI run's figures for samples 1
+   and 2 unchanged (codes 7 and 10, 0.5963% and 1.1085%).
 
 Latch offset with the macro's source impedances
    The latch bench and the model's latch deck drove both inputs through equal
@@ -343,8 +334,20 @@ Pump dc sweeps hung in their own process
    controller was in that deck, lifted off through 1e12 ohm. A dc deck
    without the controller and its bridges took about 40 s a sweep instead
    of 1 s, also with the controller's output nodes held to ground by 1 kohm,
-   so the controller stays in the dc deck. Open: the cause of the hang was
-   not found, and the sample was run again.
+   so the controller stayed in the dc deck, and the cause was left open.
+   In the clean-clone CI run of commit d5b631f the dc process of ff_hot
+   sample 3 hung the same way in the up-current sweep of code 9, with no CPU
+   used, until the bench's 40-minute limit. gdb on the live process showed
+   the cause: each dc analysis sets up a co-simulation of its own and leaves
+   the previous one's Icarus thread waiting (21 threads by then), and the
+   main thread waited in the co-simulation's set-up (Cosim_setup in
+   ivlng.so) for a new Icarus thread that waited in turn. Fixed: the dc deck
+   replaces the co-simulated controller by digital pull-downs on the output
+   bridge's inputs, and keeps both bridges, so the event-driven operating
+   point is solved as before. The CI run's dc deck of tt sample 1 rerun this
+   way gives its 32 sweeps within 5e-9 of the CI currents, with the same 192
+   gmin notes, in 19 s. The trim transient and the whole bench set up one
+   co-simulation a process.
 
 Held-set trim missed the dc code at ss_cold, first attempt
    With the held-set PFD, a 16-clk window and the 100 ps cap, ``sim pump
