@@ -34,16 +34,16 @@ plan sets for it, so no case was added as a row.
      - ss_cold_rlow
    * - startup, settle_us
      - 10 us (osc_startup), and the 2 us wake
-     - 0.45
-     - 0.21
+     - 0.27
+     - 0.20
      - 0.20
      - 0.20
    * - startup, fbb at the end (V)
      - 0 to 0.4
-     - 0.206
-     - 0.174
-     - 0.261
-     - 0.090
+     - 0.202
+     - 0.171
+     - 0.258
+     - 0.088
    * - load_check, well_error_pct
      - 10
      - 0.05
@@ -52,16 +52,16 @@ plan sets for it, so no case was added as a row.
      - 0.23
    * - pfd_tran, reset_ns
      - under 10% of the ring period
-     - 0.46
-     - 0.44
-     - 0.34
-     - 0.68
-   * - pfd_tran, overlap_ns in trim
-     - 1.5 or more
-     - 2.75
-     - 3.73
-     - 2.65
-     - 4.80
+     - 0.41
+     - 0.38
+     - 0.30
+     - 0.61
+   * - pfd_tran, trim_set_errors and trim_clear_errors (flip-flops held set in trim, cleared after)
+     - 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
    * - pfd_tran, held_errors
      - 0
      - 0
@@ -71,27 +71,33 @@ plan sets for it, so no case was added as a row.
    * - cp_dc, least current over 0.6 to 1.2 V (uA, up / down)
      - about 10
      - 10.6 / 10.5
-     - 9.5 / 9.5
+     - 9.4 / 9.5
      - 10.0 / 9.9
      - 9.7 / 9.9
    * - cp_dc, match_pct at code 8
      - reported
-     - 0.94
-     - 1.05
-     - 1.27
-     - 1.55
+     - 1.00
+     - 1.25
+     - 1.14
+     - 1.65
    * - cp_dc, idd_pd_na
      - part of the 10 uA power-down budget
-     - 0.03
-     - 339
-     - 617
-     - 0.02
+     - 0.08
+     - 340
+     - 618
+     - 0.04
+   * - latch_tran, offset_mv (systematic, macro's inputs)
+     - reported
+     - 14.9
+     - 19.8
+     - 17.2
+     - 17.4
    * - latch_tran, t_decide_ns
      - 2
-     - 0.55
-     - 0.47
-     - 0.40
-     - 0.69
+     - 0.53
+     - 0.46
+     - 0.38
+     - 0.68
    * - pfd_clear, clear_errors
      - 0
      - 0
@@ -99,8 +105,10 @@ plan sets for it, so no case was added as a row.
      - 0
      - 0
 
-The start-up at ss_cold_hv (0.45 us) is the longest seen at any corner, and the
-controller's 2 us wake keeps a margin of four over it. The pump's power-down
-leakage at fast and hot corners (0.6 uA at most) is its largest share of the
-power-down budget. The latch offset in these runs is that of the schematic
-without mismatch (0.2 mV); its spread is in the datasheet.
+The start-up at ss_cold_hv (0.27 us) is the longest seen at these corners, and
+the controller's 2 us wake keeps a margin of seven over it. The pump's
+power-down leakage at fast and hot corners (0.62 uA at most) is its largest
+share of the power-down budget. The latch offset in these runs is the
+systematic one with the macro's source impedances, without mismatch; its
+spread is in the datasheet. These figures come from ``make crossings`` in a
+fresh clone of commit c227024 (10 minutes, exit 0).
