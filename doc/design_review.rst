@@ -164,10 +164,13 @@ the six process and supply points it had left out.
      - high
      - Both PFD inputs take tree A's root through one gate each, and each
        root drives one in0 and one in1, so the loads are equal.
-     - ``pump`` prints ``trim_skew_ps``: 0 and -15 ps at tt, -20 and +5 ps
-       at ss_cold in two mismatch samples each. The remaining skew is the
-       mismatch of the two gate paths; it is not under 5 ps in every
-       sample.
+     - ``pump`` prints ``trim_skew_ps``, now at the first and third ring
+       edges of the first trim window: -36 to +14 ps at tt, -64 to +21 ps
+       at ss_cold and -14 to +5 ps at ff_hot over 8 mismatch samples each
+       (CI run of 484769a). The remaining skew is the mismatch of the two
+       gate paths; it is not under 5 ps in every sample. With the held-set
+       trim it moves charge once a window, at the first edge: 64 ps at
+       7.5 uA is 0.5 fC against about 20 fC a code over the window.
    * - L2
      - The whole bench's coarse step locked its pair numerically (0.38%
        became 0.01%), so the bits were decided by start offsets.

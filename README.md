@@ -35,15 +35,12 @@ The pfd, cp and latch are drawn in Magic (`layout/*.tcl`, `make layout`) and
 each passes DRC and LVS in its own configuration (`signoff/pfd.toml`,
 `signoff/cp.toml`, `signoff/latch.toml`). Every row of `signoff/cunora.toml`
 that runs one of them uses its extracted netlist; the rings, muxes and well
-bias stay schematic with estimated wire loads. "sim" is `signoff sim
-signoff/cunora.toml BENCH` at the named corners; "CI run" is the clean-clone
-`.ci/run` of commit 819a058 (77 minutes, exit 1, with a full-array run of
-`make array_address_full`, `make pair_mc` and `make demo` sharing the machine).
-Its only failing row was idd_pd: the memory ran out and two of its three runs
-were ended, since two power-down decks (8.7 and 9.5 GB) ran beside that
-full-array run and the rest of CI. The full-array decks now run one at a
-time, and idd_pd at tt and ss_cold comes from `sim powerdown` after the CI
-run. The pfd, cp and latch configurations passed.
+bias stay schematic with estimated wire loads. The array's wiring row has a
+configuration of its own (`signoff/array.toml`), since its deck holds all 128
+rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
+"CI run" is the clean-clone `.ci/run` of commit 484769a with an empty HOME
+(41.5 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
+the pending rows open, and array, cp, latch and pfd SIGNOFF PASS.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -52,32 +49,32 @@ run. The pfd, cp and latch configurations passed.
 | osc_startup | 10 us | 0.25 / 0.25 / 0.17 us at tt / ss_cold / ff_hot, schematic | | CI run |
 | cp_match_trimmed | 2% | 0.61 / 0.48 / 0.69% worst over 8 samples at tt / ss_cold / ff_hot (extracted core); trimmed code on the best dc code at vref in 22 of 24 samples, 1 LSB off in two at tt | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 3.02% (tt), 3.21% (ss_cold), 2.05% (ff_hot) | every corner, 8 samples | CI run |
-| idd_pd | 10 uA | 5.71 uA (ff, CI run), 1.21 uA (tt) and 0.43 uA (ss) with the controller's routed gates (0.38, 0.034 and 0.013 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run at ff_hot, sim powerdown at tt and ss_cold |
-| idd_eval | 600 uA | 209.2 uA at tt: 163.8 uA analog (extracted core) and 45.5 uA in the controller's routed gates from a gate-level run | tt | CI run |
+| idd_pd | 10 uA | 5.72 uA (ff), 1.21 uA (tt) and 0.43 uA (ss) with the controller's routed gates (0.40, 0.035 and 0.013 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
+| idd_eval | 600 uA | 208.9 uA at tt: 163.8 uA analog (extracted core) and 45.1 uA in the controller's routed gates from a gate-level run | tt | CI run |
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
-| array_address (own) | 0 errors | 0 of 6 addresses; 0 of 64 in the first landing's full run (schematic) | tt | CI run, array_address_full |
+| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); the run of all 64 is under the make targets below | tt | CI run, array_address_full |
 | offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | sim pump, 8 samples at every corner |
 | ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
 | ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
 | ber_screened (stretch) | 2% | unmet, 3.23 / 4.13 / 3.10% (model) | as ber | CI run |
 | model_freq_agree | 2% | 0.064 / 0.059 / 0.180% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | CI run |
-| logic_bench | 0 failures | 0 | tt | sim logic |
-| logic_reset | 0 unknowns | 0 | tt | sim logic |
-| flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | sim flow |
-| flow_slack_slow | 0 ns | +0.740 ns (hold at ss_n40C_1v60; setup +11.32 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | sim flow |
-| flow_slack_fast | 0 ns | +0.098 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | sim flow |
+| logic_bench | 0 failures | 0 | tt | CI run |
+| logic_reset | 0 unknowns | 0 | tt | CI run |
+| flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | CI run |
+| flow_slack_slow | 0 ns | +0.466 ns (hold at ss_n40C_1v60; setup +10.64 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | CI run |
+| flow_slack_fast | 0 ns | +0.082 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | CI run |
 
 The whole bench prints each pair's frequency difference and start offset at
-the PFD (`sim whole`; tt schematic pump, ss_cold and ff_hot extracted core):
+the PFD (CI run, extracted core):
 
 | corner | df/f pair 0 | df/f pair 1 | start offset pair 0 | start offset pair 1 | phase gathered, pair 0 |
 |---|---|---|---|---|---|
-| tt | +0.389% | -0.386% | -276 ps | -47 ps | 4.98 ns |
-| ss_cold | +0.422% | -0.425% | -535 ps | -92 ps | 5.40 ns |
-| ff_hot | +0.379% | -0.376% | -178 ps | -28 ps | 4.86 ns |
+| tt | +0.386% | -0.385% | -277 ps | -47 ps | 4.94 ns |
+| ss_cold | +0.425% | -0.424% | -532 ps | -84 ps | 5.45 ns |
+| ff_hot | +0.368% | -0.377% | -176 ps | -30 ps | 4.71 ns |
 
 A positive start offset is b behind a. The skews are 0.7 fF on stage 15 of
 ring B0 and of ring A1, and pair 0's 20 fF on ring A0's enable starts it
@@ -93,9 +90,9 @@ of 0.10% to 125 C and 1.98 V and 0.17% to -40 C and 1.62 V at ss.
 The latch offset over 8 samples is 4.25, 4.11 and 4.21 mV sigma at tt,
 ss_cold and ff_hot, and it decides in 0.52, 0.72 and 0.41 ns at most
 (schematic latch, `sim latch_tran --samples 8`). The drawn latch alone
-decides in 1.33, 1.87 and 1.03 ns (`signoff run signoff/latch.toml`,
-extracted), within its 2 ns row; its wires on the two latching nodes are
-the cause of the difference.
+decides in 1.32, 1.95 and 1.02 ns at tt, ss_cold and ff_hot (CI run of
+`signoff/latch.toml`, extracted), within its 2 ns row; its wires on the two
+latching nodes are the cause of the difference.
 
 The controller's bench (`tools/logic_bench.py`) runs `rtl/ctrl.sv` around
 the clocked model of the analog macro in Icarus, with the model's example
@@ -119,8 +116,8 @@ sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
 with its extracted parasitics at four Liberty corners and converts the routed
 netlist to a subcircuit on the kit's cell SPICE. The bench fails if that
 subcircuit differs from the committed `benches/lib/ctrl_gates.sp`, which the
-powerdown deck includes. The routed netlist holds 356 cells with devices (31 flops among them), 70 tap
-cells and 490 fill cells, which have none. The kit's delay cells are kept out
+powerdown deck includes. The routed netlist holds 361 cells with devices (31 flops among them), 72 tap
+cells and 562 fill cells, which have none. The kit's delay cells are kept out
 of hold repair, because each drew about 1 uA at ss with its input low. The powerdown deck drives the
 gates as the macro has them in power-down (pd high, clk held low, rst_n high
 and start low from the host), and they draw 0.40 uA at ff, 125 C and 1.98 V
@@ -128,10 +125,10 @@ with the controller's outputs in their reset levels (sim powerdown).
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| ss_100C_1v60 (repaired) | 11.812 ns | 0.830 ns |
-| ss_n40C_1v60 | 11.319 ns | 0.740 ns |
-| ff_n40C_1v95 (repaired) | 14.468 ns | 0.098 ns |
-| ff_100C_1v95 | 14.454 ns | 0.114 ns |
+| ss_100C_1v60 (repaired) | 11.172 ns | 0.554 ns |
+| ss_n40C_1v60 | 10.641 ns | 0.466 ns |
+| ff_n40C_1v95 (repaired) | 14.252 ns | 0.082 ns |
+| ff_100C_1v95 | 14.250 ns | 0.106 ns |
 
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
@@ -164,31 +161,37 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 ## Bench timings
 
-Each bench was timed while designing (`signoff sim`, wall time of one run, with
-other runs sharing the 8 cores). The budget is 8 cores times 28 minutes, 224
-CPU-minutes, for the aim of 30 minutes.
+From the clean-clone CI run of commit 484769a (41.5 minutes, 272.5 CPU-minutes
+user and 3.8 system by `time`). CPU-minutes per bench are the summed CPU time
+of every process whose working folder was that bench's run folder, read every
+5 seconds (`/proc`), so a process shorter than that is missed; "minutes" is the
+span from the first run's start to the last run's end, from the run folders'
+times. signoff starts runs in the order of the rows, longest first, eight at a
+time; the array, cp, latch and pfd configurations run beside cunora's.
 
-| bench | runs in CI | one run | CPU-minutes in CI | minutes |
-|---|---|---|---|---|
-| pump | 24 (8 samples, 3 corners) | 13 min (ring A0 in trim at a 25 ps cap for 5.9 us, then 32 dc sweeps) | 312 | 40 |
-| whole | 3 | 35 min at tt, 37 min at ss_cold and ff_hot (8.6 us at a 25 ps cap) | 110 | 90 |
-| osc_tc | 36 | 65 s | 40 | 10 |
-| powerdown | 3, two at a time (8 GB each) | 6.6 min; 7.0 min at ff_hot with the controller's gates | 21 | 30 |
-| startup | 3 | 3.4 min | 10 | 20 |
-| array_address | 1 | 9.8 min | 10 | 20 |
-| load_check, pfd_clear, the three drawn blocks' rows and the faults of load_check and the layout | about 30 | under 1 min | 10 | 5 to 10 |
-| flow | 1 | 1.9 min wall, 2.2 CPU-minutes (2 threads) | 3 | 10 |
-| logic | 1, and once more for its fault | 3 s | under 1 | 2 |
-| puf_model | 3, and 3 more for its fault | 10 to 12 CPU-minutes (draws at a 10 ps cap); 6 min wall at ff_hot with the three draw decks side by side | 66 | 20 |
+| configuration: bench | runs | CPU-minutes | minutes (from start) | one run | time-out |
+|---|---|---|---|---|---|
+| cunora: whole | 3, and the controller's gate run beside the tt one | 104.2 | 36.5 (0.6 to 37.1) | 35.7 min (7.05 us at a 25 ps cap) | 90 |
+| cunora: pump | 24 (8 samples, 3 corners) | 45.7 | 14.5 (0.6 to 15.1) | 2.8 min | 40 |
+| cunora: puf_model | 3 | 30.6 | 8.4 (10.7 to 19.1) | 4.7 min, nine draw decks six at a time | 20 |
+| cunora: powerdown | 3, one at a time (9.7 GB each) | 11.1 | 14.4 (15.0 to 29.4) | 3.7 CPU-minutes, the others waiting | 30 |
+| cunora: osc_tc | 36 | 23.6 | 8.7 (19.1 to 27.8) | 0.7 min | 10 |
+| cunora: startup | 3 | 11.0 | 4.2 (27.3 to 31.5) | 3.8 min | 20 |
+| cunora: flow | 1 | 2.1 (the flow's own count) | 1.8 | | 10 |
+| cunora: pfd_clear | 3 | 3.4 | 2.3 | 1.2 min | 5 |
+| cunora: logic, load_check, vbulk_codes | 1, 6, 3 | under 0.1 | under 0.2 | | 2, 5, 5 |
+| cunora faults: ro_nmos_length (puf_model) | 3 | 21.9 | 4.3 (37.2 to 41.5) | | 20 |
+| cunora faults: load_check, logic | 7 | under 0.1 | 0.1 | | |
+| array: array_address | 1 (7.7 GB) | 11.5 | 16.7 (0.6 to 17.3) | | 30 |
+| latch, pfd, cp: their benches and layout checks | 7 | 2.1 | 2.5 (0.6 to 3.1) | | 5 to 10 |
+| unit tests, controller test, layout, before signoff | | about 1 | 0.6 | | |
 
-The sum is about 575 CPU-minutes, over twice the budget. The clean-clone CI run
-took 97 minutes: signoff runs the benches in the order of the locked rows, so
-the 24 pump runs (about 15 minutes each under full load) came before the three
-whole runs, which then ran 37 minutes at the end. The pump bench is most of it: its step cap holds for the
-whole 5.9 us, of which 2.5 us are the quiet wake, and the rows ask for 8
-samples at each corner. The wake was cut from 10 to 2 us, KLU replaced the
-default solver (30% faster on the pump run), and the pump's reduced array
-holds ring A0 alone as transistors.
+The three whole runs set the length: they start first and end at 37.1
+minutes, and the fault runs follow. Against the earlier clean-clone run of
+commit d5b631f (56 minutes, exit 2, a pump dc process hung until its
+40-minute limit): the pump's 24 runs cost 45.7 CPU-minutes against 83.5,
+since the ring stops after 4 clk of each trim window; the array's 11-minute
+deck no longer starts last; and the whole runs are 0.25 us shorter.
 
 Outside CI: `make pair_mc` takes about 40 minutes a corner on one core,
 `make crossings` about 10 minutes, and `make array_address_full` 73.5
