@@ -380,3 +380,21 @@ Held-set trim with steered legs and a low-threshold reset, second attempt
    the trimmed code on the best dc code at vref in all 8 samples, and
    cp_match_trimmed reads 0.13 to 0.48% against 1.01 to 2.52% before. The
    drawn cp passes DRC and LVS with the new legs.
+
+CI past its 45 minutes
+   The clean-clone CI run of commit b30f660 took 65 minutes here, and that of
+   d5b631f 56 minutes (exit 2, the pump dc hang above). Read from the run
+   folders' times of the d5b631f run: the three whole runs ended at 40.4
+   minutes, but the array's wiring deck (7.7 GB, 11 minutes), whose row is
+   the project's own and so comes after every locked row, started at 38.8
+   minutes and ran alone to 49.7, and the fault runs added 4 minutes. The
+   pump's 24 runs (83.5 CPU-minutes, 140 to 190 CPU-seconds of trim
+   transient each) held five cores to 23 minutes, because ring A0 ran
+   through every trim window although the held-set pfd needs only its first
+   edges. Fixed: the ring runs the first 4 clk of each trim window (the
+   controller, its gates from a new flow run, the model and the stand-ins);
+   the array's row has a configuration of its own, started beside cunora's;
+   the whole bench's host starts two clk after ready, 0.22 us sooner, and the
+   run ends 80 ns after the second bit. The clean-clone CI run of commit
+   484769a took 41.5 minutes (exit 0): the pump runs cost 45.7 CPU-minutes
+   and ended at 15.1 minutes, and the whole runs at 37.1.
