@@ -94,7 +94,8 @@ signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot``).
      - 0.0029%
 
 These figures come from ``make draw_step`` in a fresh clone of commit 875a43a,
-with the binary VBulk trim. Before that change the same run gave 0.131, 0.046
+with the binary VBulk trim, and the same run in a fresh clone of commit c227024
+gave them again to the printed digits (11 minutes, exit 0). Before that change the same run gave 0.131, 0.046
 and 0.170% at 25 ps and 0.0032, 0.0018 and 0.0031% at 10 ps.
 
 The model's bit error rate turns on pairs whose df/f is near zero, so an
