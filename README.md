@@ -80,12 +80,14 @@ A positive start offset is b behind a. The skews are 0.7 fF on stage 15 of
 ring B0 and of ring A1, and pair 0's 20 fF on ring A0's enable starts it
 against its skew, by a tenth of the phase gathered at ss_cold.
 
-The ring pair's mismatch spread at 25 C and 1.8 V is 0.37% sigma at tt and
-0.38% at ss and 0.37% at ff (30 samples each, `make pair_mc`, schematic; tt
-from the first landing). At ss, two of the 30 pairs change sign at 125 C and
-1.98 V and two at -40 C and 1.62 V, before noise; at ff one and one; at tt one
-and two. The drift of a pair from 25 C and 1.8 V has a sigma
-of 0.10% to 125 C and 1.98 V and 0.17% to -40 C and 1.62 V at ss.
+The ring pair's mismatch spread at 25 C and 1.8 V is 0.373% sigma at tt,
+0.377% at ss and 0.367% at ff (30 samples each at a 10 ps cap, `make pair_mc`
+in a fresh clone of c227024, schematic). At each process one of the 30 pairs
+changes sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before noise.
+The drift of a pair from 25 C and 1.8 V has a sigma of 0.097 to 0.098% to
+125 C and 1.98 V and 0.156 to 0.170% to -40 C and 1.62 V. With 30 pairs a
+flip rate is known only roughly: two in 30 has a 95% interval (Clopper-Pearson)
+of 0.8 to 22%.
 
 The latch offset over 8 samples is 4.25, 4.11 and 4.21 mV sigma at tt,
 ss_cold and ff_hot, and it decides in 0.52, 0.72 and 0.41 ns at most
