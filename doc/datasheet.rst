@@ -152,8 +152,8 @@ Frequency error over temperature
 
 The specification's frequency-error row (6% against 25 C at the same process
 and supply) is not met. With the production trim at 25 C, the worst error is
-8.69% at ff, 1.62 V and 125 C, 8.29% at ss_cold and 7.54% at tt (``sim
-osc_tc`` at every corner, schematic). The ring's drift from 25 C changes sign
+8.69% at ff, 1.62 V and 125 C, 8.29% at ss_cold and 7.54% at tt (osc_tc at
+every corner in the CI run of 484769a, schematic). The ring's drift from 25 C changes sign
 with supply: at 1.62 V the pmos is threshold-limited and the ring speeds up
 when hot, at 1.98 V it is mobility-limited and slows down.
 
@@ -221,45 +221,45 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - Run
    * - Ring frequency
      - tt, 1.8 V, 25 C, trimmed
-     - 65.6 MHz
-     - sim osc_tc
+     - 65.5 MHz
+     - CI run of 484769a, osc_tc
    * - Ring frequency
      - ss, 1.62 V / ff, 1.98 V, 25 C, trimmed
      - 41.4 / 94.0 MHz
-     - sim osc_tc
+     - CI run of 484769a, osc_tc
    * - Frequency error against 25 C
      - 1.8 V, -40 to 125 C, every process
      - 3.2% at most
-     - sim osc_tc
+     - CI run of 484769a, osc_tc
    * - Frequency error against 25 C
      - 1.62 V and 1.98 V, -40 to 125 C, every process
-     - 8.68% at most, over the specification's 6%
-     - sim osc_tc
+     - 8.69% at most, over the specification's 6%
+     - CI run of 484769a, osc_tc
    * - Forward bias fbb
      - every process, supply and temperature, trimmed
-     - 0.095 to 0.266 V
-     - sim osc_tc
+     - 0.095 to 0.259 V
+     - CI run of 484769a, osc_tc
    * - Well current of the array
      - ff, 1.98 V, 125 C
-     - 5.4 uA
-     - sim osc_tc
+     - 6.0 uA
+     - CI run of 484769a, osc_tc
    * - Settling after pd falls
      - ring within 0.1% of its final frequency
-     - 0.25 us (tt), 0.28 us (ss_cold), 0.16 us (ff_hot)
-     - CI run, startup
+     - 0.25 us (tt), 0.25 us (ss_cold), 0.17 us (ff_hot)
+     - CI run of 484769a, startup
    * - Pump current
      - code 8, least over vcp 0.6 to 1.2 V, tt / ss_cold / ff_hot, extracted
-     - 10.07 / 7.58 / 12.85 uA
-     - signoff run signoff/cp.toml
+     - 10.02 / 7.51 / 12.83 uA
+     - CI run of 484769a, signoff/cp.toml
    * - Pump match after trim
      - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot, extracted core
      - 0.61 / 0.48 / 0.69% at most; the trimmed code is the best DC code at
        vref in 22 of the 24 samples and 1 LSB from it in two at tt
-     - sim pump, 8 samples at every corner
+     - CI run of 484769a, pump
    * - Pump match before trim
      - code 8, as above
      - 3.02 / 3.21 / 2.05% at most
-     - sim pump, 8 samples at every corner
+     - CI run of 484769a, pump
    * - Latch trip point
      - macro's input loading, no mismatch, tt / ss_cold / ff_hot, extracted
      - +16.5 / +12.4 / +21.4 mV, about 0.2 trim LSB
@@ -271,11 +271,11 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
    * - Latch decision time
      - 5 mV either side of the trip point, tt / ss_cold / ff_hot, extracted
      - 1.32 / 1.95 / 1.02 ns
-     - signoff sim signoff/latch.toml latch_tran
+     - CI run of 484769a, signoff/latch.toml
    * - PFD reset pulse
      - evaluation, ff_hot, extracted
      - 0.743 ns
-     - signoff run signoff/pfd.toml
+     - CI run of 484769a, signoff/pfd.toml
    * - PFD in trim
      - both flip-flops held set through the window, cleared at en=0,
        ff_hot, extracted
@@ -284,59 +284,61 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
    * - VBulk trim step
      - 25 C, 1.8 V, worst step error of the 16 codes, tt / ss_cold / ff_hot
      - 0.22 / 0.24 / 0.20 LSB (3.46 mV LSB at tt)
-     - sim vbulk_codes
+     - CI run of 484769a, vbulk_codes
    * - Supply current, evaluating
-     - tt, controller not included, extracted core
-     - 165.6 uA
-     - CI run, whole
+     - tt, controller's routed gates included (45.1 uA of it), extracted core
+     - 208.9 uA
+     - CI run of 484769a, whole
    * - Supply current, power-down
      - ff, 1.98 V, 125 C, controller's gates included (0.40 uA of it)
-     - 5.87 uA
-     - sim powerdown
+     - 5.72 uA
+     - CI run of 484769a, powerdown
    * - Ones in the response
      - 32 instances, 2,048 bits, tt / ss_cold / ff_hot, model
-     - 50.29 / 50.20 / 50.39%
-     - sim puf_model
+     - 50.20 / 50.10 / 50.44%
+     - CI run of 484769a, puf_model
    * - Inter-chip Hamming distance
      - 496 instance pairs, tt / ss_cold / ff_hot, model
-     - 50.04 / 50.01 / 50.05%
-     - sim puf_model
+     - 50.03 / 49.99 / 50.06%
+     - CI run of 484769a, puf_model
    * - Bit error rate, no screening
      - against enrolment at 25 C and 1.8 V, worst of -40 to 125 C and 1.62
        to 1.98 V, tt / ss_cold / ff_hot, model, jitter from a .noise estimate
-     - 4.44 / 4.35 / 4.74%, worst at 125 C and 1.98 V; 64 instances
-       give 5.35% at tt, so the margin is within the sampling spread
-     - sim puf_model
+     - 4.39 / 4.30 / 4.79%, worst at -40 C and 1.62 V and at 125 C and
+       1.98 V alike at tt and ss_cold, at 125 C and 1.98 V at ff_hot; 64
+       instances gave 5.35% at tt in an earlier run, so the margin is within
+       the sampling spread
+     - CI run of 484769a, puf_model
    * - Bit error rate, screened
      - at most 1/8 of the pairs masked, as above
-     - 1.93 / 1.77 / 2.10% (stretch target 2%, missed at ff_hot)
-     - sim puf_model
+     - 3.23 / 4.13 / 3.15% (stretch target 2%, missed; pending)
+     - CI run of 484769a, puf_model
    * - Comparison offset after trim
      - 8 mismatch samples, tt / ss_cold / ff_hot, model with extracted pump
        figures
-     - 0.0042 / 0.0129 / 0.0027% of f at most
-     - CI run, pump
+     - 0.0009 / 0.0011 / 0.0003% of f at most
+     - CI run of 484769a, pump
    * - Model frequency against transistors
      - three points outside the fit, tt / ss_cold / ff_hot
-     - 0.060 / 0.065 / 0.160%
-     - sim puf_model
+     - 0.064 / 0.059 / 0.180%
+     - CI run of 484769a, puf_model
    * - Controller timing
      - stock flow, sky130hd, 20 ns clock, 5% derate, slow / fast
-     - +0.740 / +0.098 ns worst slack, no routing or antenna violation
-     - sim flow
+     - +0.466 / +0.082 ns worst slack, no routing or antenna violation
+     - CI run of 484769a
    * - Ring pair spread
      - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff
-     - 0.37 / 0.38 / 0.37% sigma
-     - make pair_mc
+     - 0.373 / 0.377 / 0.367% sigma (10 ps cap)
+     - make pair_mc, fresh clone of c227024
 
-The evaluating current does not include the controller, whose budget is
-50 uA. Its routed gate netlist from the stock flow is in the power-down
-figure.
+The evaluating current includes the controller's routed gates from a
+gate-level run beside the analog one (45.1 uA against the controller's
+50 uA budget); the same gate netlist is in the power-down figure.
 
 The plots are made by ``make plots`` (tools/plots.py). The first two come
 from the values of osc_tc at each corner in the clean-clone CI run of
-commit 442b8fd, on the schematic. The third comes from the model logs of
-``sim puf_model`` at tt, ss_cold and ff_hot, and shows the bit error rate of
+commit 484769a, on the schematic. The third comes from the model logs of
+puf_model at tt, ss_cold and ff_hot in the same run, and shows the bit error rate of
 the 32 instances at each temperature and supply, without screening. The
 corner name gives the process, and the legend the supply of each curve.
 

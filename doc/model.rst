@@ -105,7 +105,7 @@ Results
 -------
 
 Figures from the puf_model runs of the clean-clone CI run of commit
-819a058, rings, muxes and bias from the schematic, pfd, cp and latch from
+484769a, rings, muxes and bias from the schematic, pfd, cp and latch from
 their extracted layout. The statistics come from the
 model.
 
@@ -115,21 +115,21 @@ figure              tt      ss_cold ff_hot  limit
 ones_pct            50.20   50.10   50.44   45 to 55
 hd_inter_pct        50.03   49.99   50.06   45 to 55
 ber_pct             4.39    4.30    4.79    5
-ber_screened_pct    3.23    4.13    3.10    2
+ber_screened_pct    3.23    4.13    3.15    2
 freq_agree_pct      0.064   0.059   0.180   2
-masked_pct          10.16   9.57    9.81
+masked_pct          10.16   9.57    9.77
 pair sigma (%)      0.448   0.453   0.441
 sum residual (%)    0.013   0.012   0.014
 start_cycles        0.893   0.892   0.894
 reset pulse (ps)    1145    1841    858
 icp (uA)            10.07   7.53    12.90
-latch offset (mV)   16.47   12.40   21.38
-latch sigma (mV)    2.83    2.77    3.12
+latch offset (mV)   16.47   12.41   21.35
+latch sigma (mV)    2.83    2.76    3.12
 jitter_period_ps    11.6    5.7     13.3
 =================== ======= ======= ======= =========
 
 The bit error rate meets its row at every corner, with its worst point at
-125 C and 1.98 V. At the enrolment point itself, where only the jitter
+125 C and 1.98 V (at tt and ss_cold -40 C and 1.62 V reads the same). At the enrolment point itself, where only the jitter
 estimate acts, it reads 0.6 to 1.5%. The drawn threshold spread of one loop
 device is 10.3 mV for the pmos and 12.3 mV for the nmos (the kit scales a
 short nmos's offset up). The nmos carries 16 to 18% of a pair's variance at

@@ -59,7 +59,7 @@ the pending rows open, and array, cp, latch and pfd SIGNOFF PASS.
 | ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
 | ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
-| ber_screened (stretch) | 2% | unmet, 3.23 / 4.13 / 3.10% (model) | as ber | CI run |
+| ber_screened (stretch) | 2% | unmet, 3.23 / 4.13 / 3.15% (model) | as ber | CI run |
 | model_freq_agree | 2% | 0.064 / 0.059 / 0.180% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | CI run |
 | logic_bench | 0 failures | 0 | tt | CI run |
 | logic_reset | 0 unknowns | 0 | tt | CI run |
