@@ -55,7 +55,7 @@ the pending rows open, and array, cp, latch and pfd SIGNOFF PASS.
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); the run of all 64 is under the make targets below | tt | CI run, array_address_full |
-| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | sim pump, 8 samples at every corner |
+| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
 | ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
 | ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
@@ -123,7 +123,7 @@ cells and 562 fill cells, which have none. The kit's delay cells are kept out
 of hold repair, because each drew about 1 uA at ss with its input low. The powerdown deck drives the
 gates as the macro has them in power-down (pd high, clk held low, rst_n high
 and start low from the host), and they draw 0.40 uA at ff, 125 C and 1.98 V
-with the controller's outputs in their reset levels (sim powerdown).
+with the controller's outputs in their reset levels (CI run).
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
@@ -195,6 +195,23 @@ commit d5b631f (56 minutes, exit 2, a pump dc process hung until its
 since the ring stops after 4 clk of each trim window; the array's 11-minute
 deck no longer starts last; and the whole runs are 0.25 us shorter.
 
-Outside CI: `make pair_mc` takes about 40 minutes a corner on one core,
-`make crossings` about 10 minutes, and `make array_address_full` 73.5
-minutes.
+## Make targets from a fresh clone
+
+Each make target of the table above was run once, with an empty HOME, in a
+fresh clone of commit c227024 (the code of 484769a; the later commits change
+the records only), some before the CI run and some after it, several side by
+side but none beside it; `make test` is that CI run itself, and `make plots` ran in the CI run's clone on its results, with
+matplotlib from PyPI on PYTHONPATH.
+
+| target | minutes | exit | outcome |
+|---|---|---|---|
+| `make test` | 41.5 | 0 | the clean-clone CI run of 484769a above |
+| `make demo` | 33 | 0 | function_tt met: bits 1 and 0, trim code 7, idd_eval 208.9 uA |
+| `make layout` | under 1 | 0 | pfd, cp and latch drawn into `build/layout/` |
+| `make freq_bound` | under 1 | 0 | 7.99% one law, 6.08% curved and 6.25% straight per process, 3.53% free |
+| `make ring_sweep` | 33 | 0 | `doc/ring_sweep.rst` written again, identical to the committed one |
+| `make crossings` | 10 | 0 | no block failed; recorded in `doc/crossings.rst` |
+| `make draw_step` | 11 | 0 | the figures of `doc/step_convergence.rst` again to the printed digits |
+| `make pair_mc` | 52 | 0 | 30 pairs at tt, ss_cold and ff_hot at a 10 ps cap; figures under Results |
+| `make array_address_full` | ARRAY_MINUTES | ARRAY_EXIT | ARRAY_OUTCOME |
+| `make plots` | under 1 | 0 | the three datasheet plots from the CI run |
