@@ -139,7 +139,10 @@ here, since the review of the completed specification below uses R1 to R9.
        pair at a time and checks that only its rings reach a and b, ring A
        first (ring B is slowed by a bench capacitor).
      - ``array_address`` row on six addresses that set and clear every
-       select bit; ``make array_address_full`` on all 64 (0 errors at tt).
+       select bit (0 errors in the CI run of 484769a). ``make
+       array_address_full`` on all 64 gave 0 errors in the first landing,
+       but 60 quiet errors of 64 in a fresh clone of c227024 (listed on the
+       pending list; cause not yet found).
 
 Review of the first landing
 ---------------------------

@@ -54,7 +54,7 @@ the pending rows open, and array, cp, latch and pfd SIGNOFF PASS.
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
-| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); the run of all 64 is under the make targets below | tt | CI run, array_address_full |
+| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); the run of all 64 gave 60 quiet errors (make targets below, pending list) | tt | CI run, array_address_full |
 | offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
 | ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
@@ -213,5 +213,5 @@ matplotlib from PyPI on PYTHONPATH.
 | `make crossings` | 10 | 0 | no block failed; recorded in `doc/crossings.rst` |
 | `make draw_step` | 11 | 0 | the figures of `doc/step_convergence.rst` again to the printed digits |
 | `make pair_mc` | 52 | 0 | 30 pairs at tt, ss_cold and ff_hot at a 10 ps cap; figures under Results |
-| `make array_address_full` | ARRAY_MINUTES | ARRAY_EXIT | ARRAY_OUTCOME |
+| `make array_address_full` | 92 | 0 | **a miss**: 60 of the 64 addresses with quiet errors (a or b fell in the 12 ns after the select changed, while the previous pair still ran), 0 toggle, order and trim errors; on the pending list, cause not yet found |
 | `make plots` | under 1 | 0 | the three datasheet plots from the CI run |
