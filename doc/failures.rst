@@ -398,3 +398,14 @@ CI past its 45 minutes
    run ends 80 ns after the second bit. The clean-clone CI run of commit
    484769a took 41.5 minutes (exit 0): the pump runs cost 45.7 CPU-minutes
    and ended at 15.1 minutes, and the whole runs at 37.1.
+
+Quiet errors on the full array (open)
+   ``make array_address_full`` (all 64 addresses at tt, schematic) in a fresh
+   clone of commit c227024 gave 60 address errors of 64, all quiet errors: a
+   or b went low in the 12 ns after the select moved to the next address,
+   while the previous pair still ran and the addressed one was off. Toggle,
+   order and trim errors were 0, and the CI deck's six addresses (0, 1, 21,
+   42, 62, 63) pass. The first landing's full run gave 0 errors; since then
+   the trim path and the mux roots changed. Which 60 addresses failed is not
+   known, since the run keeps no waveforms, and the cause is not found. It
+   stays on the pending list.
