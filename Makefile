@@ -34,7 +34,8 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
-# the drawn cells' configurations run beside cunora's, which sets the length of the run
+# the other configurations (the drawn cells' and the array's) run beside cunora's, which sets
+# the length of the run
 CELL_CONFIGS := $(filter-out signoff/cunora.toml,$(RUN_CONFIGS))
 
 signoff: rtl layout
