@@ -6,8 +6,10 @@
 * enable stage
 xnp1 n0 en vdd vbulk sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ same as the inverters
 xnp2 n0 n30 vdd vbulk sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xnn1 n0 n30 nx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-xnn2 nx en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
+xnn1 n0 n30 nx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+xnn2 nx en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
+
+cw0 n0 vss 0.5f $ wire estimate as in ro_inv
 
 * 30 inverters
 xi1 n0 n1 vbulk vdd vss ro_inv
@@ -53,5 +55,6 @@ xbn2 out b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * the native drift has a small spread from ss 1.62 V to ff 1.98 V (ring sweep).
 .subckt ro_inv a y vbulk vdd vss
 xp y a vdd vbulk sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ source shared with the next stage
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ short, so the pull-down stays the minor part and the drift centred
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ four times the area of 0.84/0.3 at its w/l, so its share of a pair's mismatch stays small at every point
+cw y vss 0.5f $ wire to the next stage, 3 um of li1 and met1 at a 3 um stage pitch
 .ends ro_inv

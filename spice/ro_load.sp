@@ -19,5 +19,5 @@ xpout out vss vdd vbulk sky130_fd_pr__pfet_01v8 w={1.26*rings} l=0.15 nf={rings}
 xnout out vss vss vss sky130_fd_pr__nfet_01v8 w={0.84*rings} l=0.15 nf={rings} ad={0.2436*rings} as={0.2436*rings} pd={2.26*rings} ps={2.26*rings}
 
 * nmos off, drain at vdd: even stages and the nand foot
-xnoff vdd vss vss vss sky130_fd_pr__nfet_01v8 w={13.44*rings} l=0.3 nf={16*rings} ad={3.7758*rings} as={1.9488*rings} pd={35.03*rings} ps={18.08*rings}
+xnoff vdd vss vss vss sky130_fd_pr__nfet_01v8 w={26.88*rings} l=0.6 nf={16*rings} ad={7.5516*rings} as={4.1412*rings} pd={61.07*rings} ps={33.49*rings}
 .ends ro_load
