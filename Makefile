@@ -63,8 +63,13 @@ demo: rtl layout
 ring_sweep:
 	$(PYTHON) tools/ring_sweep.py
 
+# the model's draws (seeds 101 to 103) and pair_mc's samples are different draws, so each pair
+# is predicted from thresholds that the fit never saw
+# puf_model runs a corner at a time, since each run starts six draw decks of its own
 pair_mc: rtl layout
+	signoff sim signoff/cunora.toml puf_model --corner tt,ss_cold,ff_hot -j 1 --out build/pair_mc_model
 	signoff sim signoff/cunora.toml pair_mc --corner tt,ss_cold,ff_hot --samples 30 --at vdd=1.8 -j 4 --out build/pair_mc
+	set -o pipefail; $(PYTHON) tools/pair_stats.py build/pair_mc build/pair_mc_model | tee build/pair_mc/pair_stats.txt
 
 draw_step: rtl layout
 	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step

@@ -114,7 +114,7 @@ def run_point(point, ring, out_dir):
     template = (ROOT / "benches/sweep/ring_sweep.sp").read_text()
     deck = (template.replace("{kitlib}", kitlib).replace("{process}", process)
             .replace("{ring}", str(ring)).replace("{temps}", " ".join(str(t) for t in TEMPS))
-            .replace("{tstop}", "700n").replace("{half}", str(vdd / 2)).replace("{vdd}", str(vdd)))
+            .replace("{tstop}", "800n").replace("{half}", str(vdd / 2)).replace("{vdd}", str(vdd)))
     work = out_dir / f"{process}_{vdd}"
     work.mkdir(parents=True, exist_ok=True)
     (work / "deck.sp").write_text(deck)
@@ -180,7 +180,8 @@ def document(text):
             "One ring in its pair context (both rings running, each output loaded by a\n"
             "transmission-gate mux input and 20 fF) with the wells forced to VDD - fbb, from\n"
             "``make ring_sweep`` on the schematic, at every process and supply. Frequencies\n"
-            "are in MHz. Drift is against 25 C at the same forward bias, process and supply.\n\n"
+            "are in MHz, each from eight periods after the second rising edge, at a 20 ps\n"
+            "step. Drift is against 25 C at the same forward bias, process and supply.\n\n"
             f"The last two tables start from {REF_FBB:.1f} V of forward bias at 25 C. The change\n"
             "for zero error is read from the sweep, linear between its forward-bias steps\n"
             "and along the end step beyond 0 or 0.4 V. The best law of temperature alone\n"
@@ -193,11 +194,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring", type=Path, default=RING, help="ring netlist with subcircuit ro")
     parser.add_argument("--out", type=Path, default=ROOT / "build/ring_sweep", help="run folder")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     ring = args.ring.resolve()
     out_dir = args.out.resolve()
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         futures = {point: pool.submit(run_point, point, ring, out_dir) for point in POINTS}
         results = {point: fut.result() for point, fut in futures.items()}
 

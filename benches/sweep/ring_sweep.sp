@@ -28,11 +28,11 @@ foreach t {temps}
     let vbulk_v = {vdd} - $f
     alter vb dc = $&vbulk_v
     tran 20p {tstop}
-    meas tran ta when v(outa)={half} rise=5
-    meas tran tb when v(outa)={half} rise=15
+    meas tran ta when v(outa)={half} rise=3
+    meas tran tb when v(outa)={half} rise=11
     meas tran iw avg i(vb) from=ta to=tb
     meas tran id avg i(vdd) from=ta to=tb
-    let f_mhz = 10/(tb-ta)/1e6
+    let f_mhz = 8/(tb-ta)/1e6
     let iw_na = iw*1e9/2
     let id_ua = -id*1e6/2
     echo "row $t $f $&f_mhz $&id_ua $&iw_na"
