@@ -36,22 +36,24 @@ endfunction
 
 // Net pump charge over n cycles of the pfd with rings started together: the
 // phase lead of ring a grows by the period difference each cycle from a start
-// offset of start_cycles periods, and both sources conduct for the reset
-// pulse each cycle, so the residual mismatch adds n * mismatch * icp * reset.
-function automatic real window_charge(real freq, real dfdf, int n, real mismatch);
+// offset of start_cycles periods, both sources conduct for the reset pulse each
+// cycle, so the residual mismatch adds n * mismatch * icp * reset, and the
+// switch edges move edge charge a cycle.
+function automatic real window_charge(real freq, real dfdf, int n, real mismatch, real switched);
   real period_a;
   real period_b;
   real step;
   period_a = 1.0 / (freq * (1.0 + dfdf / 2.0));
   period_b = 1.0 / (freq * (1.0 - dfdf / 2.0));
   step = period_b - period_a;
-  return icp_a * step * (n * start_cycles + n * (n - 1) / 2.0) + n * mismatch * icp_a * reset_pulse_s;
+  return icp_a * step * (n * start_cycles + n * (n - 1) / 2.0) + n * mismatch * icp_a * reset_pulse_s
+         + n * switched;
 endfunction
 
 // rms charge of the accumulated jitter of both rings: a random walk of
 // sqrt(2) period jitters a cycle, summed over n cycles
-function automatic real window_noise(int n);
-  return icp_a * $sqrt(2.0) * jitter_period_s * $sqrt((n - 1) * n * (2.0 * n - 1) / 6.0);
+function automatic real window_noise(int n, real jitter);
+  return icp_a * $sqrt(2.0) * jitter * $sqrt((n - 1) * n * (2.0 * n - 1) / 6.0);
 endfunction
 
 function automatic real clamp_vcp(real volts);
@@ -61,9 +63,9 @@ function automatic real clamp_vcp(real volts);
 endfunction
 
 // the df/f at which the decision turns, as a share of ring frequency
-function automatic real offset_dfdf(real freq, int n, real mismatch, real latch_offset);
+function automatic real offset_dfdf(real freq, int n, real mismatch, real latch_offset, real switched);
   real step;
-  step = (latch_offset * cint_f - n * mismatch * icp_a * reset_pulse_s)
+  step = (latch_offset * cint_f - n * mismatch * icp_a * reset_pulse_s - n * switched)
          / (icp_a * (n * start_cycles + n * (n - 1) / 2.0));
   return step * freq;
 endfunction

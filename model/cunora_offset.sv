@@ -26,7 +26,9 @@ module cunora_offset;
     code = $rtoi(trim_code);
     if (code < 0 || code >= CODES) $fatal(1, "%s: trim code %0d", path, code);
     n = window_cycles(ring_freq_hz, eval_clk);
-    dfdf = offset_dfdf(ring_freq_hz, n, pump_mismatch[code], latch_offset_v);
+    // the switch-edge charge is left at zero where the file does not give it
+    dfdf = offset_dfdf(ring_freq_hz, n, pump_mismatch[code], latch_offset_v, edge_charge_c);
+    $display("edge_charge_given = %0d", given[name_id("edge_charge_c")][0]);
     $display("window_cycles = %0d", n);
     $display("offset_pct = %.6g", 100.0 * (dfdf < 0.0 ? -dfdf : dfdf));
     $finish;

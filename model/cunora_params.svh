@@ -6,7 +6,7 @@ localparam int CODES = 16;
 localparam int PAIRS = 64;
 localparam int BASIS = 12;
 localparam int MAX_POINTS = 32;
-localparam int NAMES = 29;
+localparam int NAMES = 34;
 localparam int WIDEST = 64;
 
 real clk_period_s;
@@ -19,7 +19,7 @@ real start_cycles;
 real ring_freq_hz;
 real latch_offset_v;
 real latch_sigma_v;
-real jitter_period_s;
+real jitter_period_s [MAX_POINTS];
 real screen_threshold_v;
 real eval_clk;
 real trim_clk;
@@ -28,6 +28,10 @@ real instances;
 real seed;
 real enrol_point;
 real trim_code;
+real edge_charge_c;
+real pump_sigma;
+real pump_slope_sigma;
+real ber_instances;
 real pump_mismatch [CODES];
 real pair_dfdf [PAIRS];
 real freq_coef [BASIS];
@@ -37,6 +41,7 @@ real point_temp [MAX_POINTS];
 real point_vdd [MAX_POINTS];
 real check_temp [MAX_POINTS];
 real check_vdd [MAX_POINTS];
+real flicker_dfdf [MAX_POINTS];
 
 // one flag a name and index, so a repeated or missing record is caught
 bit given [NAMES][WIDEST];
@@ -70,11 +75,17 @@ function automatic int name_id(string name);
   if (name == "check_temp") return 26;
   if (name == "check_vdd") return 27;
   if (name == "trim_code") return 28;
+  if (name == "edge_charge_c") return 29;
+  if (name == "pump_sigma") return 30;
+  if (name == "pump_slope_sigma") return 31;
+  if (name == "ber_instances") return 32;
+  if (name == "flicker_dfdf") return 33;
   return -1;
 endfunction
 
 function automatic int span(int id);
   case (id)
+    11: return MAX_POINTS;
     19: return CODES;
     20: return PAIRS;
     21: return BASIS;
@@ -84,6 +95,7 @@ function automatic int span(int id);
     25: return MAX_POINTS;
     26: return MAX_POINTS;
     27: return MAX_POINTS;
+    33: return MAX_POINTS;
     default: return (id < 0) ? 0 : 1;
   endcase
 endfunction
@@ -100,7 +112,7 @@ task automatic store(int id, int index, real value);
     8: ring_freq_hz = value;
     9: latch_offset_v = value;
     10: latch_sigma_v = value;
-    11: jitter_period_s = value;
+    11: jitter_period_s[index] = value;
     12: screen_threshold_v = value;
     13: eval_clk = value;
     14: trim_clk = value;
@@ -118,6 +130,11 @@ task automatic store(int id, int index, real value);
     26: check_temp[index] = value;
     27: check_vdd[index] = value;
     28: trim_code = value;
+    29: edge_charge_c = value;
+    30: pump_sigma = value;
+    31: pump_slope_sigma = value;
+    32: ber_instances = value;
+    33: flicker_dfdf[index] = value;
   endcase
 endtask
 

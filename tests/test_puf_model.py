@@ -120,15 +120,33 @@ def test_draw_deck_reads_every_loop_device():
     assert " 0 10p" in deck
 
 
-def test_draw_deck_at_one_supply_keeps_grid_indices():
+def test_draw_deck_listed_points_keep_grid_indices():
     periods = {point: 15e-9 for point in puf_model.DRAW_GRID}
-    deck = puf_model.draw_deck("h.sp", "n.sp", 8, periods, supplies=(1.8,))
-    kept = [k for k, (_, vdd) in enumerate(puf_model.DRAW_GRID) if vdd == 1.8]
-    assert deck.count("\ntran ") == len(kept) == 3
+    kept = (3, 4, 5)
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, periods, points=kept)
+    assert deck.count("\ntran ") == 3
     for index in range(len(puf_model.DRAW_GRID)):
         assert (f"p{index}_a0_r1 " in deck) == (index in kept)
+        assert (f"p{index}_a0_span " in deck) == (index in kept)
     assert "alter vdd dc = 1.62" not in deck and "alter vdd dc = 1.98" not in deck
     assert deck.count("[delvto]") == 4 * 62
+
+
+def test_draw_deck_runs_a_fixed_time():
+    # each supply's stop at every temperature and for any ring speed
+    for period in (15e-9, 30e-9):
+        deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: period for point in puf_model.DRAW_GRID})
+        stops = [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")]
+        assert stops == ["1.6e-07"] * 3 + ["1.25e-07"] * 3 + ["1.05e-07"] * 3
+        assert f"p0_period = {period:.6g}" in deck
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: 30e-9 for point in puf_model.DRAW_GRID}, longer=2)
+    assert [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")][::3] == [
+        "3.2e-07", "2.5e-07", "2.1e-07"]
+
+
+def test_draw_split_covers_the_grid_once():
+    indices = sorted(k for part in puf_model.DRAW_SPLIT for k in part)
+    assert indices == list(range(len(puf_model.DRAW_GRID)))
 
 
 def test_merge_draws_adds_up_and_checks_the_devices():
@@ -143,12 +161,14 @@ def test_merge_draws_adds_up_and_checks_the_devices():
         puf_model.merge_draws([dict(high, vt_a0_n_xi0_xn=0.0021), low])
 
 
-def draw_values(period_a, period_b, start_b=0.0):
+def draw_values(period_a, period_b, start_b=0.0, periods=4, nominal=None):
     values = {}
     for index in range(len(puf_model.DRAW_GRID)):
+        values[f"p{index}_period"] = nominal or period_a
         for side, period, start in (("a", period_a, 0.0), ("b", period_b, start_b)):
-            for rise in (1, 2, 5):
-                values[f"p{index}_{side}0_r{rise}"] = 10e-9 + start + (rise - 1) * period
+            values[f"p{index}_{side}0_r1"] = 10e-9 + start
+            values[f"p{index}_{side}0_r2"] = 10e-9 + start + period
+            values[f"p{index}_{side}0_span"] = periods * period
     return values
 
 
@@ -162,9 +182,43 @@ def test_draw_rows_sign():
     assert dfdf[0] == pytest.approx(15 / 15.15 - 1)
 
 
+def test_draw_rows_counts_the_periods():
+    # one and five whole periods after the second edge read the same difference
+    for periods in (1, 5):
+        (dfdf, _, steps), = puf_model.draw_rows(draw_values(30e-9, 30.3e-9, periods=periods, nominal=31e-9), 1)
+        assert dfdf[4] == pytest.approx(0.01)
+        assert steps[4] == pytest.approx(0.3e-9)
+
+
+def test_ring_period_known_and_garbled():
+    assert puf_model.ring_period(90e-9, 31e-9) == pytest.approx(30e-9)
+    assert puf_model.ring_period(60e-9, 29e-9) == pytest.approx(30e-9)
+    with pytest.raises(BenchError):
+        puf_model.ring_period(10e-9, 30e-9)
+    with pytest.raises(BenchError):
+        puf_model.ring_period(45e-9, 30e-9)
+    with pytest.raises(BenchError):
+        puf_model.ring_period(60e-9, 0.0)
+
+
 def test_draw_rows_missing():
     values = draw_values(15e-9, 15e-9)
-    del values["p3_b0_r5"]
+    del values["p3_b0_span"]
+    with pytest.raises(BenchError):
+        puf_model.draw_rows(values, 1)
+    values = draw_values(15e-9, 15e-9)
+    del values["p5_period"]
+    with pytest.raises(BenchError):
+        puf_model.draw_rows(values, 1)
+
+
+def test_draw_rows_no_whole_period():
+    values = draw_values(15e-9, 15e-9)
+    values["p2_a0_span"] = 0.0
+    with pytest.raises(BenchError):
+        puf_model.draw_rows(values, 1)
+    values = draw_values(15e-9, 15e-9)
+    values["p2_b0_r2"] = values["p2_b0_r1"]
     with pytest.raises(BenchError):
         puf_model.draw_rows(values, 1)
 
@@ -253,8 +307,9 @@ def test_parse_tagged():
 
 def test_screen_threshold_known():
     # 65 mhz and 8 clk: 10 cycles; 0.15 of 0.4 % is a step of 9.23 ps, 45 of them, 10 ua into 0.34 pf
-    level = puf_model.screen_threshold(65e6, 0.004, 10e-6)
+    level = puf_model.screen_threshold(65e6, 0.004, 10e-6, 0.34e-12)
     assert level == pytest.approx(10e-6 * 0.15 * 0.004 / 65e6 * 45 / 0.34e-12)
+    assert puf_model.screen_threshold(65e6, 0.004, 10e-6, 0.68e-12) == pytest.approx(level / 2)
 
 
 def test_format_params_not_finite():
@@ -270,3 +325,154 @@ def test_pfd_deck_reset_pulse_only():
     assert "overlap" not in deck and "alterparam" not in deck
     assert "xpfd a b en 0 up upb dn dnb vdd 0 pfd" in deck
     assert "trig v(up) val=0.81 rise=2 targ v(up) val=0.81 fall=2" in deck
+
+
+def test_pump_spread_known():
+    # offsets of +1 % and -1 % at code 8, slopes of +0.1 % and -0.1 % a code about the nominal pump
+    nominal = [0.01 * (code - 8) for code in range(16)]
+    drawn = [[m + 0.01 + 0.001 * (code - 8) for code, m in enumerate(nominal)],
+             [m - 0.01 - 0.001 * (code - 8) for code, m in enumerate(nominal)]]
+    offset, slope = puf_model.pump_spread(nominal, drawn)
+    assert offset == pytest.approx(0.01)
+    assert slope == pytest.approx(0.001)
+    assert puf_model.pump_spread(nominal, drawn[::-1]) == pytest.approx((offset, slope))
+
+
+@pytest.mark.parametrize("nominal, drawn", [
+    ([0.0] * 16, [[0.0] * 16]),
+    ([0.0] * 15, [[0.0] * 16, [0.0] * 16]),
+    ([0.0] * 16, [[0.0] * 16, [0.0] * 15]),
+])
+def test_pump_spread_garbled(nominal, drawn):
+    with pytest.raises(BenchError):
+        puf_model.pump_spread(nominal, drawn)
+
+
+def test_dc_null_known_both_senses():
+    rising = [0.01 * (code - 9.25) for code in range(16)]
+    assert puf_model.dc_null(rising) == pytest.approx(9.25)
+    assert puf_model.dc_null([-m for m in rising]) == pytest.approx(9.25)
+    assert puf_model.edge_codes(9.25) == (9, 10)
+    assert puf_model.edge_codes(15.0) == (14, 15)
+    with pytest.raises(BenchError):
+        puf_model.dc_null([0.01 + 0.001 * code for code in range(16)])
+
+
+def test_edge_charge_interpolates_at_the_null():
+    values = {"charge9": -0.4e-15, "charge10": 0.4e-15}
+    assert puf_model.edge_charge(values, 9.25) == pytest.approx(-0.2e-15)
+    assert puf_model.edge_charge({"charge9": 0.4e-15, "charge10": -0.4e-15}, 9.25) == pytest.approx(0.2e-15)
+    with pytest.raises(BenchError):
+        puf_model.edge_charge({"charge9": 0.1e-15}, 9.25)
+
+
+def test_edge_deck_holds_the_output_at_vref():
+    deck = puf_model.edge_deck("h.spice", "n.spice", 1.8, (9, 10))
+    assert "xpfd a a en 0 up upb dn dnb vdd 0 pfd" in deck
+    assert "vforce vcp 0 0.9" in deck
+    assert deck.count("\ntran ") == 2
+    assert "edge: charge9 = " in deck and "edge: charge10 = " in deck
+    # code 9 is bits 3 and 0
+    block = deck.split("tran ")[0]
+    assert "alter vt3 dc = 1.8" in block and "alter vt0 dc = 1.8" in block and "alter vt1 dc = 0" in block
+
+
+CP_TEXT = """.subckt pfd a b
+X1 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends
+.subckt cp up vcp vss
+X7 up vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X55 vcp vss sky130_fd_pr__cap_mim_m3_1 l=13 w=13
+.ends
+"""
+
+
+def test_mim_line_of_the_cp_cell():
+    assert puf_model.mim_line(CP_TEXT) == "sky130_fd_pr__cap_mim_m3_1 l=13 w=13"
+    deck = puf_model.cint_deck("h.spice", "n.spice", puf_model.mim_line(CP_TEXT))
+    assert "xcint top 0 sky130_fd_pr__cap_mim_m3_1 l=13 w=13" in deck
+
+
+@pytest.mark.parametrize("text", [CP_TEXT.replace(".subckt cp", ".subckt cq"),
+                                  CP_TEXT.replace("X7 up", "X56 vcp vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1\nX7 up"),
+                                  CP_TEXT.replace("X55 vcp", "* X55 vcp")])
+def test_mim_line_garbled(text):
+    with pytest.raises(BenchError):
+        puf_model.mim_line(text)
+
+
+def test_cint_value():
+    assert puf_model.cint_value({"cint_f": 0.35e-12}) == 0.35e-12
+    for values in ({}, {"cint_f": 0.0}, {"cint_f": 3.4e-11}):
+        with pytest.raises(BenchError):
+            puf_model.cint_value(values)
+
+
+RO_INV = """.subckt ro_inv a y vbulk vdd vss
+xp y a vdd vbulk sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ shared
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+cw y vss 0.5f
+.ends ro_inv
+"""
+
+
+def test_stage_devices_as_drawn():
+    pmos, nmos = puf_model.stage_devices(RO_INV)
+    assert pmos == "sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.0609 pd=1.42 ps=0.71"
+    assert nmos == "sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.2436 pd=3.94 ps=1.97"
+    deck = puf_model.flicker_deck("h", "n", pmos, nmos, [(25, 1.8, 0.18, 33e6), (125, 1.98, 0.25, 40e6)])
+    assert f"xfn dnx gn 0 0 {nmos}" in deck and f"xfp dpx gp vdd vbulk {pmos}" in deck
+    assert "alter vwell dc = 1.73" in deck
+    assert deck.count("\nnoise ") == 4
+    assert "dec 10 3.169e-09 7.812e+05" in deck
+
+
+@pytest.mark.parametrize("text", [RO_INV.replace("xn y", "xm y"), RO_INV.replace("nfet", "pfet"),
+                                  RO_INV.replace("ro_inv", "ro_inw"), RO_INV.replace("cw y", "xp y a vdd vbulk m w=1\ncw y")])
+def test_stage_devices_garbled(text):
+    with pytest.raises(BenchError):
+        puf_model.stage_devices(text)
+
+
+def test_noise_deck_every_point():
+    deck = puf_model.noise_deck("h", "n", [(25, 1.8, 0.18, 33e6), (-40, 1.62, 0.1, 23e6)])
+    assert "alter vwell dc = 1.52" in deck and "alter vdd dc = 1.62" in deck
+    assert "noise v(y) vin dec 20 2.3e+07 1e12" in deck
+    assert "noise: onoise1 = " in deck
+
+
+def test_flicker_dfdf_known():
+    # 1 uV of flicker on a device whose drawn spread is 10 uV, weights 0.4 % and 0.3 %
+    assert puf_model.flicker_dfdf(0.004, 0.0, (10e-6, 5e-6), (1e-6, 1e-6)) == pytest.approx(0.0004)
+    assert puf_model.flicker_dfdf(0.0, 0.003, (10e-6, 5e-6), (1e-6, 1e-6)) == pytest.approx(0.0006)
+    assert puf_model.flicker_dfdf(0.004, 0.003, (10e-6, 5e-6), (1e-6, 1e-6)) == pytest.approx(
+        math.hypot(0.0004, 0.0006))
+    with pytest.raises(BenchError):
+        puf_model.flicker_dfdf(0.004, 0.003, (0.0, 5e-6), (1e-6, 1e-6))
+
+
+def test_turn_and_share_known():
+    assert puf_model.turn_deg((1.0, 0.0), (1.0, 1.0)) == pytest.approx(45.0)
+    assert puf_model.turn_deg((1.0, 1.0), (1.0, 0.0)) == pytest.approx(45.0)
+    assert puf_model.turn_deg((0.004, 0.001), (0.004, 0.001)) == pytest.approx(0.0, abs=1e-6)
+    assert puf_model.turn_deg((1.0, 0.0), (-1.0, 0.0)) == pytest.approx(180.0)
+    assert puf_model.nmos_share((0.003, 0.004)) == pytest.approx(0.64)
+    assert puf_model.nmos_share((0.004, 0.003)) == pytest.approx(0.36)
+    with pytest.raises(BenchError):
+        puf_model.turn_deg((0.0, 0.0), (1.0, 0.0))
+    with pytest.raises(BenchError):
+        puf_model.nmos_share((0.0, 0.0))
+
+
+def test_sensitivity_text_exact():
+    sigma = (0.01, 0.004)
+    text = puf_model.sensitivity_text(7, sigma, [(-40, 1.62, 0.004, 0.001), (125, 1.98, -0.002, 0.0005)])
+    scale = math.sqrt(62)
+    assert text.splitlines() == [
+        "# written by tools/puf_model.py", "vbulk_code 7", "device_sigma_v p 0.01", "device_sigma_v n 0.004",
+        f"point -40 1.62 {0.004 / (0.01 * scale):.6g} {0.001 / (0.004 * scale):.6g}",
+        f"point 125 1.98 {-0.002 / (0.01 * scale):.6g} {0.0005 / (0.004 * scale):.6g}"]
+    with pytest.raises(BenchError):
+        puf_model.sensitivity_text(7, (0.0, 0.004), [])
+    with pytest.raises(BenchError):
+        puf_model.sensitivity_text(7, sigma, [(25, 1.8, float("nan"), 0.0)])

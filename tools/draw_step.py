@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -8,7 +9,10 @@ import puf_model  # noqa: E402
 from puf_model import BenchError, need  # noqa: E402
 
 SEED = 101
-CAPS = ("25p", "10p", "5p")
+CAPS = ("25p", "20p", "10p", "5p")
+# the draw deck at its cap again with twice the simulated time a point
+LONGER = 2
+DECKS_AT_ONCE = 6
 
 
 def cap_seconds(cap):
@@ -39,6 +43,13 @@ def step_changes(rows_by_cap):
     return changes
 
 
+def time_change(rows, longer):
+    """Largest |df/f| change (as a fraction) of the draw deck's rows against the same deck run longer."""
+    if not rows or [len(row) for row in rows] != [len(row) for row in longer]:
+        raise BenchError("the longer run's rows do not match")
+    return max(abs(a - b) for row_a, row_b in zip(rows, longer) for a, b in zip(row_a, row_b))
+
+
 def run(env):
     work = Path(env["SIGNOFF_DIR"])
     header_path = env["SIGNOFF_HEADER"]
@@ -55,16 +66,37 @@ def run(env):
 
     header = work / f"header_{SEED}.sp"
     header.write_text(puf_model.mismatch_header(header_text, SEED))
-    rows_by_cap = {}
+
+    def values(job):
+        cap, longer, part = job
+        deck = puf_model.draw_deck(header, netlist, code, period_at, step_cap=cap, points=part, longer=longer)
+        name = f"draw_{cap}" + ("_long" if longer > 1 else "") + ("" if part is None else f"_{part[0]}")
+        return puf_model.run_deck(work, name, deck, "draw")
+
+    # every cap, and the longer run, side by side; the finest cap and the longer run in halves
+    halves = [tuple(range(5)), tuple(range(5, len(puf_model.DRAW_GRID)))]
+    jobs = {("long", k): (puf_model.DRAW_STEP_CAP, LONGER, half) for k, half in enumerate(halves)}
+    jobs.update({(CAPS[-1], k): (CAPS[-1], 1, half) for k, half in enumerate(halves)})
+    jobs.update({(cap, 0): (cap, 1, None) for cap in reversed(CAPS[:-1])})
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
+        found = dict(zip(jobs, pool.map(values, jobs.values())))
+
+    def rows(run):
+        merged = puf_model.merge_draws([found[key] for key in found if key[0] == run])
+        return [dfdf for dfdf, _, _ in puf_model.draw_rows(merged, puf_model.PAIRS_PER_DECK)]
+
+    rows_by_cap = {cap: rows(cap) for cap in CAPS}
+    longer = rows("long")
     for cap in CAPS:
-        deck = puf_model.draw_deck(header, netlist, code, period_at, step_cap=cap)
-        values = puf_model.run_deck(work, f"draw_{cap}", deck, "draw")
-        rows_by_cap[cap] = [dfdf for dfdf, _, _ in puf_model.draw_rows(values, puf_model.PAIRS_PER_DECK)]
         for pair, row in enumerate(rows_by_cap[cap]):
             puf_model.log(f"cap {cap} pair {pair}: df/f % " + " ".join(f"{100 * x:+.4f}" for x in row))
+    for pair, row in enumerate(longer):
+        puf_model.log(f"cap {puf_model.DRAW_STEP_CAP}, {LONGER} times the time, pair {pair}: df/f % "
+                      + " ".join(f"{100 * x:+.4f}" for x in row))
 
     for cap, change in step_changes(rows_by_cap):
         print(f"change_{cap}_pct = {100 * change:.5f}")
+    print(f"change_time_pct = {100 * time_change(rows_by_cap[puf_model.DRAW_STEP_CAP], longer):.5f}")
     print(f"draw_cap_ps = {cap_seconds(puf_model.DRAW_STEP_CAP) * 1e12:g}")
 
 

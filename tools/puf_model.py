@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,10 +31,14 @@ ENROL = (25, 1.8)
 DRAW_GRID = [(temp, vdd) for vdd in SUPPLIES for temp in (-40, 25, 125)]
 CHECKS = [(50, 1.7), (-10, 1.9), (100, 1.65)]
 
-# mismatch draws: one deck a seed, two pairs a deck, every draw kept over the draw grid
+# mismatch draws: each seed's pairs kept over the draw grid, its points split over two decks
 DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
+DRAW_SPLIT = ((0, 1, 2, 6), (3, 4, 5, 7, 8))
 DRAW_DECKS_AT_ONCE = 6
+# simulated time of a draw point at each supply, whatever the ring's speed. The first rising edge
+# and two whole periods after it fit with about 10% to spare at -40 c in ss.
+DRAW_TIME = {1.62: 160e-9, 1.8: 125e-9, 1.98: 105e-9}
 LATCH_SEED = 201
 LATCHES = 4
 LATCH_STEPS = 13
@@ -41,8 +46,12 @@ LATCH_SPAN = 0.06
 # each strobe's transient caps its step at this: 5, 10 and 20 ps gave the same trip points to one
 # bisection step (15 uV) at tt, ss_cold and ff_hot (step convergence record)
 LATCH_STEP_CAP = "20p"
+PUMP_SEEDS = (301, 302, 303, 304)
 MODEL_SEED = 20261
 INSTANCES = 32
+# enough instances that the worst point's mean rate has a standard error under 0.2 points
+BER_INSTANCES = 1024
+BER_SPREAD_LIMIT = 0.2
 
 # production trim of vbulk: the code whose forward bias is nearest the target at 25 c, 1.8 v
 FBB_TARGET = 0.18
@@ -52,8 +61,18 @@ CLK_PERIOD = 20e-9
 N_EVAL = 64
 N_TRIM = 16
 N_SCREEN = 8
-CINT = 0.34e-12
 VREF = 0.9
+
+# switch-edge deck, both pfd inputs from one source near the ring's period
+EDGE_PERIOD = 30e-9
+EDGE_CYCLES = 8
+EDGE_MEASURED = 4
+
+# flicker is integrated from one cycle in ten years, since a read can come a product life after
+# enrolment and only noise slower than that acts alike on both, up to the evaluation window's own
+# rate, above which it averages out within one window
+FLICKER_LOW_HZ = 1 / (10 * 365.25 * 86400)
+FLICKER_HIGH_HZ = 1 / (N_EVAL * CLK_PERIOD)
 
 # screening masks pairs whose level is below that of a pair 0.15 sigma from zero (about 1/8)
 SCREEN_SIGMAS = 0.15
@@ -136,7 +155,7 @@ def ring_deck(header, netlist, points):
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines("$best_code", str(vdd))
         if index == 0:
-            lines.append("let stop = 160n")
+            lines.append("let stop = 300n")
         else:
             lines.append(f"let stop = 6 * first * {(points[0][1] / vdd) ** 3 * 1.15:.5g}")
         lines += [f"tran 0.1n $&stop 0 {STEP_CAP}",
@@ -157,11 +176,14 @@ def ring_deck(header, netlist, points):
     return "\n".join(lines) + "\n"
 
 
-def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, supplies=SUPPLIES):
-    """Ring pairs of one mismatch draw at the trimmed code, kept over the draw grid's points at supplies.
+def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, points=None, longer=1):
+    """Ring pairs of one mismatch draw at the trimmed code, each listed point of the draw grid run
+    for its supply's DRAW_TIME, or longer times that.
 
-    Points keep their index in the grid, so the decks of one draw at each supply add up to the grid.
+    Points keep their index in the grid, so the decks of one draw add up to the grid. The ring
+    deck's period at each point is printed beside the edges, to count the periods between them.
     """
+    indices = range(len(DRAW_GRID)) if points is None else points
     rings = [f"{side}{pair}" for pair in range(PAIRS_PER_DECK) for side in "ab"]
     lines = ["ring pairs of one mismatch draw", f".include {header}", f".include {netlist}"]
     for ring in rings:
@@ -177,19 +199,22 @@ def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, supplies=S
     lines += ["ven enin 0 pwl(0 0 1n 0 1.1n 1.8)", "ren enin en 500"]
     # klu: the same printed figures as the default solver at tt, 14% faster
     lines += [".control", "option itl1=500", "option klu", "save " + " ".join(f"v(m{ring})" for ring in rings)]
-    for index, (temp, vdd) in enumerate(DRAW_GRID):
-        if vdd not in supplies:
-            continue
+    for index in indices:
+        temp, vdd = DRAW_GRID[index]
         half = vdd / 2
-        stop = 5.2 * periods[(temp, vdd)]
         lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines(str(code), str(vdd))
-        lines.append(f"tran 0.1n {stop:.4g} 0 {step_cap}")
+        lines.append(f"tran 0.1n {longer * DRAW_TIME[vdd]:.4g} 0 {step_cap}")
+        lines.append(f"echo \"draw: p{index}_period = {periods[(temp, vdd)]:.6g}\"")
+        # echo prints 6 digits, so the span from the second edge to the last is printed on its own
         for ring in rings:
-            for rise in (1, 2, 5):
-                lines += [f"meas tran t{ring}r{rise} when v(m{ring})={half} rise={rise}",
-                          f"echo \"draw: p{index}_{ring}_r{rise} = $&t{ring}r{rise}\""]
+            for rise in ("1", "2", "last"):
+                lines.append(f"meas tran t{ring}r{rise} when v(m{ring})={half} rise={rise}")
+            lines += [f"let t{ring}span = t{ring}rlast - t{ring}r2",
+                      f"echo \"draw: p{index}_{ring}_r1 = $&t{ring}r1\"",
+                      f"echo \"draw: p{index}_{ring}_r2 = $&t{ring}r2\"",
+                      f"echo \"draw: p{index}_{ring}_span = $&t{ring}span\""]
         lines.append("destroy all")
 
     # threshold offsets that the kit drew for each loop device
@@ -313,19 +338,110 @@ def latch_deck(header, netlist, vdd, count=LATCHES):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, vdd, fbb, freq):
-    """Output noise of one ring stage at its switching point, loaded by the next stage.
+def noise_deck(header, netlist, points):
+    """Output noise of one ring stage at its switching point, loaded by the next stage, at each
+    point given as (temp, vdd, fbb, ring frequency).
 
     The band starts at the ring frequency: a stage rests at its switching point for an edge only,
     so the high gain that it has there at low frequency never acts on an edge.
     """
     lines = ["ring stage noise at its switching point", f".include {header}", f".include {netlist}",
-             f"vdd vdd 0 {vdd}", f"vwell vbulk 0 {vdd - fbb:.6g}", f"vin a 0 dc {vdd / 2} ac 1",
+             "vdd vdd 0 1.8", "vwell vbulk 0 1.6", "vin a 0 dc 0.9 ac 1",
              "xs a y vbulk vdd 0 ro_inv", "xnext y z vbulk vdd 0 ro_inv", "xlast z w vbulk vdd 0 ro_inv",
-             ".control", f"dc vin 0 {vdd} 1m", "meas dc vm find v(a) when v(y)=v(a)",
-             "echo \"noise: switch_v = $&vm\"", "alter vin dc = vm",
-             f"noise v(y) vin dec 20 {freq:.4g} 1e12", "setplot noise2",
-             "echo \"noise: onoise_v = $&onoise_total\"", ".endc", ".end"]
+             ".control"]
+    for index, (temp, vdd, fbb, freq) in enumerate(points):
+        lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
+                  f"alter vwell dc = {vdd - fbb:.6g}", f"dc vin 0 {vdd} 1m",
+                  "meas dc vm find v(a) when v(y)=v(a)", f"echo \"noise: switch{index} = $&vm\"",
+                  "alter vin dc = vm", f"noise v(y) vin dec 20 {freq:.4g} 1e12", "setplot noise2",
+                  f"echo \"noise: onoise{index} = $&onoise_total\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_devices(netlist_text):
+    """(pmos, nmos) of ro_inv's pull-up and pull-down as drawn, each its model and sizes; raises
+    unless each is there once."""
+    found = re.search(r"^\.subckt\s+ro_inv\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("no ro_inv in the bench's netlist")
+    devices = {}
+    for line in found.group(0).splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) >= 6 and fields[0].lower() in ("xp", "xn"):
+            if fields[0].lower() in devices:
+                raise BenchError(f"{fields[0]} twice in ro_inv")
+            devices[fields[0].lower()] = " ".join(fields[5:])
+    if set(devices) != {"xp", "xn"}:
+        raise BenchError("ro_inv has no xp or no xn")
+    for name, kind in (("xp", "pfet"), ("xn", "nfet")):
+        if kind not in devices[name].split()[0]:
+            raise BenchError(f"ro_inv's {name} is not a {kind}: {devices[name]}")
+    return devices["xp"], devices["xn"]
+
+
+def flicker_deck(header, netlist, pmos, nmos, points):
+    """Gate-referred noise of a loop pmos and a loop nmos, each fully on with its drain at half the
+    supply, from FLICKER_LOW_HZ to FLICKER_HIGH_HZ, at each point given as (temp, vdd, fbb, ring
+    frequency). A noiseless transresistance reads each drain current."""
+    lines = ["gate-referred noise of the loop devices", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 1.8", "vwell vbulk 0 1.6",
+             "vgn gn 0 dc 1.8 ac 1", "vdn dn 0 0.9", "vsn dn dnx 0", f"xfn dnx gn 0 0 {nmos}", "hn outn 0 vsn 1",
+             "vgp gp 0 dc 0 ac 1", "vdp dp 0 0.9", "vsp dpx dp 0", f"xfp dpx gp vdd vbulk {pmos}",
+             "hp outp 0 vsp 1", ".control"]
+    for index, (temp, vdd, fbb, _) in enumerate(points):
+        lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
+                  f"alter vwell dc = {vdd - fbb:.6g}", f"alter vgn dc = {vdd}", f"alter vdn dc = {vdd / 2}",
+                  f"alter vdp dc = {vdd / 2}"]
+        for kind, output, source in (("n", "outn", "vgn"), ("p", "outp", "vgp")):
+            lines += [f"noise v({output}) {source} dec 10 {FLICKER_LOW_HZ:.4g} {FLICKER_HIGH_HZ:.4g}",
+                      "setplot noise2",
+                      f"echo \"flicker: {kind}{index} = $&inoise_total\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_deck(header, netlist, vdd, codes):
+    """Net pump charge a cycle in evaluation with both pfd inputs rising together and the output
+    held at vref, at each code given."""
+    per = EDGE_PERIOD
+    stop = 20e-9 + EDGE_CYCLES * per
+    lines = ["switch-edge charge of the pfd and pump in evaluation", f".include {header}", f".include {netlist}",
+             "xpfd a a en 0 up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb t3 t2 t1 t0 0 0 vref vcp vdd 0 cp",
+             f"vdd vdd 0 {vdd}", f"va sa 0 pulse(0 {vdd} 5n 150p 150p {per / 2 - 150e-12:.4g} {per:.4g})",
+             "ra sa a 1k", f"ven sen 0 pwl(0 0 20n 0 20.1n {vdd})", "ren sen en 1k",
+             "vref sref 0 0.9", "rref sref vref 1k", "vforce vcp 0 0.9"]
+    for bit in range(4):
+        lines += [f"vt{bit} st{bit} 0 0", f"rt{bit} st{bit} t{bit} 1k"]
+    lines += [".control", "save i(vforce)"]
+    for code in codes:
+        lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += [f"tran 0.1n {stop:.4g} 0 25p",
+                  f"meas tran q avg i(vforce) from={stop - EDGE_MEASURED * per:.4g} to={stop:.4g}",
+                  f"let charge = q * {per:.4g}", f"echo \"edge: charge{code} = $&charge\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mim_line(netlist_text):
+    """Model and sizes of the cp cell's MIM capacitor; raises unless the cell holds exactly one."""
+    found = re.search(r"^\.subckt\s+cp\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("no cp in the bench's netlist")
+    caps = [line.split("$")[0].split() for line in found.group(0).splitlines()
+            if re.match(r"^x\S*\s", line, re.I) and "cap_mim" in line]
+    if len(caps) != 1 or len(caps[0]) < 4:
+        raise BenchError(f"the cp cell holds {len(caps)} mim capacitors, not one")
+    return " ".join(caps[0][3:])
+
+
+def cint_deck(header, netlist, mim):
+    """The integrating capacitor at the corner from its admittance at 1 MHz, biased at vref."""
+    lines = ["integrating capacitor", f".include {header}", f".include {netlist}",
+             f"xcint top 0 {mim}", "vtop top 0 dc 0.9 ac 1",
+             ".control", "ac lin 1 1meg 1meg", "let cap = abs(imag(i(vtop))) / (2 * pi * 1e6)",
+             "echo \"cint: cint_f = $&cap\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -405,18 +521,33 @@ def spread(offsets):
     return math.sqrt(sum(x * x for x in offsets) / (len(offsets) - 1))
 
 
+def ring_period(span, nominal):
+    """Mean period over a span of whole periods, counted by the ring deck's period; raises if the
+    span holds less than one period or a count far off it."""
+    if nominal <= 0:
+        raise BenchError(f"ring period {nominal} not positive")
+    count = round(span / nominal)
+    if count < 1:
+        raise BenchError(f"a span of {span} holds no whole period of {nominal}")
+    period = span / count
+    if abs(period / nominal - 1) > 0.2:
+        raise BenchError(f"period {period} is far from the ring deck's {nominal}")
+    return period
+
+
 def draw_rows(values, pairs):
     """Per pair of the deck: (df/f at each draw point, start offsets, period differences)."""
     rows = []
     for pair in range(pairs):
         dfdf, starts, steps = [], [], []
         for index in range(len(DRAW_GRID)):
-            ta1, ta2, ta5, tb1, tb2, tb5 = need(values, [f"p{index}_{side}{pair}_r{rise}"
-                                                          for side in "ab" for rise in (1, 2, 5)])
-            period_a = (ta5 - ta2) / 3
-            period_b = (tb5 - tb2) / 3
-            if period_a <= 0 or period_b <= 0:
+            nominal = need(values, [f"p{index}_period"])[0]
+            ta1, ta2, span_a, tb1, tb2, span_b = need(values, [f"p{index}_{side}{pair}_{name}" for side in "ab"
+                                                               for name in ("r1", "r2", "span")])
+            if not (ta1 < ta2 and tb1 < tb2):
                 raise BenchError(f"pair {pair} point {index}: edges out of order")
+            period_a = ring_period(span_a, nominal)
+            period_b = ring_period(span_b, nominal)
             dfdf.append(period_b / period_a - 1)
             starts.append(tb1 - ta1)
             steps.append(period_b - period_a)
@@ -455,6 +586,94 @@ def pump_figures(values):
     return icp, mismatch
 
 
+def pump_spread(nominal, drawn):
+    """Spread of the pumps' mismatch about the nominal pump over the drawn pumps: (rms offset at
+    code 8, rms slope a code), each pump's deviation fitted with a line in the code."""
+    if len(nominal) != 16 or len(drawn) < 2 or any(len(row) != 16 for row in drawn):
+        raise BenchError("pump spread needs 16 codes of the nominal pump and of at least two drawn pumps")
+    codes = numpy.arange(16) - 8.0
+    basis = numpy.stack([numpy.ones(16), codes], axis=1)
+    offsets, slopes = [], []
+    for row in drawn:
+        deviation = numpy.array(row, dtype=float) - numpy.array(nominal, dtype=float)
+        (offset, slope), _, _, _ = numpy.linalg.lstsq(basis, deviation, rcond=None)
+        offsets.append(offset)
+        slopes.append(slope)
+    return (math.sqrt(sum(x * x for x in offsets) / len(offsets)),
+            math.sqrt(sum(x * x for x in slopes) / len(slopes)))
+
+
+def dc_null(mismatch):
+    """The code, between two codes, where the nominal pump's mismatch crosses zero; raises if it never does."""
+    for code in range(len(mismatch) - 1):
+        low, high = mismatch[code], mismatch[code + 1]
+        if low == 0:
+            return float(code)
+        if (low < 0) != (high < 0) or high == 0:
+            return code + low / (low - high)
+    raise BenchError("the pump's mismatch does not cross zero over the codes")
+
+
+def edge_codes(null):
+    low = min(max(int(math.floor(null)), 0), 14)
+    return low, low + 1
+
+
+def edge_charge(values, null):
+    """Net charge a cycle at the dc null, interpolated between the two codes that bracket it: the
+    charge that the switch edges move, since the sources match there."""
+    low, high = edge_codes(null)
+    q_low, q_high = need(values, [f"charge{low}", f"charge{high}"])
+    return q_low + (null - low) * (q_high - q_low)
+
+
+def cint_value(values):
+    cap = need(values, ["cint_f"])[0]
+    if not 0.05e-12 < cap < 5e-12:
+        raise BenchError(f"integrating capacitor of {cap} F")
+    return cap
+
+
+def flicker_dfdf(weight_a, weight_b, device_sigma, flicker_v):
+    """Rms df/f of a pair from its loop devices' flicker, each device's gate-referred noise taken as
+    a threshold offset and weighted as the drawn ones are."""
+    if min(device_sigma) <= 0 or min(flicker_v) < 0:
+        raise BenchError(f"threshold spread {device_sigma} or flicker {flicker_v} out of range")
+    return math.hypot(weight_a * flicker_v[0] / device_sigma[0], weight_b * flicker_v[1] / device_sigma[1])
+
+
+def turn_deg(first, second):
+    """Angle in degrees between two weight vectors (w_a, w_b)."""
+    norm = math.hypot(*first) * math.hypot(*second)
+    if norm <= 0:
+        raise BenchError("a weight vector of zero length")
+    cosine = (first[0] * second[0] + first[1] * second[1]) / norm
+    return math.degrees(math.acos(max(-1.0, min(1.0, cosine))))
+
+
+def nmos_share(weights):
+    total = weights[0] ** 2 + weights[1] ** 2
+    if total <= 0:
+        raise BenchError("a weight vector of zero length")
+    return weights[1] ** 2 / total
+
+
+def sensitivity_text(code, device_sigma, rows):
+    """The pair-by-pair check's file: rows of (temp, vdd, weight_a, weight_b), each weight over the
+    spread of its pair's threshold sum."""
+    if min(device_sigma) <= 0:
+        raise BenchError(f"threshold spread {device_sigma} not positive")
+    scale = [sigma * math.sqrt(2 * DEVICES) for sigma in device_sigma]
+    lines = ["# written by tools/puf_model.py", f"vbulk_code {int(code)}",
+             f"device_sigma_v p {device_sigma[0]:.6g}", f"device_sigma_v n {device_sigma[1]:.6g}"]
+    for temp, vdd, weight_a, weight_b in rows:
+        values = (weight_a / scale[0], weight_b / scale[1])
+        if not all(math.isfinite(x) for x in values):
+            raise BenchError(f"sensitivity at {temp} C, {vdd} V is not finite")
+        lines.append(f"point {temp:g} {vdd:g} {values[0]:.6g} {values[1]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
 def latch_offsets(values, count=LATCHES):
     """Trip points of the latch deck in volts; raises on one at the end of the search range."""
     offsets = need(values, [f"offset{k}" for k in range(count)])
@@ -470,11 +689,11 @@ def latch_sigma(values, systematic):
     return math.sqrt(sum((x - systematic) ** 2 for x in offsets) / len(offsets))
 
 
-def screen_threshold(freq, sigma, icp):
+def screen_threshold(freq, sigma, icp, cint):
     """Level after the screening window of a pair SCREEN_SIGMAS sigma from zero, by the model's charge."""
     step = SCREEN_SIGMAS * sigma / freq
     n = math.floor(freq * N_SCREEN * CLK_PERIOD)
-    return icp * step * n * (n - 1) / 2 / CINT
+    return icp * step * n * (n - 1) / 2 / cint
 
 
 def format_params(records):
@@ -538,35 +757,57 @@ def run(env):
     corner_temp = float(env["SIGNOFF_TEMP"])
     check_netlist(netlist)
     header_text = Path(header_path).read_text()
+    netlist_text = Path(netlist).read_text()
+    slots = threading.BoundedSemaphore(DRAW_DECKS_AT_ONCE)
 
-    # pfd, pump and latch at the corner: one deck after another, beside the ring and its draws
+    def deck(name, text, tag):
+        with slots:
+            return run_deck(work, name, text, tag)
+
+    # pfd, pump, switch edges, capacitor and latch at the corner, one deck after another beside the ring
     def blocks():
-        pfd = run_deck(work, "pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
-        reset_s = need(pfd, ["reset_s"])[0]
-        icp, mismatch = pump_figures(run_deck(work, "pump", pump_deck(header_path, netlist, corner_vdd), "pump"))
+        found = {}
+        pfd = deck("pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
+        found["reset_s"] = need(pfd, ["reset_s"])[0]
+        found["icp"], found["mismatch"] = pump_figures(deck("pump", pump_deck(header_path, netlist, corner_vdd),
+                                                            "pump"))
+        drawn = []
+        for seed in PUMP_SEEDS:
+            (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
+            drawn.append(pump_figures(deck(f"pump_{seed}", pump_deck(work / f"header_{seed}.sp", netlist,
+                                                                      corner_vdd), "pump"))[1])
+        found["pump_sigma"], found["pump_slope_sigma"] = pump_spread(found["mismatch"], drawn)
+        found["dc_null"] = dc_null(found["mismatch"])
+        edges = deck("edge", edge_deck(header_path, netlist, corner_vdd, edge_codes(found["dc_null"])), "edge")
+        found["edge_charge"] = edge_charge(edges, found["dc_null"])
+        found["cint"] = cint_value(deck("cint", cint_deck(header_path, netlist, mim_line(netlist_text)), "cint"))
         latch_header = work / f"header_{LATCH_SEED}.sp"
         latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
-        latch_offset = latch_offsets(run_deck(work, "latch_systematic",
-                                              latch_deck(header_path, netlist, corner_vdd, 1), "latch"), 1)[0]
-        latch_v = latch_sigma(run_deck(work, "latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
-                              latch_offset)
-        return reset_s, icp, mismatch, latch_offset, latch_v
+        found["latch_offset"] = latch_offsets(deck("latch_systematic",
+                                                   latch_deck(header_path, netlist, corner_vdd, 1), "latch"), 1)[0]
+        found["latch_sigma"] = latch_sigma(deck("latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
+                                           found["latch_offset"])
+        return found
 
     side = ThreadPoolExecutor(1)
     try:
         block_run = side.submit(blocks)
-        return ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_temp, block_run)
+        return ring_and_model(work, header_path, header_text, netlist_text, netlist, corner_vdd, corner_temp,
+                              block_run, deck)
     finally:
         side.shutdown(wait=True)
 
 
-def ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_temp, block_run):
+def ring_and_model(work, header_path, header_text, netlist_text, netlist, corner_vdd, corner_temp, block_run,
+                   deck):
     """The ring, its mismatch draws and noise, then the model on them and the block figures of block_run."""
     # ring over the fit grid and the check points
     points = [ENROL] + [p for p in GRID if p != ENROL] + CHECKS
-    ring = run_deck(work, "ring", ring_deck(header_path, netlist, points), "ring")
+    ring = deck("ring", ring_deck(header_path, netlist, points), "ring")
     code = int(need(ring, ["trim_code"])[0])
     periods = need(ring, [f"period{k}" for k in range(len(points))])
+    fbbs = need(ring, [f"fbb{k}" for k in range(len(points))])
+    slews = need(ring, [f"slew{k}" for k in range(len(points))])
     freqs = [1 / p for p in periods]
     fit_points = points[:len(GRID)]
     fit_freqs = freqs[:len(GRID)]
@@ -575,28 +816,39 @@ def ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_t
     fit_error = max(100 * abs(surface(freq_coef, t, v) - f) / f for (t, v), f in zip(fit_points, fit_freqs))
     corner_index = min(range(len(GRID)),
                        key=lambda k: abs(fit_points[k][0] - corner_temp) + abs(fit_points[k][1] - corner_vdd))
-    fbb, slew = need(ring, [f"fbb{corner_index}", f"slew{corner_index}"])
     log(f"vbulk trim code {code}; frequency fit over {len(GRID)} points, worst {fit_error:.3f}%")
 
-    # mismatch draws, each kept over the draw grid
+    # response points in the model's order, each with the ring deck's bias, slew and frequency
+    response_points = [(t, v) for v in SUPPLIES for t in FIT_TEMPS]
+    at_point = [fit_points.index(point) for point in response_points]
+    noise_points = [(t, v, fbbs[k], fit_freqs[k]) for (t, v), k in zip(response_points, at_point)]
+
+    # mismatch draws, each kept over the draw grid, beside the stage noise and the devices' flicker.
+    # The decks of one draw read the same netlist and seed, so the kit draws the same devices in each
+    # (merge_draws checks it).
     period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
-    draws, starts, steps, sums = [], [], [], []
-    offsets = {"p": [], "n": []}
-    # one deck for each draw and supply, DRAW_DECKS_AT_ONCE side by side, one ngspice thread each, to keep
-    # the bench's wall time; the decks of one draw read the same netlist and seed, so the kit draws the
-    # same devices in each (merge_draws checks it)
     for seed in DRAW_SEEDS:
         (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
+    pmos, nmos = stage_devices(netlist_text)
 
-    def draw(job):
-        seed, vdd = job
-        deck = draw_deck(work / f"header_{seed}.sp", netlist, code, period_at, supplies=(vdd,))
-        return run_deck(work, f"draw_{seed}_{vdd:g}v", deck, "draw")
+    def job(task):
+        if task == "noise":
+            return deck("noise", noise_deck(header_path, netlist, noise_points), "noise")
+        if task == "flicker":
+            return deck("flicker", flicker_deck(header_path, netlist, pmos, nmos, noise_points), "flicker")
+        seed, part = task
+        text = draw_deck(work / f"header_{seed}.sp", netlist, code, period_at, points=DRAW_SPLIT[part])
+        return deck(f"draw_{seed}_{part}", text, "draw")
 
-    jobs = [(seed, vdd) for seed in DRAW_SEEDS for vdd in SUPPLIES]
+    tasks = [(seed, part) for seed in DRAW_SEEDS for part in range(len(DRAW_SPLIT))] + ["noise", "flicker"]
     with ThreadPoolExecutor(DRAW_DECKS_AT_ONCE) as pool:
-        parts = list(pool.map(draw, jobs))
-    deck_values = [merge_draws(parts[k * len(SUPPLIES):(k + 1) * len(SUPPLIES)]) for k in range(len(DRAW_SEEDS))]
+        results = list(pool.map(job, tasks))
+    noise, flicker = results[-2:]
+    parts = results[:-2]
+    split = len(DRAW_SPLIT)
+    deck_values = [merge_draws(parts[k * split:(k + 1) * split]) for k in range(len(DRAW_SEEDS))]
+    draws, starts, steps, sums = [], [], [], []
+    offsets = {"p": [], "n": []}
     for values in deck_values:
         for dfdf, start, step in draw_rows(values, PAIRS_PER_DECK):
             draws.append(dfdf)
@@ -612,59 +864,101 @@ def ring_and_model(work, header_path, header_text, netlist, corner_vdd, corner_t
     weight_a, weight_b, residual = fit_components(draws, sums, device_sigma)
     weight_a_coef = fit_surface(DRAW_GRID, weight_a, DRAW_TERMS)
     weight_b_coef = fit_surface(DRAW_GRID, weight_b, DRAW_TERMS)
-    sigma = math.hypot(surface(weight_a_coef, *ENROL), surface(weight_b_coef, *ENROL))
+    enrol_weights = (surface(weight_a_coef, *ENROL), surface(weight_b_coef, *ENROL))
+    sigma = math.hypot(*enrol_weights)
     start = start_cycles(starts, steps)
     for seed_index, row in enumerate(draws):
         log(f"draw {seed_index}: df/f % over the draw grid " + " ".join(f"{100 * x:+.4f}" for x in row))
+    (work / "sensitivity.txt").write_text(sensitivity_text(
+        code, device_sigma, [(t, v, surface(weight_a_coef, t, v), surface(weight_b_coef, t, v))
+                             for t, v in DRAW_GRID]))
 
-    # jitter estimate from the stage's .noise
-    noise = run_deck(work, "noise", noise_deck(header_path, netlist, corner_vdd, fbb, fit_freqs[corner_index]), "noise")
-    onoise = need(noise, ["onoise_v"])[0]
-    jitter = jitter_period(onoise, slew)
+    # jitter and flicker at each response point
+    jitters, flickers = [], []
+    for k, (temp, vdd, _, _) in enumerate(noise_points):
+        onoise = need(noise, [f"onoise{k}"])[0]
+        jitters.append(jitter_period(onoise, slews[at_point[k]]))
+        device_flicker = need(flicker, [f"p{k}", f"n{k}"])
+        flickers.append(flicker_dfdf(surface(weight_a_coef, temp, vdd), surface(weight_b_coef, temp, vdd),
+                                     device_sigma, device_flicker))
+        log(f"noise at {temp} C, {vdd} V: period jitter {1e12 * jitters[-1]:.2f} ps, gate-referred flicker "
+            f"pmos {1e6 * device_flicker[0]:.1f} uV, nmos {1e6 * device_flicker[1]:.1f} uV, "
+            f"pair df/f {1e6 * flickers[-1]:.2f} ppm")
 
-    reset_s, icp, mismatch, latch_offset, latch_v = block_run.result()
+    found = block_run.result()
+    icp, cint = found["icp"], found["cint"]
+    log(f"pump: dc null at code {found['dc_null']:.2f}, drawn mismatch {100 * found['pump_sigma']:.3f}% rms "
+        f"at code 8 and {100 * found['pump_slope_sigma']:.4f}% a code; switch-edge charge "
+        f"{1e15 * found['edge_charge']:+.3f} fC a cycle; integrating capacitor {1e12 * cint:.4f} pF")
     enrol_freq = surface(freq_coef, *ENROL)
     records = [("clk_period_s", 0, CLK_PERIOD), ("vdd_v", 0, corner_vdd), ("vref_v", 0, VREF),
-               ("icp_a", 0, icp), ("cint_f", 0, CINT), ("reset_pulse_s", 0, reset_s),
-               ("start_cycles", 0, start),
-               ("latch_offset_v", 0, latch_offset),
-               ("latch_sigma_v", 0, latch_v), ("jitter_period_s", 0, jitter),
-               ("screen_threshold_v", 0, screen_threshold(enrol_freq, sigma, icp)),
+               ("icp_a", 0, icp), ("cint_f", 0, cint), ("reset_pulse_s", 0, found["reset_s"]),
+               ("start_cycles", 0, start), ("edge_charge_c", 0, found["edge_charge"]),
+               ("pump_sigma", 0, found["pump_sigma"]), ("pump_slope_sigma", 0, found["pump_slope_sigma"]),
+               ("latch_offset_v", 0, found["latch_offset"]), ("latch_sigma_v", 0, found["latch_sigma"]),
+               ("screen_threshold_v", 0, screen_threshold(enrol_freq, sigma, icp, cint)),
                ("eval_clk", 0, N_EVAL), ("trim_clk", 0, N_TRIM), ("screen_clk", 0, N_SCREEN),
-               ("instances", 0, INSTANCES), ("seed", 0, MODEL_SEED)]
-    response_points = [(t, v) for v in SUPPLIES for t in FIT_TEMPS]
+               ("instances", 0, INSTANCES), ("ber_instances", 0, BER_INSTANCES), ("seed", 0, MODEL_SEED)]
     records.append(("enrol_point", 0, response_points.index(ENROL)))
-    records += [("pump_mismatch", c, m) for c, m in enumerate(mismatch)]
+    records += [("pump_mismatch", c, m) for c, m in enumerate(found["mismatch"])]
     records += [("freq_coef", n, c) for n, c in enumerate(freq_coef)]
     records += [("weight_a_coef", n, c) for n, c in enumerate(weight_a_coef)]
     records += [("weight_b_coef", n, c) for n, c in enumerate(weight_b_coef)]
     for k, (t, v) in enumerate(response_points):
-        records += [("point_temp", k, t), ("point_vdd", k, v)]
+        records += [("point_temp", k, t), ("point_vdd", k, v), ("jitter_period_s", k, jitters[k]),
+                    ("flicker_dfdf", k, flickers[k])]
     for k, (t, v) in enumerate(CHECKS):
         records += [("check_temp", k, t), ("check_vdd", k, v)]
     model = run_model(work, format_params(records))
-    stats = need(model, ["ones_pct", "hd_inter_pct", "ber_pct", "ber_screened_pct", "masked_pct"])
+    names = ["ones_pct", "hd_inter_pct", "ber_pct", "ber_spread_pct", "ber_screened_pct", "masked_pct",
+             "offset_residual_pct", "offset_edge_pct", "offset_latch_pct", "offset_latch_sigma_pct"]
+    stats = dict(zip(names, need(model, names)))
+    if stats["ber_spread_pct"] >= BER_SPREAD_LIMIT:
+        raise BenchError(f"the bit error rate's sampling spread is {stats['ber_spread_pct']:.3f} points, "
+                         f"not under {BER_SPREAD_LIMIT}")
+    worst = int(need(model, ["ber_worst_point"])[0])
+    if not 0 <= worst < len(response_points):
+        raise BenchError(f"worst point {worst} is not a response point")
     model_freqs = need(model, [f"f_model_{k}" for k in range(len(CHECKS))])
     agree, where = agreement(CHECKS, model_freqs, check_freqs)
     for (t, v), fm, ft in zip(CHECKS, model_freqs, check_freqs):
         log(f"agreement at {t} C, {v} V (not fitted): model {fm / 1e6:.4f} MHz, "
             f"transistors {ft / 1e6:.4f} MHz, {100 * (fm - ft) / ft:+.3f}%")
     log(f"worst agreement at {where[0]} C, {where[1]} V")
-    log("jitter is an estimate from the .noise of one stage at its switching point")
+    log("jitter and flicker are estimates from .noise, not a simulation of noise in transient")
 
-    result = dict(zip(["ones_pct", "hd_inter_pct", "ber_pct", "ber_screened_pct", "masked_pct"], stats))
+    # turn of the mismatch direction from enrolment
+    worst_point = response_points[worst]
+    hot = (125, 1.98)
+    weights_at = {point: (surface(weight_a_coef, *point), surface(weight_b_coef, *point))
+                  for point in (worst_point, hot)}
+    log(f"worst bit error point {worst_point[0]} C, {worst_point[1]} V")
+
+    result = dict(stats)
     result.update({
+        "ber_worst_temp": worst_point[0],
+        "ber_worst_vdd": worst_point[1],
+        "turn_worst_deg": turn_deg(enrol_weights, weights_at[worst_point]),
+        "turn_hot_deg": turn_deg(enrol_weights, weights_at[hot]),
+        "nmos_share_enrol_pct": 100 * nmos_share(enrol_weights),
+        "nmos_share_hot_pct": 100 * nmos_share(weights_at[hot]),
         "freq_agree_pct": agree,
         "freq_fit_error_pct": fit_error,
         "pair_sigma_pct": 100 * sigma,
         "mismatch_residual_pct": 100 * residual,
         "start_cycles": start,
         "vbulk_code": code,
-        "reset_ps": reset_s * 1e12,
+        "reset_ps": found["reset_s"] * 1e12,
         "icp_ua": icp * 1e6,
-        "latch_offset_mv": latch_offset * 1e3,
-        "latch_sigma_mv": latch_v * 1e3,
-        "jitter_period_ps": jitter * 1e12,
+        "cint_pf": cint * 1e12,
+        "edge_charge_fc": found["edge_charge"] * 1e15,
+        "pump_sigma_pct": 100 * found["pump_sigma"],
+        "latch_offset_mv": found["latch_offset"] * 1e3,
+        "latch_sigma_mv": found["latch_sigma"] * 1e3,
+        "jitter_period_ps": jitters[response_points.index(fit_points[corner_index])] * 1e12,
+        "jitter_max_ps": max(jitters) * 1e12,
+        "flicker_enrol_ppm": flickers[response_points.index(ENROL)] * 1e6,
+        "flicker_max_ppm": max(flickers) * 1e6,
     })
     return result
 
