@@ -72,7 +72,7 @@ pair_mc: rtl layout
 	set -o pipefail; $(PYTHON) tools/pair_stats.py build/pair_mc build/pair_mc_model | tee build/pair_mc/pair_stats.txt
 
 draw_step: rtl layout
-	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 3 --out build/draw_step
+	signoff sim signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot -j 1 --out build/draw_step
 
 array_address_full:
 	signoff sim signoff/array.toml array_address_full --corner tt --out build/array_address_full
