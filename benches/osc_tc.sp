@@ -28,7 +28,7 @@ r3 t3in t3 1k
 r2 t2in t2 1k
 r1 t1in t1 1k
 r0 t0in t0 1k
-ven enin 0 pwl 0 0 100n 0 100.1n {vdd}
+ven enin 0 pwl 0 0 20n 0 20.1n {vdd}
 ren enin en 1k
 
 .include benches/lib/pair_nodeset.sp
@@ -81,26 +81,24 @@ alter v3 dc = b3*$v_row
 alter v2 dc = b2*$v_row
 alter v1 dc = b1*$v_row
 alter v0 dc = b0*$v_row
+* both runs measure rises 2 to 6 in the same 400 ns, which holds rise 6 at ss, -40 c and 1.62 v
+* with a period to spare
 save v(outa) v(vbulk) i(vwell)
-tran 0.1n 600n 0 20p
-meas tran ta when v(outa)=$v_row/2 rise=4
-meas tran tb when v(outa)=$v_row/2 rise=14
-let f_ref = 10/(tb - ta)
+tran 0.1n 400n 0 20p
+meas tran ta when v(outa)=$v_row/2 rise=2
+meas tran tb when v(outa)=$v_row/2 rise=6
+let f_ref = 4/(tb - ta)
 set f_ref = "$&f_ref"
-* the row run stops once its ring has had room for 25% more time than the reference's 14 rises
-* (the worst row error is under 10%); the steps before the stop are those of a longer run
-let row_stop = ta + 1.25*(tb - ta) + 5n
-set row_stop = "$&row_stop"
 destroy all
 
 * row temperature
 option temp=$t_row
-tran 0.1n $row_stop 0 20p
-meas tran tc when v(outa)=$v_row/2 rise=4
-meas tran td when v(outa)=$v_row/2 rise=14
+tran 0.1n 400n 0 20p
+meas tran tc when v(outa)=$v_row/2 rise=2
+meas tran td when v(outa)=$v_row/2 rise=6
 meas tran vb_avg avg v(vbulk) from=tc to=td
 meas tran iw_avg avg i(vwell) from=tc to=td
-let f_row = 10/(td - tc)
+let f_row = 4/(td - tc)
 
 let freq_error_pct = 100*abs(f_row - $f_ref)/$f_ref
 let fbb_v = $v_row - vb_avg

@@ -33,10 +33,10 @@ ren enin en 500
 set num_threads=1
 option itl1=500
 save v(outa) v(vbulk) v(vdd)
-tran 0.1n 1.6u 0 20p
+tran 0.1n 2u 0 20p
 wrdata ring.txt v(outa)
-meas tran vb_end find v(vbulk) at=1.6u
-meas tran vdd_end find v(vdd) at=1.6u
+meas tran vb_end find v(vbulk) at=2u
+meas tran vdd_end find v(vdd) at=2u
 let fbb_end = vdd_end - vb_end
 echo "fbb_end_v = $&fbb_end"
 .endc

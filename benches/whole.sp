@@ -18,7 +18,7 @@ xcore vdd 0 vref vbulk pd vb3 vb2 vb1 vb0 a b trim_mode pfd_en cp3 cp2 cp1 cp0 c
 cskew0 xarray.xring_b0.n15 0 {cskew}
 cskew1 xarray.xring_a1.n15 0 {cskew}
 cstart0 xarray.en_a0 0 {cstart}
-.param cskew = 0.7f
+.param cskew = 1.6f
 .param cstart = 20f
 
 * supply, reference and pins
@@ -194,16 +194,17 @@ meas tran c0 find v(cp0) at=t_on
 meas tran t_on1 when v(en1)=$half rise=1
 meas tran a0_first when v(a)=$half fall=1 from=t_on
 meas tran b0_first when v(b)=$half fall=1 from=t_on
-meas tran a0_5 when v(a)=$half rise=5 from=t_on
-meas tran a0_45 when v(a)=$half rise=45 from=t_on
-meas tran b0_5 when v(b)=$half rise=5 from=t_on
-meas tran b0_45 when v(b)=$half rise=45 from=t_on
+meas tran a0_3 when v(a)=$half rise=3 from=t_on
+meas tran a0_19 when v(a)=$half rise=19 from=t_on
+meas tran b0_3 when v(b)=$half rise=3 from=t_on
+meas tran b0_19 when v(b)=$half rise=19 from=t_on
 meas tran a1_first when v(a)=$half fall=1 from=t_on1
 meas tran b1_first when v(b)=$half fall=1 from=t_on1
-meas tran a1_5 when v(a)=$half rise=5 from=t_on1
-meas tran a1_45 when v(a)=$half rise=45 from=t_on1
-meas tran b1_5 when v(b)=$half rise=5 from=t_on1
-meas tran b1_45 when v(b)=$half rise=45 from=t_on1
+meas tran a1_3 when v(a)=$half rise=3 from=t_on1
+meas tran a1_19 when v(a)=$half rise=19 from=t_on1
+meas tran b1_3 when v(b)=$half rise=3 from=t_on1
+meas tran b1_19 when v(b)=$half rise=19 from=t_on1
+meas tran t_off1 when v(en1)=$half fall=1
 
 let bit0 = r1 gt $half
 let bit1 = r2 gt $half
@@ -215,10 +216,14 @@ let trim_code = 8*(c3 gt $half) + 4*(c2 gt $half) + 2*(c1 gt $half) + (c0 gt $ha
 let ready_us = t_ready*1e6
 
 * positive df means ring a faster, and a positive start offset favours a as well
-let df_pair0_pct = 100*((b0_45 - b0_5)/(a0_45 - a0_5) - 1)
-let df_pair1_pct = 100*((b1_45 - b1_5)/(a1_45 - a1_5) - 1)
+let df_pair0_pct = 100*((b0_19 - b0_3)/(a0_19 - a0_3) - 1)
+let df_pair1_pct = 100*((b1_19 - b1_3)/(a1_19 - a1_3) - 1)
 let start_pair0_ps = (b0_first - a0_first)*1e12
 let start_pair1_ps = (b1_first - a1_first)*1e12
+* the 19th rises must fall inside their own window, or the edges are the next pair's
+let last0 = t_off - (a0_19 + b0_19 + abs(a0_19 - b0_19))/2
+let last1 = t_off1 - (a1_19 + b1_19 + abs(a1_19 - b1_19))/2
+let edge_margin_ns = (last0 + last1 - abs(last0 - last1))/2*1e9
 let gathered_pair0_ps = df_pair0_pct/100*1.28e-6*1e12
 let gathered_pair1_ps = df_pair1_pct/100*1.28e-6*1e12
 echo "bit_errors = $&bit_errors"
@@ -233,6 +238,7 @@ echo "start_pair0_ps = $&start_pair0_ps"
 echo "start_pair1_ps = $&start_pair1_ps"
 echo "gathered_pair0_ps = $&gathered_pair0_ps"
 echo "gathered_pair1_ps = $&gathered_pair1_ps"
+echo "edge_margin_ns = $&edge_margin_ns"
 echo "vcp_trim3 = $&vcp1"
 echo "vcp_trim2 = $&vcp2"
 echo "vcp_trim1 = $&vcp3"

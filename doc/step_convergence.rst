@@ -11,12 +11,15 @@ Ring pair at the PFD
 --------------------
 
 ``benches/convergence/pair_step.sp`` holds pair 0 of the reduced array with
-the whole bench's skew capacitor (0.7 fF on ring B0's stage 15) and its
+the whole bench's skew capacitor (1.6 fF on ring B0's stage 15) and its
 start-offset capacitor (20 fF on ring A0's enable), the mux paths, the PFD and
-the pump, and runs the same 1.6 us transient at four caps. The figures are
-the pair's frequency difference at the PFD inputs (ring A faster is positive)
-and the start offset of b behind a. Schematic, ``signoff sim
-signoff/cunora.toml step_pair --corner ss_cold`` and ``--corner ff_hot``.
+the pump, and runs the same 1.6 us transient at four caps. The pair starts at
+300 ns. The figures are the pair's frequency difference at the PFD inputs over
+rises 3 to 19 (ring A faster is positive), the start offset of b behind a at
+the first rise, and vcp less vref 1.28 us after the start. Schematic rings
+with the extracted core, ``signoff sim signoff/cunora.toml step_pair --corner
+ss_cold -j 1``, and the same with ``--corner tt`` and ``--corner ff_hot``,
+each run alone in about 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -24,39 +27,58 @@ signoff/cunora.toml step_pair --corner ss_cold`` and ``--corner ff_hot``.
    * - Step cap
      - df/f, ss_cold
      - Start offset, ss_cold
+     - df/f, tt
+     - Start offset, tt
      - df/f, ff_hot
      - Start offset, ff_hot
    * - 100 ps
-     - 0.445%
-     - -581 ps
-     - 0.209%
-     - -122 ps
-   * - 50 ps
-     - 0.400%
-     - -500 ps
+     - 0.399%
+     - -261 ps
      - 0.457%
-     - -200 ps
+     - -197 ps
+     - 0.458%
+     - -99 ps
+   * - 50 ps
+     - 0.478%
+     - -380 ps
+     - 0.456%
+     - -180 ps
+     - 0.400%
+     - -124 ps
    * - 25 ps
-     - 0.422%
-     - -518 ps
-     - 0.354%
-     - -172 ps
+     - 0.468%
+     - -373 ps
+     - 0.432%
+     - -191 ps
+     - 0.405%
+     - -119 ps
    * - 12.5 ps
-     - 0.423%
-     - -519 ps
-     - 0.365%
-     - -171 ps
+     - 0.467%
+     - -373 ps
+     - 0.430%
+     - -192 ps
+     - not run
+     - not run
 
-At 25 ps the frequency difference is within 0.2% (ss_cold) and 3.2% (ff_hot)
-of its value at 12.5 ps, and at 50 ps it is 5.4% and 25% off. The whole bench
-uses a 25 ps cap. The pump bench's cap is in the section on the held-set trim. The tt run of this deck did not finish
-its operating point and was stopped, so tt has no record here.
+At 50 ps the frequency difference is 2.2% (ss_cold), 5.5% (tt) and 1.2%
+(ff_hot) off its value at 25 ps, so 50 ps misses the rule at tt, although
+the 100 and 50 ps figures agree with each other there. At 25 ps it is within 0.1% (ss_cold) and
+0.35% (tt) of its value at 12.5 ps. The whole bench therefore keeps its 25 ps
+cap, and the pump bench's cap is in the section on the held-set trim. The ff_hot run was stopped in its 12.5 ps transient to free a core for
+the whole bench. At 25 ps vcp ends 587, 774 and 926 mV above vref at
+ss_cold, tt and ff_hot, and at ss_cold the gathered phase (5.99 ns) is 16
+times the start offset.
 
-As a cross-check at ff_hot, two lone rings with no shared node but ground
-(one with the 0.7 fF capacitor) gave 0.416% at 25 ps and 0.366% at 12.5 ps in
-one deck, and 0.366% at 12.5 ps when each ring ran in its own deck, where the
-solver cannot couple them. With reltol 1e-4 and a 100 ps cap the same two
-rings locked (0.001%), so a tighter tolerance does not replace the cap.
+Before the ring change this deck took its threshold from the supply at time
+zero, which is 0 V under the supply ramp, so that record read the crossings
+at 0 V. It is not carried over.
+
+As a cross-check on the ring before that change, at ff_hot, two lone rings
+with no shared node but ground (one with a 0.7 fF capacitor) gave 0.416% at
+25 ps and 0.366% at 12.5 ps in one deck, and 0.366% at 12.5 ps when each ring
+ran in its own deck, where the solver cannot couple them. With reltol 1e-4
+and a 100 ps cap the same two rings locked (0.001%), so a tighter tolerance
+does not replace the cap.
 
 Pump charge in trim
 -------------------

@@ -25,8 +25,8 @@ def trim_values(bits=(1, 0, 0, 1), decisions=None):
         "t_window_on3": 1.13e-6, "t_window_on4": 1.59e-6,
         "vcp1": 0.95, "vcp2": 0.85, "vcp3": 0.92, "vcp4": 0.88,
         "vbp1": 0.81, "vbp2": 0.83, "vbp3": 0.82, "vbp4": 0.84,
-        "ta1": 0.25e-6, "ta3": 0.25e-6 + 2 * 15e-9, "tb1": 0.25e-6 + 3e-12,
-        "tb3": 0.25e-6 + 2 * 15e-9 + 5e-12,
+        "ta1": 0.25e-6, "ta2": 0.25e-6 + 15e-9, "tb1": 0.25e-6 + 3e-12,
+        "tb2": 0.25e-6 + 15e-9 + 5e-12, "t_ring_on": 0.23e-6, "t_ring_off": 0.31e-6,
     }
     for k, dec in enumerate(decisions, 1):
         values[f"dec{k}"] = VDD * dec
@@ -244,14 +244,14 @@ def test_figures_missing_window_bias():
 def test_trim_skew_sign_and_pairing():
     values = trim_values()
     values["tb1"], values["ta1"] = values["ta1"], values["tb1"]
-    values["tb3"], values["ta3"] = values["ta3"] - 5e-12, values["tb3"] - 5e-12
+    values["tb2"], values["ta2"] = values["ta2"] - 5e-12, values["tb2"] - 5e-12
     assert pump_bench.trim_skew_ps(values) == pytest.approx(-4.0, rel=1e-3)
     values = trim_values()
     values["tb1"] = values["ta1"] + 7.5e-9
     with pytest.raises(BenchError):
         pump_bench.trim_skew_ps(values)
     values = trim_values()
-    del values["tb3"]
+    del values["tb2"]
     with pytest.raises(BenchError):
         pump_bench.trim_skew_ps(values)
 
@@ -259,7 +259,20 @@ def test_trim_skew_sign_and_pairing():
 def test_ring_period_known():
     assert pump_bench.ring_period(trim_values()) == pytest.approx(15e-9, rel=1e-9)
     values = trim_values()
-    values["ta3"], values["ta1"] = values["ta1"], values["ta3"]
+    values["ta2"], values["ta1"] = values["ta1"], values["ta2"]
+    with pytest.raises(BenchError):
+        pump_bench.ring_period(values)
+
+
+def test_ring_period_against_the_ring_span():
+    values = trim_values()
+    values["ta2"] = values["ta1"] + 53e-9
+    assert pump_bench.ring_period(values) == pytest.approx(53e-9, rel=1e-9)
+    values["ta2"] = values["ta1"] + 54e-9
+    with pytest.raises(BenchError):
+        pump_bench.ring_period(values)
+    values = trim_values()
+    del values["t_ring_off"]
     with pytest.raises(BenchError):
         pump_bench.ring_period(values)
 

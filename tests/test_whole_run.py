@@ -9,7 +9,7 @@ import whole_run
 
 def analog(**changes):
     figures = {name: 1.0 for name in whole_run.MAIN_FIGURES}
-    figures.update(idd_analog_ua=165.5, eval_start_us=4.46, eval_stop_us=5.74)
+    figures.update(idd_analog_ua=165.5, eval_start_us=4.46, eval_stop_us=5.74, edge_margin_ns=230.0)
     figures.update(changes)
     return figures
 
@@ -92,3 +92,21 @@ def test_gate_run_without_a_corner_fails():
         whole_run.runs_gates("")
     with pytest.raises(whole_run.BenchError):
         whole_run.runs_gates(None)
+
+
+def test_edges_inside_their_window_pass():
+    assert whole_run.check_edges(analog())["edge_margin_ns"] == 230.0
+
+
+@pytest.mark.parametrize("margin", [-12.5, 0.0])
+def test_edge_past_its_window_fails(margin):
+    with pytest.raises(whole_run.BenchError):
+        whole_run.check_edges(analog(edge_margin_ns=margin))
+
+
+def test_missing_edge_margin_fails(tmp_path):
+    figures = analog()
+    del figures["edge_margin_ns"]
+    (tmp_path / "whole.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    with pytest.raises(whole_run.BenchError):
+        whole_run.finish(tmp_path, "whole", Done(0), whole_run.MAIN_FIGURES)

@@ -209,18 +209,26 @@ def trim_result(values, vdd):
 
 
 def ring_period(values):
-    """Ring a0's period in the first trim window, from its rising edges 1 and 3."""
-    need(values, ["ta1", "ta3"])
-    period = (values["ta3"] - values["ta1"]) / 2
+    """Ring a0's period in the first trim window, from its rising edges 1 and 2.
+
+    The ring runs a few clk of the window only. Its second rise leaves the enable gate at most
+    1.5 periods after the enable, and an edge launched after the ring stops is not a period's.
+    """
+    need(values, ["ta1", "ta2", "t_ring_on", "t_ring_off"])
+    period = values["ta2"] - values["ta1"]
     if period <= 0:
-        raise BenchError(f"ring edges out of order: {values['ta1']} and {values['ta3']}")
+        raise BenchError(f"ring edges out of order: {values['ta1']} and {values['ta2']}")
+    span = values["t_ring_off"] - values["t_ring_on"]
+    if 1.5 * period >= span:
+        raise BenchError(f"a ring period of {period * 1e9:.1f} ns does not launch its second rise "
+                         f"within the {span * 1e9:.1f} ns that the ring runs in trim")
     return period
 
 
 def trim_skew_ps(values):
     """Mean lag of b behind a at the pfd in trim, over two edge pairs; raises on an edge off its pair."""
-    need(values, ["ta1", "ta3", "tb1", "tb3"])
-    lags = [values["tb1"] - values["ta1"], values["tb3"] - values["ta3"]]
+    need(values, ["ta1", "ta2", "tb1", "tb2"])
+    lags = [values["tb1"] - values["ta1"], values["tb2"] - values["ta2"]]
     period = ring_period(values)
     if any(abs(lag) > period / 4 for lag in lags):
         raise BenchError(f"trim edges of a and b do not pair up: lags {lags}, period {period}")

@@ -16,7 +16,7 @@ COSIM = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
 
 MAIN_FIGURES = ["bit_errors", "idd_analog_ua", "trim_code", "bit_pair0", "bit_pair1", "ready_us",
                 "df_pair0_pct", "df_pair1_pct", "start_pair0_ps", "start_pair1_ps",
-                "gathered_pair0_ps", "gathered_pair1_ps", "vcp_trim3", "vcp_trim2", "vcp_trim1",
+                "gathered_pair0_ps", "gathered_pair1_ps", "edge_margin_ns", "vcp_trim3", "vcp_trim2", "vcp_trim1",
                 "vcp_trim0", "vcp_pair0", "vcp_pair1", "eval_start_us", "eval_stop_us"]
 CTRL_FIGURES = ["idd_ctrl_ua", "idle_ctrl_ua", "ctrl_ready_us", "ctrl_eval_start_us", "ctrl_eval_stop_us"]
 
@@ -30,6 +30,14 @@ GATE_CORNERS = ("tt",)
 
 class BenchError(Exception):
     pass
+
+
+def check_edges(main):
+    """The pair figures come from edges inside each pair's own window."""
+    if main["edge_margin_ns"] <= 0:
+        raise BenchError(f"a ring's last measured rise is {-main['edge_margin_ns']:.1f} ns past the end "
+                         "of its window, so the pair figures hold the next pair's edges")
+    return main
 
 
 def combine(main, ctrl):
@@ -116,7 +124,7 @@ def main(argv=None):
         if args.ctrl_only:
             figures = ctrl
         else:
-            main_figures = finish(work, "whole", runs["whole"][0], MAIN_FIGURES)
+            main_figures = check_edges(finish(work, "whole", runs["whole"][0], MAIN_FIGURES))
             figures = combine(main_figures, ctrl) if gates else main_figures
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"whole_run.py: {error}", file=sys.stderr)

@@ -12,7 +12,7 @@ xcore vdd 0 vref vbulk pd vdd 0 0 0 a b 0 pfd_en 0 0 0 0 cp_rst latch_clk dec cu
 * the whole bench's skew on ring b0 and its opposing start offset on ring a0's enable
 cskew xarray.xring_b0.n15 0 {cskew}
 cstart xarray.en_a0 0 {cstart}
-.param cskew = 0.7f
+.param cskew = 1.6f
 .param cstart = 20f
 
 * supply and pins ramp up from zero, so every latch settles in a real transient
@@ -35,16 +35,19 @@ vlatch latch_clk 0 0
 .control
 set num_threads=1
 option itl1=500
+option klu
 save v(a) v(b) v(xcore.vcp) v(vref) v(vdd)
 foreach cap 100p 50p 25p 12.5p
   tran 0.1n 1.6u 0 $cap uic
-  let half = v(vdd)[0]/2
-  meas tran ta0 when v(a)=half rise=1 from=300n
-  meas tran tb0 when v(b)=half rise=1 from=300n
-  meas tran ta1 when v(a)=half rise=5 from=300n
-  meas tran ta2 when v(a)=half rise=45 from=300n
-  meas tran tb1 when v(b)=half rise=5 from=300n
-  meas tran tb2 when v(b)=half rise=45 from=300n
+  meas tran vdd_avg avg v(vdd) from=100n to=200n
+  let half = vdd_avg/2
+  set half = "$&half"
+  meas tran ta0 when v(a)=$half rise=1 from=300n
+  meas tran tb0 when v(b)=$half rise=1 from=300n
+  meas tran ta1 when v(a)=$half rise=3 from=300n
+  meas tran ta2 when v(a)=$half rise=19 from=300n
+  meas tran tb1 when v(b)=$half rise=3 from=300n
+  meas tran tb2 when v(b)=$half rise=19 from=300n
   meas tran vcp_end find v(xcore.vcp) at=1.58u
   meas tran vref_end find v(vref) at=1.58u
   let df_pct = 100*((tb2 - tb1)/(ta2 - ta1) - 1)

@@ -135,12 +135,15 @@ meas tran vbp2 find v(xcp.vbp) at=t_window_on2
 meas tran vbp3 find v(xcp.vbp) at=t_window_on3
 meas tran vbp4 find v(xcp.vbp) at=t_window_on4
 
-* a-to-b skew at the pfd in trim, at the first edge (the one that sets the flip-flops) and the
-* third of the first window; the ring runs the window's first 4 clk only
+* a-to-b skew at the pfd in trim, at the first rise (the one that sets the flip-flops) and the
+* second of the first window; the ring runs the window's first 4 clk only, which at ss_cold
+* launches its second rise but not its third
 meas tran ta1 when v(a)=half rise=1 from=t_window_on
-meas tran ta3 when v(a)=half rise=3 from=t_window_on
+meas tran ta2 when v(a)=half rise=2 from=t_window_on
 meas tran tb1 when v(b)=half rise=1 from=t_window_on
-meas tran tb3 when v(b)=half rise=3 from=t_window_on
+meas tran tb2 when v(b)=half rise=2 from=t_window_on
+meas tran t_ring_on when v(en0)=half rise=1 from=t_window_on
+meas tran t_ring_off when v(en0)=half fall=1 from=t_window_on
 meas tran dec1 find v(dec) at=t_strobe1+15n
 meas tran dec2 find v(dec) at=t_strobe2+15n
 meas tran dec3 find v(dec) at=t_strobe3+15n
@@ -163,9 +166,11 @@ echo "pump: vbp2 = $&vbp2"
 echo "pump: vbp3 = $&vbp3"
 echo "pump: vbp4 = $&vbp4"
 echo "pump: ta1 = $&ta1"
-echo "pump: ta3 = $&ta3"
+echo "pump: ta2 = $&ta2"
 echo "pump: tb1 = $&tb1"
-echo "pump: tb3 = $&tb3"
+echo "pump: tb2 = $&tb2"
+echo "pump: t_ring_on = $&t_ring_on"
+echo "pump: t_ring_off = $&t_ring_off"
 echo "pump: vcp1 = $&vcp1"
 echo "pump: vcp2 = $&vcp2"
 echo "pump: vcp3 = $&vcp3"
