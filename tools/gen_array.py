@@ -240,7 +240,8 @@ def array_pair01(name="array_pair01", live=("a0", "b0", "a1", "b1")):
 # address bench timing in ns at tt and ff_hot, stretched 1.6 times below 1.7 V for the
 # slower rings of ss_cold
 QUIET_NS = 14
-RUN_NS = 26
+# a run must hold a's and b's first fall and a's rise, about 31 ns at tt on the 33 MHz ring
+RUN_NS = 44
 WINDOW_NS = QUIET_NS + RUN_NS
 SETTLE_NS = 2
 EDGE_NS = 0.1
