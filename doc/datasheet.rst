@@ -47,7 +47,7 @@ Ports
        is idle, driven from clk
    * - ready
      - out
-     - high 102 clk edges after pd and rst_n are released
+     - high 52 clk edges after pd and rst_n are released
    * - resp, resp_valid
      - out
      - response bit k and a one-clk strobe, pair 0 first
@@ -58,8 +58,9 @@ Ports
 Operation
 ---------
 
-After pd falls with clk running, the controller counts 100 clk (2 us) for VBulk and the
-pump bias to settle, then raises ready. Each start runs the pump trim and then
+After pd falls with clk running, the controller counts 50 clk (1 us) for VBulk and the
+pump bias to settle, then raises ready. The slowest start-up met so far is
+0.45 us (block benches at the crossings of the ranges). Each start runs the pump trim and then
 the 64 pairs.
 
 The trim runs ring A of pair 0 alone into both PFD inputs, for the first
@@ -131,14 +132,19 @@ Ring and well bias
 ------------------
 
 Each ring is a NAND enable stage and 30 inverters with a two-stage output
-buffer. The inverter pmos is 0.42/0.8 and the nmos 0.84/0.3, so the pull-up is
-most of each stage delay and forward bias on the wells has leverage. The ring
-sweep (``make ring_sweep``, schematic, recorded in the ring sweep record) sets
-these lengths. At constant forward bias the ring drifts from 25 C to 125 C by
-+3.3% at ss and 1.62 V, +0.2% at tt and 1.8 V, and -2.6% at ff and 1.98 V, and
-0.4 V of forward bias speeds it by 11 to 17%. Longer nmos (0.84/0.5 and 0.84/1)
-made the ff corner slow down by 6 to 9% when hot while ss barely moved, which
-no single bias law could cancel at both corners.
+buffer. The inverter pmos is 0.42/0.8, so the pull-up is most of each stage
+delay, forward bias on the wells has leverage, and the pmos carries most of a
+pair's mismatch. The nmos is 1.68/0.6, four times the area of the first
+landing's 0.84/0.3 at the same W/L, so its share of a pair's mismatch stays
+under 4% at every point and the direction of a pair's mismatch turns by only
+about 3 degrees between enrolment and the ends of the range (see Response
+stability). Every stage node carries 0.5 fF of wire, the estimate for 3 um
+of li1 and met1 at a 3 um stage pitch. The ring sweep (``make ring_sweep``,
+schematic, recorded in the ring sweep record) gives, at constant forward
+bias, a drift from 25 C to 125 C of +2.9% at ss and 1.62 V, -1.2% at tt and
+1.8 V, and -4.6% at ff and 1.98 V, and 0.4 V of forward bias speeds the ring
+by 12 to 19%. The ring runs 33.5 MHz and draws 25.1 uA at tt, 1.8 V and
+25 C with 0.2 V of forward bias.
 
 The generator makes fbb a share (about 0.3) of VDD less two wide
 diode-connected nmos in weak inversion. The stack voltage falls about 1.8 mV/K,
@@ -172,37 +178,38 @@ minimax search over the law's free values reaches.
      - Where
    * - One law of temperature for every process and supply
      - one change at each temperature
-     - 7.99%
+     - 8.07%
      - 125 C, ff at 1.62 V against ss at 1.98 V
    * - One curved law of temperature per process
      - one change at each temperature and process
-     - 6.08%
+     - 6.64%
      - ss, 125 C
    * - One straight law of temperature per process
      - one slope per process
-     - 6.25%
-     - ss, at +1.081 mV/K
+     - 6.64%
+     - ss, at +1.180 mV/K
    * - A free law of temperature and supply per process
      - any bias in the window at every point and temperature
-     - 3.53%
+     - 4.21%
      - ss, 1.98 V
    * - The same, with the 25 C bias free at every point
      - as above, and the 25 C bias
-     - 3.20%
-     - ss, 1.98 V, with 0.187 V at 25 C
+     - 3.50%
+     - ss, 1.98 V, with 0.175 V at 25 C
 
 A generator whose forward bias follows temperature alone stays over 6%, even
-with a trim set for each process. The row can be met only by a forward-bias
-slope that rises with supply: at ss the slopes that keep 6% are +1.2 mV/K or
-more at 1.98 V and +1.06 mV/K or less at 1.62 V (design review, case R7). A
-divider of diode-connected nmos and res_high_po cannot give that, because
-resistor ratios carry no temperature term and the diodes' slope falls with
-supply through body effect and well sag. Three recorded ring attempts
-reached 6.34%, 7.84% and 6.04% (design failures). The record's frequencies
-are rounded to 0.01 MHz, so the first figure reads 7.99% here against 7.98%
-from the sweep's full-precision rows. The design review's per-process figures
-(5.91% curved, 6.15% straight) are not reproduced with the 25 C bias at 0.2 V,
-and they move with the 25 C bias that is assumed.
+with a trim set for each process. The row can be met only by a forward bias
+that also follows the supply. On the first landing's ring the slopes at ss
+that kept 6% were +1.2 mV/K or more at 1.98 V and +1.06 mV/K or less at
+1.62 V (design review, case R7), and a divider of diode-connected nmos and
+res_high_po cannot give a slope that rises with supply, because resistor
+ratios carry no temperature term and the diodes' slope falls with supply
+through body effect and well sag. The ring with the larger nmos moves the
+bound up, from 7.99% to 8.07% for one law and from 6.08% to 6.64% for one law
+per process, so the row stays out of reach. Three recorded ring attempts on
+the first landing's ring reached 6.34%, 7.84% and 6.04% (design failures).
+These figures come from ``make freq_bound`` on the ring sweep record of the
+ring as landed (``make ring_sweep`` in a fresh clone of commit e51a42b).
 
 Electrical characteristics
 --------------------------

@@ -200,8 +200,9 @@ the six process and supply points it had left out.
      - CI took 52 minutes against the 30-minute aim, and the step cap of L2
        makes the whole and pump runs dearer.
      - medium
-     - The wake is cut from 500 to 100 clk (2 us), from the worst start-up
-       figure of 0.45 us at every corner and crossing; KLU is used in the
+     - The wake is cut from 500 to 100 clk (2 us), and later to 50 clk
+       (1 us), from the worst start-up figure of 0.45 us at every corner and
+       crossing; KLU is used in the
        whole and pump runs; the pump bench holds ring A0 alone as
        transistors. Each bench's CPU time is budgeted in the README.
      - The README's bench timings and the CI time.
@@ -279,9 +280,9 @@ Review of the completed specification
 This review was held after the specification's parts were all built. Its
 cases were found by rerunning ``make demo`` and ``make pair_mc`` in a fresh
 clone, profiling one pump run, a bound study over the ring sweep and one
-reading of the netlists, benches, layout scripts and model. R1, R3 and R4 are
-closed by the work on response stability that follows this one, so their
-cover is still to come.
+reading of the netlists, benches, layout scripts and model. R1, R3 and R4
+were closed by the work on response stability, read against the cases of the
+third review below.
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +298,15 @@ cover is still to come.
        (4.44 to 4.74%), but 64 instances or another seed give 5.2 to 5.5%,
        so its expected value is at the limit.
      - high
-     - Still open. The rate is to be the expected value over enough
-       instances, the model is to be checked pair by pair against
-       transistor draws, and the ring's nmos is to get more gate area at the
-       same W/L.
-     - To come: ``puf_model`` with the expected rate and its spread, the
-       pair-by-pair agreement, and ``make pair_mc`` on the new ring.
+     - The row's figure is the expected rate over 1,024 instances, with its
+       sampling spread printed (0.07 points) and jitter and flicker at each
+       point. The ring's nmos went from 0.84/0.3 to 1.68/0.6, so the turn of
+       a pair's mismatch direction fell from 9.4 to about 3 degrees. The rate
+       is about 3% at every corner, inside the row; the 2.5% aimed for is
+       missed after three recorded attempts (design failures), since the
+       jitter of the slower ring now sets most of it.
+     - ``puf_model`` (``ber_pct``, ``ber_spread_pct``, ``turn_worst_deg``);
+       ``make pair_mc`` for the pair-by-pair agreement.
    * - R2
      - The latch saw equal 1 kohm sources in its benches, while in the macro
        its plus input floats on C_int and its minus input sits on 1 kohm and
@@ -318,17 +322,21 @@ cover is still to come.
    * - R3
      - The ring's stage nodes carry no wire estimate.
      - medium
-     - Still open, with the ring change of the next work.
-     - To come: ``make ring_sweep`` and ``osc_tc`` on the ring with wire
-       estimates.
+     - Every stage node carries 0.5 fF, the estimate for 3 um of li1 and
+       met1 at a 3 um stage pitch, until the ring is drawn.
+     - ``make ring_sweep`` and ``osc_tc`` on the ring with the estimates.
    * - R4
      - The model trims every instance on one nominal pump, its offset
        equation leaves out the switch-edge charge, and C_int is the typical
        value at every corner.
      - medium
-     - Still open. The trim equation follows the held-set trim (R8).
-     - To come: ``puf_model`` with a drawn pump mismatch and trim per
-       instance.
+     - Each instance draws its own pump mismatch (spread from four pump
+       draws at the corner) and takes the code that the binary search finds
+       on it. The switch-edge charge is measured on the extracted pfd and cp
+       and enters the offset equation, and C_int is measured at the corner.
+       The model's description gives one figure for each term.
+     - ``puf_model`` (``edge_charge_fc``, ``cint_pf``, ``pump_sigma_pct``,
+       ``offset_edge_pct``).
    * - R5
      - ``make demo`` failed in a fresh clone for want of the drawn cells, and
        ``make pair_mc`` stopped on a deck that ignored the corner's supply.
@@ -358,9 +366,11 @@ cover is still to come.
      - high
      - No fix within the specified generator. The bound is a script over
        the ring sweep record, and the datasheet states it with the slope
-       that would meet the row (one that rises with supply).
-     - ``make freq_bound``: 7.99% for one law of temperature, 6.08% and
-       6.25% per process, 3.53% for a free law of temperature and supply.
+       that would meet the row (one that rises with supply). It was rerun on
+       the ring with the larger nmos, and the row stays out of reach.
+     - ``make freq_bound``: 8.07% for one law of temperature and 6.64% per
+       process, 4.21% for a free law of temperature and supply (7.99%,
+       6.08% and 3.53% on the ring before).
    * - R8
      - The trim nulled the net charge a cycle, so the trimmed code landed 3
        to 5 LSB from the best DC code at ss_cold.
@@ -384,3 +394,56 @@ cover is still to come.
        fingers about the down pair's centre.
      - ``vbulk_trim_dnl`` (0.20 to 0.24 LSB), ``pfd_clear``, ``whole``
        (``idd_ctrl_ua``), ``signoff run signoff/cp.toml``.
+
+Reading of the revised plan
+---------------------------
+
+One reading of the plan's last section against R1 to R9, by hand
+calculation, before the ring was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run or test
+   * - Q1
+     - How the nmos area is spent decides the turn: a longer nmos alone
+       halves it but loses pair spread.
+     - high
+     - The nmos went to 1.68/0.6, the same W/L at four times the area. The
+       turn is 2.88 to 3.12 degrees at the corners, as the reading's study
+       gave, and the pair spread stays at 0.42 to 0.44%. 2.52/0.9 turns by
+       1.5 degrees but runs at 20 MHz, and its rate came out higher, because
+       the window holds fewer cycles against the jitter.
+     - ``puf_model`` (``turn_worst_deg``, ``nmos_share_hot_pct``,
+       ``pair_sigma_pct``); design failures, ring attempts for stability.
+   * - Q2
+     - A 5% spread check cannot be shown with 30 pairs.
+     - high
+     - The model is checked pair by pair on the draws of ``make pair_mc``,
+       which its fit never saw, and its device spreads against the kit's
+       mismatch formula. The 30-pair figures are recorded with their 95%
+       intervals.
+     - ``make pair_mc`` (``tools/pair_stats.py``), recorded in the README.
+   * - Q3
+     - The out-of-reach record of the frequency-error row describes the
+       ring that the change replaces.
+     - high
+     - The ring sweep and the bound were rerun on the new ring. The bound
+       stays over 6% (8.07% for one law, 6.64% per process), so the row
+       stays out of reach, and the pending list gives the new figures. The
+       locked record itself still names the earlier ring's attempts.
+     - ``make ring_sweep``, ``make freq_bound``.
+   * - Q4
+     - The CI budget does not add up after the ring change: benches that
+       count ring periods grow with a slower ring.
+     - medium
+     - The draw decks run a fixed simulated time a point, osc_tc measures
+       rises 2 to 6 in a fixed 400 ns, pair_mc runs fixed windows, and the
+       startup run is 2 us. The whole bench keeps its 25 ps cap (50 ps is
+       5.5% off at tt), so a longer evaluation window was not taken.
+     - The clean-clone CI time and the bench timings in the README.

@@ -409,3 +409,61 @@ Quiet errors on the full array (open)
    the trim path and the mux roots changed. Which 60 addresses failed is not
    known, since the run keeps no waveforms, and the cause is not found. It
    stays on the pending list.
+
+Ring attempt for stability: nmos 1.68/0.6 and wire estimates
+   The landed ring's nmos (0.84/0.3) carried 17% of a pair's variance at 25 C
+   and 1.8 V and 30% at 125 C and 1.98 V, so each pair's mismatch direction
+   turned by about 9 degrees and the model's expected bit error rate sat near
+   the specification's 5%. Every loop nmos went to 1.68/0.6, four times the
+   area at the same W/L, and every stage node took 0.5 fF of wire. The
+   ``puf_model`` bench (``signoff sim signoff/cunora.toml puf_model --corner
+   tt``, then ss_cold and ff_hot, schematic rings, extracted pfd, cp and latch)
+   gives an nmos share of 1.7% at enrolment and 3.3 to 3.6% at 125 C and
+   1.98 V, a turn of 2.99, 2.88 and 3.12 degrees, and an expected rate of
+   2.99, 3.09 and 3.00% (spread 0.07 points, 1,024 instances) at tt, ss_cold
+   and ff_hot. The ring runs 33.5 MHz and draws 25.1 uA at tt, 25 C, 1.8 V
+   with 0.2 V of forward bias (``make ring_sweep``), and ``osc_tc`` gives a
+   worst frequency error of 9.54% (ss, 125 C, 1.98 V). The rate misses the
+   2.5% aimed for: before noise the turn alone gives 1.76% at tt, and the
+   jitter of the slower edges adds about 1.1 points. Adopted, as the best of
+   the three attempts.
+
+Ring attempt for stability: nmos 2.52/0.9
+   The same ring with every loop nmos at 2.52/0.9 turns by 1.51 degrees at
+   tt, but runs 20.1 MHz, so a 64 clk window holds 26 cycles instead of 43
+   and the jitter weighs more. One ``puf_model`` run at tt with the model as
+   it stood before the expected rate (32 instances, one seed) gave 2.93%
+   against 2.69% for the 1.68/0.6 ring under the same model. Its current and
+   frequency error were not measured. Not adopted.
+
+Ring attempt for stability: a 128 clk window
+   With the 1.68/0.6 ring the noise, not the turn, sets most of the rate, and
+   the noise's share falls with the square root of the cycles in a window.
+   The model on the tt parameters of the first attempt with the window set to
+   128 clk gives 2.49% (96 clk gives 2.69%); the other corners were not run.
+   Not adopted: the whole bench needs its 25 ps step cap (50 ps is 5.5% off at
+   tt in the convergence record), and two 2.56 us windows would take its run
+   from 7.05 to 9.6 us, about 46 minutes at each corner, beyond the 45
+   minutes that CI may take. The expected rate stays at 2.99 to 3.09%, inside
+   the specification's 5%.
+
+Nmos-length fault at the new size
+   The planted fault first set the new ring's nmos to 1.68/0.15. The model
+   gave 4.74, 4.75 and 4.65% at tt, ss_cold and ff_hot, under the row, so the
+   fault was no longer caught. A quarter of the area still keeps the nmos's
+   offset small. The fault now sets 0.84/0.15, which gives 6.31% at tt.
+
+Pump bench period at ss_cold on the slower ring
+   The pump bench read the ring's period from its first and third rising
+   edges in trim, but the ring runs only the first 4 clk of a trim window,
+   and at ss_cold (48.9 ns a period) only two rises fall inside them. The
+   third rise measured was in the next window, so the period came out about
+   3.5 times too long without an error. Fixed: the period comes from rises 1
+   and 2, and the bench fails unless 1.5 periods fit in the ring's run (73.4
+   ns of 80 ns at ss_cold).
+
+Threshold of the pair-step deck
+   The pair-step convergence deck took its crossing level from the supply's
+   first point, which is 0 V under the ramp, so its earlier record was read at
+   0 V crossings. It now uses half the settled supply, as the whole bench
+   does, and the record was run again on the new ring.

@@ -117,7 +117,7 @@ def test_draw_deck_reads_every_loop_device():
     deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: 15e-9 for point in puf_model.DRAW_GRID})
     assert deck.count("[delvto]") == 4 * 62
     assert "@m.xb1.xi30.xn.msky130_fd_pr__nfet_01v8[delvto]" in deck
-    assert " 0 10p" in deck
+    assert " 0 20p" in deck
 
 
 def test_draw_deck_listed_points_keep_grid_indices():

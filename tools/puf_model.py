@@ -18,10 +18,10 @@ from pump_bench import BenchError, need, parse_values, run_deck  # noqa: E402
 CELLS = ["ro", "ro_load", "mux2", "vbulk_gen", "pfd", "cp", "latch"]
 MODEL_SOURCES = [ROOT / "model" / "puf_stats.sv"]
 
-# a lone ring's frequency holds to 0.1% at 25 ps, but a pair's df/f needs 10 ps
-# (draw_step bench): at 25 ps one pair read +0.12% where it holds -0.008%
+# a lone ring's frequency holds to 0.1% at 25 ps, but a pair's df/f needs a finer cap
+# (draw_step bench): on the 33 MHz ring 20 ps holds a pair's df/f within 0.0053% of 10 ps
 STEP_CAP = "25p"
-DRAW_STEP_CAP = "10p"
+DRAW_STEP_CAP = "20p"
 
 # frequency fit grid, the response points, and points that no fit uses
 FIT_TEMPS = (-40, 0, 25, 85, 125)
@@ -978,4 +978,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # a step below the whole runs, which set the length of a CI run
+    os.nice(5)
     sys.exit(main())

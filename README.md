@@ -152,7 +152,7 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 | `make test` | unit tests of the measurement scripts, the controller test in Icarus, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make ring_sweep` | the ring sweep, recorded in `doc/ring_sweep.rst` |
 | `make layout` | draws pfd, cp and latch in Magic into `build/layout/` |
-| `make pair_mc` | 30 mismatch samples of a ring pair at tt, ss_cold and ff_hot with the supply held at 1.8 V for enrolment, at a 10 ps cap (spread and drift of each pair) |
+| `make pair_mc` | the puf_model bench at tt, ss_cold and ff_hot for the model's sensitivities, then 30 mismatch samples of a ring pair at each corner with the supply held at 1.8 V for enrolment, at a 10 ps cap, and `tools/pair_stats.py` on both: spread, correlation and flip rate with their intervals, and each pair predicted from its own drawn thresholds |
 | `make freq_bound` | the bounds of the frequency-error row over the ring sweep record |
 | `make draw_step` | step convergence of the puf_model bench's mismatch draws at tt, ss_cold and ff_hot, recorded in `doc/step_convergence.rst` |
 | `make crossings` | the block benches at the four corners where the ranges cross, recorded in `doc/crossings.rst` |
