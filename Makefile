@@ -34,15 +34,15 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
-# the other configurations (the drawn cells' and the array's) run beside cunora's, a step
-# below it, since cunora's whole runs set the length of the run
+# the other configurations (the drawn cells' and the array's) run beside cunora's, which sets
+# the length of the run
 CELL_CONFIGS := $(filter-out signoff/cunora.toml,$(RUN_CONFIGS))
 
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  nice -n 5 signoff run -j 1 --out build/signoff/$$name $$config > build/logs/signoff_$$name.log 2>&1 & \
+	  signoff run -j 1 --out build/signoff/$$name $$config > build/logs/signoff_$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$name"; \
 	done; \
 	echo "== signoff run signoff/cunora.toml"; \

@@ -87,7 +87,7 @@ The controller trims the pump after every start, with no host action:
    through one matched gate each. trim_mode holds the PFD's reset off while
    it is enabled, so the first ring edge sets both flip-flops and both pump
    sources conduct until the window ends. The ring runs the window's first
-   4 clk only (three ring periods at ss_cold), since its later edges would
+   4 clk only (one and a half ring periods at ss_cold), since its later edges would
    move no charge.
 #. The balance code starts at 8. For each bit from the most significant, the
    pump output is reset to vref, the PFD runs for 16 clk, and the latch is
@@ -118,6 +118,43 @@ procedure cannot yet be run through the macro's ports. With the full 64 clk
 window, a tester can only mask the pairs whose decision changes when vref is
 moved by a few hundred millivolts, which by a hand calculation with the
 model's equations reaches about a third of that threshold.
+
+Response stability
+------------------
+
+A bit flips when its pair's frequency difference changes sign between
+enrolment and a later read. Each pair's difference is the sum of its pmos
+and nmos threshold offsets, each with a weight that moves with temperature
+and supply, so the direction of a pair's mismatch turns between two points
+as the nmos share of its variance changes. A turn of t degrees flips about
+t / 180 of the bits before noise. The ring's nmos is 1.68/0.6, so its share
+of a pair's variance is @SHARE_ENROL@% at enrolment and @SHARE_HOT@% at
+125 C and 1.98 V, and the turn to the worst point is @TURN@ degrees at tt,
+ss_cold and ff_hot. The first landing's 0.84/0.3 nmos held 17% and 30% and
+turned by about 9 degrees.
+
+Noise adds to the turn: the jitter of both rings over the window and their
+flicker noise, each taken at the point of the read (estimates from
+``.noise``). At enrolment itself, where only noise acts, the rate is
+@ENROL_BER@%. The window's 64 clk hold about 43 ring periods at tt, and the
+noise's share of a bit falls with the square root of that count.
+
+The table gives the expected bit error rate at the worst point, the mean over
+1,024 instances (each with its own pairs, latch offset, pump mismatch and
+trim) of the share of bits off enrolment, with its sampling spread. It comes
+from the model, with the rings from the schematic and the pfd, cp and latch
+from their extracted layout (puf_model in @RUN@).
+
+@BER_TABLE@
+
+The model is checked pair by pair against transistor draws that its fit
+never saw: each of 30 mismatched ring pairs at each corner (``make
+pair_mc``) is predicted from its own drawn thresholds with the model's
+sensitivities at that corner, at enrolment and at both ends of the range.
+
+@PAIR_TABLE@
+
+.. image:: img/ber.png
 
 Production trim of VBulk
 ------------------------

@@ -104,8 +104,6 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    # a step below the whole runs, which set the length of a CI run
-    os.nice(5)
     try:
         main(sys.argv[1:])
     except (OSError, ValueError, KeyError) as error:

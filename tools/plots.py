@@ -81,7 +81,7 @@ def main(argv):
     for corner in CORNERS:
         ber.update(read_ber(model_runs / corner / "model.log", corner))
     plot(ber, "bit error rate against enrolment (%)",
-         "response bit error rate, 32 instances (model, puf_model)", [5], out_dir / "ber.png")
+         "expected bit error rate, 1,024 instances (model, puf_model)", [5], out_dir / "ber.png")
 
 
 if __name__ == "__main__":
