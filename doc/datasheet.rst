@@ -128,24 +128,61 @@ and nmos threshold offsets, each with a weight that moves with temperature
 and supply, so the direction of a pair's mismatch turns between two points
 as the nmos share of its variance changes. A turn of t degrees flips about
 t / 180 of the bits before noise. The ring's nmos is 1.68/0.6, so its share
-of a pair's variance is @SHARE_ENROL@% at enrolment and @SHARE_HOT@% at
-125 C and 1.98 V, and the turn to the worst point is @TURN@ degrees at tt,
-ss_cold and ff_hot. The first landing's 0.84/0.3 nmos held 17% and 30% and
+of a pair's variance is 1.7 to 1.8% at enrolment and 3.2 to 3.6% at
+125 C and 1.98 V, and the turn to the worst point is 2.98, 2.88 and 3.16
+degrees at tt, ss_cold and ff_hot. The first landing's 0.84/0.3 nmos held 17% and 30% and
 turned by about 9 degrees.
 
 Noise adds to the turn: the jitter of both rings over the window and their
 flicker noise, each taken at the point of the read (estimates from
 ``.noise``). At enrolment itself, where only noise acts, the rate is
-@ENROL_BER@%. The window's 64 clk hold about 43 ring periods at tt, and the
+1.68 to 1.73%. The window's 64 clk hold about 43 ring periods at tt, and the
 noise's share of a bit falls with the square root of that count.
 
 The table gives the expected bit error rate at the worst point, the mean over
 1,024 instances (each with its own pairs, latch offset, pump mismatch and
 trim) of the share of bits off enrolment, with its sampling spread. It comes
 from the model, with the rings from the schematic and the pfd, cp and latch
-from their extracted layout (puf_model in @RUN@).
+from their extracted layout (puf_model in the clean-clone CI run of commit
+@CI@).
 
-@BER_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Expected rate, worst point
+     - Sampling spread
+     - Worst point
+     - At enrolment
+     - Turn to the worst point
+     - Nmos share, enrolment / worst point
+   * - tt
+     - 3.00%
+     - 0.07 points
+     - 125 C, 1.98 V
+     - 1.73%
+     - 2.98 degrees
+     - 1.73 / 3.35%
+   * - ss_cold
+     - 3.10%
+     - 0.07 points
+     - 125 C, 1.98 V
+     - 1.72%
+     - 2.88 degrees
+     - 1.70 / 3.24%
+   * - ff_hot
+     - 3.01%
+     - 0.07 points
+     - 125 C, 1.98 V
+     - 1.68%
+     - 3.16 degrees
+     - 1.83 / 3.60%
+
+The specification's row is 5%. The rate aimed for in this design was 2.5%,
+and it is missed after three recorded attempts (design failures): the turn
+alone gives about 1.8%, and the jitter of the slower ring adds most of the
+rest. A window of 128 clk would bring tt to about 2.5%, at twice the
+evaluation time.
 
 The model is checked pair by pair against transistor draws that its fit
 never saw: each of 30 mismatched ring pairs at each corner (``make

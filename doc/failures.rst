@@ -467,3 +467,24 @@ Threshold of the pair-step deck
    first point, which is 0 V under the ramp, so its earlier record was read at
    0 V crossings. It now uses half the settled supply, as the whole bench
    does, and the record was run again on the new ring.
+
+CI past 45 minutes after the ring change
+   The clean-clone CI run of commit 26b06ee took 51.5 minutes (322.6
+   CPU-minutes by the run folders). The whole runs, each about 37 CPU-minutes,
+   shared the cores with the pump, puf_model and array runs and ended at 43.6
+   minutes, and the nmos-length fault's three puf_model runs followed for 8
+   minutes, since the draw decks at 10 ps now cost 18.5 CPU-minutes a run
+   against 10 before. Fixed: the wake is 50 clk instead of 100, so the whole
+   runs are 1 us shorter; the draw decks run at 20 ps, within 0.0053% of 10
+   ps in the step convergence record; and the pump and puf_model commands run
+   a step below the whole runs. The array wiring deck also failed that run,
+   with 6 toggle errors: its 26 ns run windows held the old ring's first fall
+   and rise, but not the new ring's (about 31 ns at tt), so they became 44 ns.
+
+Big-deck chain held back by a lower priority
+   A first try also ran the side configurations and the big-deck command a
+   step below the whole runs. The array's wiring deck then ran at half speed
+   while it held the one memory slot that the three powerdown runs wait for,
+   so the powerdown runs had not started 31 minutes in. That run (a fresh
+   clone of commit a88de0d) was stopped. The deck that holds the slot now
+   runs at normal priority.

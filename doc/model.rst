@@ -221,48 +221,57 @@ Results
 -------
 
 Figures from the puf_model runs of the clean-clone CI run of commit
-484769a, rings, muxes and bias from the schematic, pfd, cp and latch from
-their extracted layout. The statistics come from the
-model.
+@CI@, rings, muxes and bias from the schematic, pfd, cp and latch from
+their extracted layout. The statistics come from the model.
 
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit
 =================== ======= ======= ======= =========
-ones_pct            50.20   50.10   50.44   45 to 55
-hd_inter_pct        50.03   49.99   50.06   45 to 55
-ber_pct             4.39    4.30    4.79    5
-ber_screened_pct    3.23    4.13    3.15    2
-freq_agree_pct      0.064   0.059   0.180   2
-masked_pct          10.16   9.57    9.77
-pair sigma (%)      0.448   0.453   0.441
-sum residual (%)    0.013   0.012   0.014
-start_cycles        0.893   0.892   0.894
+ones_pct            48.68   49.02   49.12   45 to 55
+hd_inter_pct        49.76   49.77   49.79   45 to 55
+ber_pct             3.00    3.10    3.01    5
+ber_spread_pct      0.069   0.070   0.069
+ber_screened_pct    3.22    3.30    3.12    2
+freq_agree_pct      0.072   0.082   0.062   2
+masked_pct          7.20    6.31    8.06
+turn_worst_deg      2.98    2.88    3.16
+nmos share (%)      1.73    1.70    1.83
+nmos share hot (%)  3.35    3.24    3.60
+pair sigma (%)      0.428   0.437   0.415
+sum residual (%)    0.010   0.011   0.009
+start_cycles        0.934   0.927   0.933
 reset pulse (ps)    1145    1841    858
 icp (uA)            10.07   7.53    12.90
 latch offset (mV)   16.47   12.41   21.35
 latch sigma (mV)    2.83    2.76    3.12
-jitter_period_ps    11.6    5.7     13.3
+jitter, enrolment   19.2    11.4    19.5
+jitter, largest     32.9    37.8    28.2
+flicker (ppm)       59.7    65.9    54.1
 =================== ======= ======= ======= =========
 
-The bit error rate meets its row at every corner, with its worst point at
-125 C and 1.98 V (at tt and ss_cold -40 C and 1.62 V reads the same). At the enrolment point itself, where only the jitter
-estimate acts, it reads 0.6 to 1.5%. The drawn threshold spread of one loop
-device is 10.3 mV for the pmos and 12.3 mV for the nmos (the kit scales a
-short nmos's offset up). The nmos carries 16 to 18% of a pair's variance at
-25 C and 1.8 V and 29 to 32% at 125 C and 1.98 V, where the forward bias has
-made the pull-up stronger, so the two weights turn by 9 to 10 degrees
-between these points. That turn sets the bit error rate, about 5% by itself
-for a turn of 9 degrees. 2,048 bits give the rate a sampling spread of about
-0.5%, so the margin to the row is within two sampling spreads. The screened
-rate misses the stretch row at every corner (3.1 to 4.1%) since the latch's
-systematic offset joined the model: the screen still masks the pairs nearest
-vref, while the decision turns about 12 to 21 mV above it.
+Jitter is the period jitter in ps at the corner's own point and the largest
+over the 15 points, and flicker the rms df/f of a pair at enrolment, both
+estimates from ``.noise``. The nmos share is a pair's variance carried by
+its nmos at enrolment and at 125 C and 1.98 V.
 
-Two earlier forms of this bench read higher. At the 25 ps cap of the whole
-bench the draws' df/f was off by up to 0.17% (see the step convergence
-record), and the model gave 5.7 to 6.1%. Before that the components were the
-two leading singular vectors of the six draws, so the model's population had
-the six draws' covariance and not the kit's, and it gave 6.6 to 6.8%.
+The bit error rate meets its row at every corner, with its worst point at
+125 C and 1.98 V, and its sampling spread over 1,024 instances is 0.07
+points. At the enrolment point itself, where only noise acts, it reads 1.68
+to 1.73%. The drawn threshold spread of one loop device is 10.3 mV for the
+pmos and 4.3 mV for the nmos at 1.68/0.6. The two weights turn by 2.9 to 3.2
+degrees between enrolment and the worst point, which alone gives about 1.8%,
+and the jitter of the 33 MHz ring gives most of the rest (a tt run of the
+model with the noise terms removed gave 1.76%). The screened rate misses the
+stretch row at every corner (3.1 to 3.3%), because the screen masks the
+pairs nearest vref while the decision turns 12 to 21 mV above it, and noise
+rather than the pairs nearest zero now sets most of the rate.
+
+With the first landing's ring (nmos 0.84/0.3) and 32 instances the rate read
+4.39 to 4.79%, and 64 instances gave 5.35% at tt. Two earlier forms of this
+bench read higher still: at the 25 ps cap of the whole bench the draws' df/f
+was off by up to 0.17% and the model gave 5.7 to 6.1%, and with components
+taken as the two leading singular vectors of the six draws it gave 6.6 to
+6.8%.
 
 The pump bench's ``model_offset_pct`` is the same offset equation on that
 bench's own sample: residual mismatch at vref at the found code, icp there,

@@ -159,15 +159,20 @@ def test_clocked_model_no_file(tmp_path):
     assert done.returncode != 0
 
 
-def test_offset_known(tmp_path):
-    # 83 cycles at 65 mhz; (2 mv * 0.34 pf + 83 * 0.0024 * 10 ua * 0.3 ns) / (10 ua * (41.5 + 3403)) * 65 mhz
-    text = EXAMPLE.read_text() + "eval_clk 0 64\ntrim_code 0 9\n"
+def run_offset(tmp_path, extra):
+    """cunora_offset on the example file with a 64 clk window, code 9 and the extra records."""
+    text = EXAMPLE.read_text() + "eval_clk 0 64\ntrim_code 0 9\n" + extra
     (tmp_path / "offset.params").write_text(text)
     image = tmp_path / "offset.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
                     str(ROOT / "model" / "cunora_offset.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(image), "+params=offset.params"], cwd=tmp_path,
+    return subprocess.run(["vvp", "-n", str(image), "+params=offset.params"], cwd=tmp_path,
                           capture_output=True, text=True)
+
+
+def test_offset_known(tmp_path):
+    # 83 cycles at 65 mhz; (2 mv * 0.34 pf + 83 * 0.0024 * 10 ua * 0.3 ns) / (10 ua * (41.5 + 3403)) * 65 mhz
+    done = run_offset(tmp_path, "")
     expected = (2e-3 * 0.34e-12 + 83 * 0.0024 * 10e-6 * 0.3e-9) / (10e-6 * (41.5 + 3403)) * 65e6 * 100
     line = [x for x in done.stdout.splitlines() if x.startswith("offset_pct = ")][0]
     assert float(line.split("=")[1]) == pytest.approx(expected, rel=1e-4)
@@ -298,13 +303,7 @@ def test_fewer_error_instances_than_instances_fails(tmp_path):
 
 @pytest.mark.parametrize("edge", [0.3e-15, -0.3e-15])
 def test_offset_takes_the_edge_charge_when_given(tmp_path, edge):
-    text = EXAMPLE.read_text() + f"eval_clk 0 64\ntrim_code 0 9\nedge_charge_c 0 {edge}\n"
-    (tmp_path / "offset.params").write_text(text)
-    image = tmp_path / "offset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
-                    str(ROOT / "model" / "cunora_offset.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(image), "+params=offset.params"], cwd=tmp_path,
-                          capture_output=True, text=True)
+    done = run_offset(tmp_path, f"edge_charge_c 0 {edge}\n")
     signed = (2e-3 * 0.34e-12 + 83 * 0.0024 * 10e-6 * 0.3e-9 - 83 * edge) / (10e-6 * (41.5 + 3403)) * 65e6 * 100
     line = [x for x in done.stdout.splitlines() if x.startswith("offset_pct = ")][0]
     assert float(line.split("=")[1]) == pytest.approx(abs(signed), rel=1e-4)

@@ -495,6 +495,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # a step below the whole runs, which set the length of a CI run
-    os.nice(5)
     sys.exit(main())
