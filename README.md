@@ -38,47 +38,51 @@ that runs one of them uses its extracted netlist; the rings, muxes and well
 bias stay schematic with estimated wire loads. The array's wiring row has a
 configuration of its own (`signoff/array.toml`), since its deck holds all 128
 rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
-"CI run" is the clean-clone `.ci/run` of commit 484769a with an empty HOME
-(41.5 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
-the pending rows open, and array, cp, latch and pfd SIGNOFF PASS.
+"CI run" is the clean-clone `.ci/run` of commit 9767f68 with an empty HOME
+(50.6 minutes, exit 0, with two make targets at the lowest priority beside
+it): cunora SIGNOFF OPEN with only the pending rows open, and array, cp,
+latch and pfd SIGNOFF PASS. The commits after it change the records and the
+pump bench's priority only.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| osc_freq_error | 6% | **out of reach**, worst 8.69% (7.54 / 8.29 / 8.69% at tt / ss_cold / ff_hot); bound 7.99% for one law of temperature (`make freq_bound`), schematic | ff, 1.62 V, 125 C | CI run |
+| osc_freq_error | 6% | **out of reach**, worst 9.54% (6.64 / 9.54 / 7.27% at tt / ss_cold / ff_hot); bound 8.07% for one law of temperature and 6.64% per process (`make freq_bound`), schematic | ss, 1.98 V, 125 C | CI run |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.259 V (schematic) | every row point | CI run |
-| osc_startup | 10 us | 0.25 / 0.25 / 0.17 us at tt / ss_cold / ff_hot, schematic | | CI run |
+| osc_startup | 10 us | 0.24 / 0.25 / 0.16 us at tt / ss_cold / ff_hot, schematic | | CI run |
 | cp_match_trimmed | 2% | 0.61 / 0.48 / 0.69% worst over 8 samples at tt / ss_cold / ff_hot (extracted core); trimmed code on the best dc code at vref in 22 of 24 samples, 1 LSB off in two at tt | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 3.02% (tt), 3.21% (ss_cold), 2.05% (ff_hot) | every corner, 8 samples | CI run |
-| idd_pd | 10 uA | 5.72 uA (ff), 1.21 uA (tt) and 0.43 uA (ss) with the controller's routed gates (0.40, 0.035 and 0.013 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
-| idd_eval | 600 uA | 208.9 uA at tt: 163.8 uA analog (extracted core) and 45.1 uA in the controller's routed gates from a gate-level run | tt | CI run |
+| idd_pd | 10 uA | 5.77 uA (ff), 1.26 uA (tt) and 0.47 uA (ss) with the controller's routed gates (0.40, 0.036 and 0.014 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
+| idd_eval | 600 uA | 180.9 uA at tt: 135.5 uA analog (extracted core) and 45.4 uA in the controller's routed gates from a gate-level run | tt | CI run |
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
-| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); the run of all 64 gave 60 quiet errors (make targets below, pending list) | tt | CI run, array_address_full |
-| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the switch-edge charge is not in the equation | every corner, 8 samples | CI run |
-| ones | 45 to 55% | 50.20 / 50.10 / 50.44% (model) | tt / ss_cold / ff_hot | CI run |
-| hd_inter | 45 to 55% | 50.03 / 49.99 / 50.06% (model) | tt / ss_cold / ff_hot | CI run |
-| ber | 5% | 4.39 / 4.30 / 4.79% (model, jitter from a .noise estimate); met at the row's 32 instances, while 64 instances gave 5.35% at tt before this change, see the model's description | worst of -40 to 125 C, 1.62 to 1.98 V | CI run |
-| ber_screened (stretch) | 2% | unmet, 3.23 / 4.13 / 3.15% (model) | as ber | CI run |
-| model_freq_agree | 2% | 0.064 / 0.059 / 0.180% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | CI run |
+| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); all 64 not yet run on this ring (pending list) | tt | CI run |
+| offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the puf_model bench puts the switch-edge term at 0.005 to 0.010% | every corner, 8 samples | CI run |
+| ones | 45 to 55% | 48.68 / 49.02 / 49.12% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
+| hd_inter | 45 to 55% | 49.76 / 49.77 / 49.79% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
+| ber | 5% | 3.00 / 3.10 / 3.01% expected over 1,024 instances, sampling spread 0.07 points (model, jitter and flicker from .noise estimates at each point) | worst of -40 to 125 C, 1.62 to 1.98 V (125 C, 1.98 V) | CI run |
+| ber_screened (stretch) | 2% | unmet, 3.22 / 3.30 / 3.12% (model) | as ber | CI run |
+| model_freq_agree | 2% | 0.072 / 0.082 / 0.062% at 50 C 1.7 V, -10 C 1.9 V and 100 C 1.65 V | tt / ss_cold / ff_hot | CI run |
 | logic_bench | 0 failures | 0 | tt | CI run |
 | logic_reset | 0 unknowns | 0 | tt | CI run |
 | flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | CI run |
-| flow_slack_slow | 0 ns | +0.466 ns (hold at ss_n40C_1v60; setup +10.64 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | CI run |
-| flow_slack_fast | 0 ns | +0.082 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | CI run |
+| flow_slack_slow | 0 ns | +0.840 ns (hold at ss_n40C_1v60; setup +9.88 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | CI run |
+| flow_slack_fast | 0 ns | +0.098 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | CI run |
 
 The whole bench prints each pair's frequency difference and start offset at
 the PFD (CI run, extracted core):
 
 | corner | df/f pair 0 | df/f pair 1 | start offset pair 0 | start offset pair 1 | phase gathered, pair 0 |
 |---|---|---|---|---|---|
-| tt | +0.386% | -0.385% | -277 ps | -47 ps | 4.94 ns |
-| ss_cold | +0.425% | -0.424% | -532 ps | -84 ps | 5.45 ns |
-| ff_hot | +0.368% | -0.377% | -176 ps | -30 ps | 4.71 ns |
+| tt | +0.431% | -0.430% | -209 ps | -108 ps | 5.51 ns |
+| ss_cold | +0.467% | -0.466% | -395 ps | -203 ps | 5.98 ns |
+| ff_hot | +0.405% | -0.404% | -135 ps | -71 ps | 5.18 ns |
 
-A positive start offset is b behind a. The skews are 0.7 fF on stage 15 of
-ring B0 and of ring A1, and pair 0's 20 fF on ring A0's enable starts it
-against its skew, by a tenth of the phase gathered at ss_cold.
+A positive start offset is b behind a. The skews are 1.6 fF on stage 15 of
+ring B0 and of ring A1, about one pair sigma on the 33 MHz ring, and pair
+0's 20 fF on ring A0's enable starts it against its skew, by a fifteenth of
+the phase gathered at ss_cold. Each pair's last measured edge comes 333 ns
+or more before its window ends (`edge_margin_ns`).
 
 The ring pair's mismatch spread at 25 C and 1.8 V is 0.373% sigma at tt,
 0.377% at ss and 0.367% at ff (30 samples each at a 10 ps cap, `make pair_mc`
@@ -107,10 +111,10 @@ clk held low, after rst_n with clk running, and at eleven points while pd is
 high. The planted fault `tests/faults/ctrl_trim_bit_sense.patch` inverts the
 sense of the trim decision and gives 5 failures (trim code 0 instead of 9).
 
-The planted circuit fault `tests/faults/ro_nmos_length.patch` leaves the ring
-stage's nmos at the kit's minimum length. The model's bit error rate then
-reads 6.93, 6.88 and 7.37% at tt, ss_cold and ff_hot (`sim puf_model` on a
-patched copy), against 4.44, 4.35 and 4.74% on the design.
+The planted circuit fault `tests/faults/ro_nmos_length.patch` sets the ring
+stage's nmos to 0.84/0.15. The model's expected bit error rate then reads
+6.30, 6.32 and 6.54% at tt, ss_cold and ff_hot (CI run, faults), against
+3.00, 3.10 and 3.01% on the design.
 
 The flow script (`flow/flow.py`) runs the stock flow in `$FLOW_HOME` on
 sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
@@ -118,8 +122,8 @@ sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
 with its extracted parasitics at four Liberty corners and converts the routed
 netlist to a subcircuit on the kit's cell SPICE. The bench fails if that
 subcircuit differs from the committed `benches/lib/ctrl_gates.sp`, which the
-powerdown deck includes. The routed netlist holds 361 cells with devices (31 flops among them), 72 tap
-cells and 562 fill cells, which have none. The kit's delay cells are kept out
+powerdown deck includes. The routed netlist holds 367 cells with devices (31 flops among them), 72 tap
+cells and 549 fill cells, which have none. The kit's delay cells are kept out
 of hold repair, because each drew about 1 uA at ss with its input low. The powerdown deck drives the
 gates as the macro has them in power-down (pd high, clk held low, rst_n high
 and start low from the host), and they draw 0.40 uA at ff, 125 C and 1.98 V
@@ -127,10 +131,10 @@ with the controller's outputs in their reset levels (CI run).
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| ss_100C_1v60 (repaired) | 11.172 ns | 0.554 ns |
-| ss_n40C_1v60 | 10.641 ns | 0.466 ns |
-| ff_n40C_1v95 (repaired) | 14.252 ns | 0.082 ns |
-| ff_100C_1v95 | 14.250 ns | 0.106 ns |
+| ss_100C_1v60 (repaired) | 10.660 ns | 0.852 ns |
+| ss_n40C_1v60 | 9.878 ns | 0.840 ns |
+| ff_n40C_1v95 (repaired) | 14.134 ns | 0.098 ns |
+| ff_100C_1v95 | 14.134 ns | 0.118 ns |
 
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
@@ -163,37 +167,42 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 ## Bench timings
 
-From the clean-clone CI run of commit 484769a (41.5 minutes, 272.5 CPU-minutes
-user and 3.8 system by `time`). CPU-minutes per bench are the summed CPU time
-of every process whose working folder was that bench's run folder, read every
-5 seconds (`/proc`), so a process shorter than that is missed; "minutes" is the
+From the clean-clone CI run of commit 9767f68 (50.6 minutes, 303.7
+CPU-minutes user and 3.6 system by `time`). Two make targets (`pair_mc` and
+`demo`, in other clones) ran beside it at the lowest priority, so these times
+are longer than a run alone. CPU-minutes per bench are the summed CPU time of
+every process whose working folder was that bench's run folder, read every 5
+seconds (`/proc`), so a process shorter than that is missed; "minutes" is the
 span from the first run's start to the last run's end, from the run folders'
 times. signoff starts runs in the order of the rows, longest first, eight at a
-time; the array, cp, latch and pfd configurations run beside cunora's.
+time; the array, cp, latch and pfd configurations run beside cunora's. In
+that run the pump and puf_model commands ran a step below the whole runs
+(nice 5); the pump bench has since gone back to normal priority, since its
+lower priority held back every bench after it.
 
-| configuration: bench | runs | CPU-minutes | minutes (from start) | one run | time-out |
-|---|---|---|---|---|---|
-| cunora: whole | 3, and the controller's gate run beside the tt one | 104.2 | 36.5 (0.6 to 37.1) | 35.7 min (7.05 us at a 25 ps cap) | 90 |
-| cunora: pump | 24 (8 samples, 3 corners) | 45.7 | 14.5 (0.6 to 15.1) | 2.8 min | 40 |
-| cunora: puf_model | 3 | 30.6 | 8.4 (10.7 to 19.1) | 4.7 min, nine draw decks six at a time | 20 |
-| cunora: powerdown | 3, one at a time (9.7 GB each) | 11.1 | 14.4 (15.0 to 29.4) | 3.7 CPU-minutes, the others waiting | 30 |
-| cunora: osc_tc | 36 | 23.6 | 8.7 (19.1 to 27.8) | 0.7 min | 10 |
-| cunora: startup | 3 | 11.0 | 4.2 (27.3 to 31.5) | 3.8 min | 20 |
-| cunora: flow | 1 | 2.1 (the flow's own count) | 1.8 | | 10 |
-| cunora: pfd_clear | 3 | 3.4 | 2.3 | 1.2 min | 5 |
-| cunora: logic, load_check, vbulk_codes | 1, 6, 3 | under 0.1 | under 0.2 | | 2, 5, 5 |
-| cunora faults: ro_nmos_length (puf_model) | 3 | 21.9 | 4.3 (37.2 to 41.5) | | 20 |
-| cunora faults: load_check, logic | 7 | under 0.1 | 0.1 | | |
-| array: array_address | 1 (7.7 GB) | 11.5 | 16.7 (0.6 to 17.3) | | 30 |
-| latch, pfd, cp: their benches and layout checks | 7 | 2.1 | 2.5 (0.6 to 3.1) | | 5 to 10 |
-| unit tests, controller test, layout, before signoff | | about 1 | 0.6 | | |
+| configuration: bench | runs | CPU-minutes | minutes (from start) | time-out |
+|---|---|---|---|---|
+| cunora: whole | 3, and the controller's gate run beside the tt one | 102.0 | 34.9 (0.7 to 35.6), 6.05 us at a 25 ps cap | 90 |
+| cunora: pump | 24 (8 samples, 3 corners) | 56.9 | 24.0 (0.7 to 24.7) | 40 |
+| cunora: puf_model | 3 | 37.9 | 13.4 (19.7 to 33.1), eighteen draw decks six at a time | 20 |
+| cunora: powerdown | 3, one at a time (9.8 GB each) | 13.4 | 15.7 (24.5 to 40.2) | 30 |
+| cunora: osc_tc | 36 | 20.5 | 7.1 (30.5 to 37.6) | 10 |
+| cunora: startup | 3 | 13.5 | 6.6 (37.0 to 43.6) | 20 |
+| cunora: flow, pfd_clear | 1, 3 | 1.3, 3.8 | 2.0, 1.5 | 10, 5 |
+| cunora: logic, load_check, vbulk_codes | 1, 6, 3 | under 0.1 | under 0.2 | 2, 5, 5 |
+| cunora faults: ro_nmos_length (puf_model) | 3 | 29.3 | 6.9 (43.7 to 50.6) | 20 |
+| cunora faults: load_check, logic | 7 | under 0.1 | 0.1 | |
+| array: array_address | 1 (7.7 GB) | 14.9 | 16.7 (0.7 to 17.4) | 45 |
+| latch, pfd, cp: their benches and layout checks | 7 | 2.5 | 3.0 (0.7 to 3.7) | 5 to 10 |
+| unit tests, controller test, layout, before signoff | | about 1 | 0.7 | |
 
-The three whole runs set the length: they start first and end at 37.1
-minutes, and the fault runs follow. Against the earlier clean-clone run of
-commit d5b631f (56 minutes, exit 2, a pump dc process hung until its
-40-minute limit): the pump's 24 runs cost 45.7 CPU-minutes against 83.5,
-since the ring stops after 4 clk of each trim window; the array's 11-minute
-deck no longer starts last; and the whole runs are 0.25 us shorter.
+The run is over the 45 minutes that CI may take. The whole runs ended at
+35.6 minutes, but the benches after the pump in row order started late
+(startup at 37.0 minutes), and the nmos-length fault's three puf_model runs
+followed for 6.9 minutes. The CI run of commit 26b06ee, with the wake at 100
+clk, the draw decks at 10 ps and no priorities, took 51.5 minutes; its whole
+runs ended at 43.6 minutes. The last commit has not been timed in a CI run of
+its own.
 
 ## Make targets from a fresh clone
 
