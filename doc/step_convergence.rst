@@ -93,42 +93,56 @@ moved by 0.3 LSB from 100 ps to 50 ps and by at most 0.9 LSB from 50 ps to
 Mismatch draws of the model
 ---------------------------
 
-``tools/draw_step.py`` runs the ``puf_model`` bench's draw deck of seed 101
-(two ring pairs with mismatch, each over the nine points of the draw grid) at
-25, 10 and 5 ps and prints the largest change of a pair's df/f against the
-next finer cap. Schematic, ``make draw_step`` (``signoff sim
-signoff/cunora.toml draw_step --corner tt,ss_cold,ff_hot``).
+``tools/draw_step.py`` runs the ``puf_model`` bench's draw decks of seed 101
+(two ring pairs with mismatch, each over the nine points of the draw grid,
+each point for its fixed simulated time) at 25, 20, 10 and 5 ps, and once
+more at the bench's cap with twice the time a point, and prints the largest
+change of a pair's df/f against the next finer cap. Schematic, ``signoff sim
+signoff/cunora.toml draw_step --corner tt`` and ``--corner ss_cold,ff_hot -j
+1`` in the working tree of the ring with nmos 1.68/0.6, before the bench's
+cap moved to 20 ps (so the last row is at 10 ps).
 
 .. list-table::
    :header-rows: 1
 
-   * - Step cap
+   * - Comparison
      - tt
      - ss_cold
      - ff_hot
-   * - 25 ps against 10 ps
-     - 0.129%
-     - 0.037%
-     - 0.228%
+   * - 25 ps against 20 ps
+     - 0.0158%
+     - 0.0101%
+     - 0.0071%
+   * - 20 ps against 10 ps
+     - 0.0053%
+     - 0.0044%
+     - 0.0033%
    * - 10 ps against 5 ps
-     - 0.0029%
-     - 0.0025%
-     - 0.0029%
+     - 0.0203%
+     - 0.0271%
+     - 0.0139%
+   * - 10 ps, twice the time a point
+     - 0.0010%
+     - 0.0008%
+     - 0.0008%
 
-These figures come from ``make draw_step`` in a fresh clone of commit 875a43a,
-with the binary VBulk trim, and the same run in a fresh clone of commit c227024
-gave them again to the printed digits (11 minutes, exit 0). Before that change the same run gave 0.131, 0.046
-and 0.170% at 25 ps and 0.0032, 0.0018 and 0.0031% at 10 ps.
+The 10 ps against 5 ps figure comes from one pair at the 1.62 V points, where
+5 ps reads +0.015, -0.007 and -0.020% off a value on which 10 ps, 20 ps and
+the longer run agree within 0.005%. Variants of the pair Monte Carlo deck,
+run by hand on one sample and not committed, showed the same scatter at 5 ps
+and 2.5 ps between three-period windows, while their twelve-period means at
+2.5 ps fell on the 10 ps value within 0.003%, so the 5 ps row is read as the
+scatter of a short window and not as convergence.
+The draw decks run at 20 ps, within 0.0053% of 10 ps at every corner, which
+halves their cost. The fixed time a point is 160 ns at 1.62 V, 125 ns at 1.8
+V and 105 ns at 1.98 V, about 10% more than the five rises need at -40 C in
+ss.
 
-The model's bit error rate turns on pairs whose df/f is near zero, so an
-error of 0.1% in one pair at one point reads as drift. At 25 ps one pair at
--40 C and 1.98 V read +0.12% where it holds -0.008% at 10 ps and 5 ps. In
-variants of the deck run by hand and not committed, the 25 ps reading stayed
-with that pair alone, with each of its rings alone, and with 40 pF or 200 pF
-on VBulk instead of 8 pF, so neither the other rings nor the bias couple it. The draw
-decks therefore run at 10 ps, within 0.003% of 5 ps. A lone ring's frequency
-changes by 0.1% between these caps, well inside the model's 2% agreement
-row, so the ring deck keeps 25 ps.
+On the ring before (nmos 0.84/0.3, 65 MHz) 25 ps was 0.13 to 0.23% off 10
+ps, because one pair at -40 C and 1.98 V read +0.12% where it held -0.008%,
+and the decks ran at 10 ps. A lone ring's frequency changes by 0.1% between
+these caps, well inside the model's 2% agreement row, so the ring deck keeps
+25 ps.
 
 Other benches
 -------------

@@ -206,21 +206,19 @@ its own.
 
 ## Make targets from a fresh clone
 
-Each make target of the table above was run once, with an empty HOME, in a
-fresh clone of commit c227024 (the code of 484769a; the later commits change
-the records only), some before the CI run and some after it, several side by
-side but none beside it; `make test` is that CI run itself, and `make plots` ran in the CI run's clone on its results, with
-matplotlib from PyPI on PYTHONPATH.
+The make targets were run from fresh clones with an empty HOME on the ring
+with nmos 1.68/0.6, except where the table says otherwise. Some did not
+complete in this round, and the table says so.
 
-| target | minutes | exit | outcome |
-|---|---|---|---|
-| `make test` | 41.5 | 0 | the clean-clone CI run of 484769a above |
-| `make demo` | 33 | 0 | function_tt met: bits 1 and 0, trim code 7, idd_eval 208.9 uA |
-| `make layout` | under 1 | 0 | pfd, cp and latch drawn into `build/layout/` |
-| `make freq_bound` | under 1 | 0 | 7.99% one law, 6.08% curved and 6.25% straight per process, 3.53% free |
-| `make ring_sweep` | 33 | 0 | `doc/ring_sweep.rst` written again, identical to the committed one |
-| `make crossings` | 10 | 0 | no block failed; recorded in `doc/crossings.rst` |
-| `make draw_step` | 11 | 0 | the figures of `doc/step_convergence.rst` again to the printed digits |
-| `make pair_mc` | 52 | 0 | 30 pairs at tt, ss_cold and ff_hot at a 10 ps cap; figures under Results |
-| `make array_address_full` | 92 | 0 | **a miss**: 60 of the 64 addresses with quiet errors (a or b fell in the 12 ns after the select changed, while the previous pair still ran), 0 toggle, order and trim errors; on the pending list, cause not yet found |
-| `make plots` | under 1 | 0 | the three datasheet plots from the CI run |
+| target | clone | minutes | exit | outcome |
+|---|---|---|---|---|
+| `make test` | 9767f68 | 50.6 | 0 | the clean-clone CI run above, over the 45 minutes that CI may take |
+| `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
+| `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
+| `make layout` | 9767f68 | under 1 | 0 | within `make test` |
+| `make pair_mc` | 9767f68 | 40 | 2 | **stopped**: its ss_cold puf_model run passed its 20-minute limit while it ran at the lowest priority beside the CI run; the same commands were then run by hand (`PAIR_MC_LINE`) |
+| `make demo` | 9767f68 | | | **not completed**: started at the lowest priority beside the CI run and stopped after 40 minutes to free the cores; the CI run's whole bench at tt is the same run and met function_tt |
+| `make draw_step` | | | | not run as a target in this round; its bench was run in the working tree (`signoff sim signoff/cunora.toml draw_step --corner tt`, then `--corner ss_cold,ff_hot -j 1`) with the figures in the step convergence record |
+| `make crossings` | | | | not run in this round; `doc/crossings.rst` is from the ring before |
+| `make array_address_full` | 7e9da6f | | | **not completed**: stopped after 27 minutes to free memory for CI; its last full result, on the ring before, is on the pending list |
+| `make plots` | 9767f68 | under 1 | 0 | the three datasheet plots from the CI run, matplotlib from PyPI on PYTHONPATH |
