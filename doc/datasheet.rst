@@ -189,7 +189,30 @@ never saw: each of 30 mismatched ring pairs at each corner (``make
 pair_mc``) is predicted from its own drawn thresholds with the model's
 sensitivities at that corner, at enrolment and at both ends of the range.
 
-@PAIR_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rms residual of df/f
+     - Correlation
+     - Flip rate before noise, worst (95%)
+   * - tt
+     - 0.027%
+     - 0.998
+     - 2.12% (1.46 to 3.09%)
+   * - ss_cold
+     - 0.027%
+     - 0.998
+     - 2.05% (1.41 to 2.99%)
+   * - ff_hot
+     - 0.025%
+     - 0.998
+     - 2.22% (1.52 to 3.24%)
+
+The residual is small against the pair spread of 0.34 to 0.35% at
+enrolment, and the flip rate before noise from the 30 pairs (acos of the
+correlation between enrolment and an extreme, over pi) agrees with the
+model's turn within its interval.
 
 .. image:: img/ber.png
 
@@ -407,9 +430,9 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - +0.840 / +0.098 ns worst slack, no routing or antenna violation
      - CI run of 9767f68
    * - Ring pair spread
-     - 25 C, 1.8 V, 30 mismatch samples, tt / ss / ff
-     - 0.373 / 0.377 / 0.367% sigma (10 ps cap)
-     - make pair_mc, fresh clone of c227024
+     - 25 C, 1.8 V, 30 mismatch samples, tt / ss_cold / ff_hot
+     - 0.346 / 0.353 / 0.336% sigma (10 ps cap)
+     - the commands of make pair_mc, fresh clone of 9767f68
 
 The evaluating current includes the controller's routed gates from a
 gate-level run beside the analog one (45.4 uA against the controller's

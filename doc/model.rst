@@ -221,7 +221,7 @@ Results
 -------
 
 Figures from the puf_model runs of the clean-clone CI run of commit
-@CI@, rings, muxes and bias from the schematic, pfd, cp and latch from
+9767f68, rings, muxes and bias from the schematic, pfd, cp and latch from
 their extracted layout. The statistics come from the model.
 
 =================== ======= ======= ======= =========

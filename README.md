@@ -84,14 +84,24 @@ ring B0 and of ring A1, about one pair sigma on the 33 MHz ring, and pair
 the phase gathered at ss_cold. Each pair's last measured edge comes 333 ns
 or more before its window ends (`edge_margin_ns`).
 
-The ring pair's mismatch spread at 25 C and 1.8 V is 0.373% sigma at tt,
-0.377% at ss and 0.367% at ff (30 samples each at a 10 ps cap, `make pair_mc`
-in a fresh clone of c227024, schematic). At each process one of the 30 pairs
-changes sign at 125 C and 1.98 V and two at -40 C and 1.62 V, before noise.
-The drift of a pair from 25 C and 1.8 V has a sigma of 0.097 to 0.098% to
-125 C and 1.98 V and 0.156 to 0.170% to -40 C and 1.62 V. With 30 pairs a
-flip rate is known only roughly: two in 30 has a 95% interval (Clopper-Pearson)
-of 0.8 to 22%.
+The pair Monte Carlo (30 mismatched ring pairs at each corner with the
+supply held at 1.8 V for enrolment, 10 ps cap, schematic, `tools/pair_stats.py`;
+the commands of `make pair_mc` in a fresh clone of 9767f68, run by hand after
+the target stopped) checks the model pair by pair. Each pair's df/f at
+enrolment, 125 C and 1.98 V, and -40 C and 1.62 V is predicted from its own
+drawn thresholds with the model's sensitivities at that corner, from draws
+that the fit never saw.
+
+| corner | spread at enrolment (95%) | rms residual, all points | correlation | flip rate before noise, worst (95%) | sign flips of 30, hot / cold |
+|---|---|---|---|---|---|
+| tt | 0.346% (0.275 to 0.465%) | 0.027% | 0.998 | 2.12% (1.46 to 3.09%) | 2 / 0 |
+| ss_cold | 0.353% (0.281 to 0.475%) | 0.027% | 0.998 | 2.05% (1.41 to 2.99%) | 2 / 0 |
+| ff_hot | 0.336% (0.268 to 0.452%) | 0.025% | 0.998 | 2.22% (1.52 to 3.24%) | 2 / 0 |
+
+The flip rate is acos(rho)/pi with a Fisher-z interval on rho. The drawn
+threshold spread of one loop device is 10.41 mV (pmos 0.42/0.8) and 4.37 mV
+(nmos 1.68/0.6) here, 10.26 and 4.27 mV in the model's draws, and 10.10 and
+4.30 mV by the kit's mismatch formula.
 
 The latch offset over 8 samples is 4.25, 4.11 and 4.21 mV sigma at tt,
 ss_cold and ff_hot, and it decides in 0.52, 0.72 and 0.41 ns at most
@@ -216,7 +226,7 @@ complete in this round, and the table says so.
 | `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
 | `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
 | `make layout` | 9767f68 | under 1 | 0 | within `make test` |
-| `make pair_mc` | 9767f68 | 40 | 2 | **stopped**: its ss_cold puf_model run passed its 20-minute limit while it ran at the lowest priority beside the CI run; the same commands were then run by hand (`PAIR_MC_LINE`) |
+| `make pair_mc` | 9767f68 | 40 | 2 | **stopped**: its ss_cold puf_model run passed its 20-minute limit while it ran at the lowest priority beside the CI run; the same commands were then run by hand (the ss_cold puf_model run alone, the 90 samples at `-j 5` in 17 minutes, then `tools/pair_stats.py`), with the figures under Results |
 | `make demo` | 9767f68 | | | **not completed**: started at the lowest priority beside the CI run and stopped after 40 minutes to free the cores; the CI run's whole bench at tt is the same run and met function_tt |
 | `make draw_step` | | | | not run as a target in this round; its bench was run in the working tree (`signoff sim signoff/cunora.toml draw_step --corner tt`, then `--corner ss_cold,ff_hot -j 1`) with the figures in the step convergence record |
 | `make crossings` | | | | not run in this round; `doc/crossings.rst` is from the ring before |
