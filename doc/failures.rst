@@ -470,7 +470,8 @@ Threshold of the pair-step deck
 
 CI past 45 minutes after the ring change
    The clean-clone CI run of commit 26b06ee took 51.5 minutes (322.6
-   CPU-minutes by the run folders). The whole runs, each about 37 CPU-minutes,
+   CPU-minutes by the run folders), with ``make array_address_full`` beside
+   it for its last 21 minutes. The whole runs, each about 37 CPU-minutes,
    shared the cores with the pump, puf_model and array runs and ended at 43.6
    minutes, and the nmos-length fault's three puf_model runs followed for 8
    minutes, since the draw decks at 10 ps now cost 18.5 CPU-minutes a run

@@ -210,8 +210,9 @@ The run is over the 45 minutes that CI may take. The whole runs ended at
 35.6 minutes, but the benches after the pump in row order started late
 (startup at 37.0 minutes), and the nmos-length fault's three puf_model runs
 followed for 6.9 minutes. The CI run of commit 26b06ee, with the wake at 100
-clk, the draw decks at 10 ps and no priorities, took 51.5 minutes; its whole
-runs ended at 43.6 minutes. The last commit has not been timed in a CI run of
+clk, the draw decks at 10 ps and no priorities, took 51.5 minutes, with
+`make array_address_full` beside it for its last 21 minutes; its whole runs
+ended at 43.6 minutes. The last commit has not been timed in a CI run of
 its own.
 
 ## Make targets from a fresh clone
