@@ -359,14 +359,19 @@ def noise_deck(header, netlist, points):
     return "\n".join(lines) + "\n"
 
 
+def subckt_block(netlist_text, name):
+    """The text of one subcircuit of the netlist, .subckt to .ends; raises if it is not there."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no {name} in the bench's netlist")
+    return found.group(0)
+
+
 def stage_devices(netlist_text):
     """(pmos, nmos) of ro_inv's pull-up and pull-down as drawn, each its model and sizes; raises
     unless each is there once."""
-    found = re.search(r"^\.subckt\s+ro_inv\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not found:
-        raise BenchError("no ro_inv in the bench's netlist")
     devices = {}
-    for line in found.group(0).splitlines():
+    for line in subckt_block(netlist_text, "ro_inv").splitlines():
         fields = line.split("$")[0].split()
         if len(fields) >= 6 and fields[0].lower() in ("xp", "xn"):
             if fields[0].lower() in devices:
@@ -426,10 +431,7 @@ def edge_deck(header, netlist, vdd, codes):
 
 def mim_line(netlist_text):
     """Model and sizes of the cp cell's MIM capacitor; raises unless the cell holds exactly one."""
-    found = re.search(r"^\.subckt\s+cp\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not found:
-        raise BenchError("no cp in the bench's netlist")
-    caps = [line.split("$")[0].split() for line in found.group(0).splitlines()
+    caps = [line.split("$")[0].split() for line in subckt_block(netlist_text, "cp").splitlines()
             if re.match(r"^x\S*\s", line, re.I) and "cap_mim" in line]
     if len(caps) != 1 or len(caps[0]) < 4:
         raise BenchError(f"the cp cell holds {len(caps)} mim capacitors, not one")
