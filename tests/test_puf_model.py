@@ -114,16 +114,15 @@ def test_threshold_sums_missing():
 
 
 def test_draw_deck_reads_every_loop_device():
-    deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: 15e-9 for point in puf_model.DRAW_GRID})
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8)
     assert deck.count("[delvto]") == 4 * 62
     assert "@m.xb1.xi30.xn.msky130_fd_pr__nfet_01v8[delvto]" in deck
     assert " 0 20p" in deck
 
 
 def test_draw_deck_listed_points_keep_grid_indices():
-    periods = {point: 15e-9 for point in puf_model.DRAW_GRID}
     kept = (3, 4, 5)
-    deck = puf_model.draw_deck("h.sp", "n.sp", 8, periods, points=kept)
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, points=kept)
     assert deck.count("\ntran ") == 3
     for index in range(len(puf_model.DRAW_GRID)):
         assert (f"p{index}_a0_r1 " in deck) == (index in kept)
@@ -133,15 +132,100 @@ def test_draw_deck_listed_points_keep_grid_indices():
 
 
 def test_draw_deck_runs_a_fixed_time():
-    # each supply's stop at every temperature and for any ring speed
-    for period in (15e-9, 30e-9):
-        deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: period for point in puf_model.DRAW_GRID})
-        stops = [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")]
-        assert stops == ["1.6e-07"] * 3 + ["1.25e-07"] * 3 + ["1.05e-07"] * 3
-        assert f"p0_period = {period:.6g}" in deck
-    deck = puf_model.draw_deck("h.sp", "n.sp", 8, {point: 30e-9 for point in puf_model.DRAW_GRID}, longer=2)
+    # each supply's stop at every temperature, and no period of the ring deck in the deck
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8)
+    stops = [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")]
+    assert stops == ["1.6e-07"] * 3 + ["1.25e-07"] * 3 + ["1.05e-07"] * 3
+    assert "_period" not in deck
+    deck = puf_model.draw_deck("h.sp", "n.sp", 8, longer=2)
     assert [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")][::3] == [
         "3.2e-07", "2.5e-07", "2.1e-07"]
+
+
+def test_with_periods_adds_each_draw_point():
+    periods = {point: 30e-9 + k * 1e-9 for k, point in enumerate(puf_model.DRAW_GRID)}
+    values = puf_model.with_periods({"p0_a0_r1": 1e-9}, periods)
+    assert values["p0_a0_r1"] == 1e-9
+    assert values["p0_period"] == pytest.approx(30e-9)
+    assert values["p8_period"] == pytest.approx(38e-9)
+    # printed to 6 digits, as a deck's echo would give it
+    assert puf_model.with_periods({}, {point: 30.1234567e-9 for point in puf_model.DRAW_GRID})[
+        "p4_period"] == 30.1235e-9
+    with pytest.raises(BenchError):
+        puf_model.with_periods({}, {point: 30e-9 for point in puf_model.DRAW_GRID[1:]})
+    with pytest.raises(BenchError):
+        puf_model.with_periods({"p3_period": 1e-9}, periods)
+
+
+def test_ring_groups_cover_the_points_once():
+    points = [p for p in puf_model.GRID if p != puf_model.ENROL] + puf_model.CHECKS
+    grouped = [point for group in puf_model.RING_GROUPS for point in group]
+    assert sorted(grouped) == sorted(points)
+    assert puf_model.ENROL not in grouped
+
+
+def test_ring_deck_enrolment_and_group():
+    enrol = puf_model.ring_deck("h.sp", "n.sp", [puf_model.ENROL])
+    assert "foreach code" in enrol and "trim_code" in enrol
+    assert "let stop = 300n" in enrol and "period0" in enrol
+    group = puf_model.ring_deck("h.sp", "n.sp", [(-40, 1.62), (125, 1.98)], code=9, first=30e-9,
+                                indices=[1, 14])
+    assert "foreach code" not in group and "trim_code" not in group and "300n" not in group
+    assert "let b3 = floor(9/8)" in group
+    assert "period1 " in group and "period14 " in group and "period0 " not in group
+    # each stop scales the enrolment period by the inverse cube of the supply
+    stops = [line for line in group.splitlines() if line.startswith("let stop")]
+    assert stops == [f"let stop = 6 * first * {(1.8 / 1.62) ** 3 * 1.15:.5g}",
+                     f"let stop = 6 * first * {(1.8 / 1.98) ** 3 * 1.15:.5g}"]
+    assert group.count("let first = 3e-08") == 2
+    with pytest.raises(BenchError):
+        puf_model.ring_deck("h.sp", "n.sp", [(-40, 1.62)], code=9, first=30e-9, indices=[1, 2])
+    with pytest.raises(BenchError):
+        puf_model.ring_deck("h.sp", "n.sp", [(-40, 1.62)], code=9, first=0.0)
+
+
+def test_merge_ring_adds_up_and_refuses_twice():
+    enrol = {"trim_code": 8, "period0": 30e-9}
+    merged = puf_model.merge_ring(enrol, [{"period1": 31e-9}, {"period2": 29e-9}])
+    assert merged == {"trim_code": 8, "period0": 30e-9, "period1": 31e-9, "period2": 29e-9}
+    with pytest.raises(BenchError):
+        puf_model.merge_ring(enrol, [{"period1": 31e-9}, {"period1": 31e-9}])
+    with pytest.raises(BenchError):
+        puf_model.merge_ring(enrol, [{"trim_code": 9}])
+
+
+def test_slots_bound_the_runs_and_let_first_ahead():
+    import threading
+    import time
+    slots = puf_model.Slots(1)
+    order, inside, most = [], [0], [0]
+    gate = threading.Event()
+
+    def job(name, first):
+        with slots.held(first):
+            inside[0] += 1
+            most[0] = max(most[0], inside[0])
+            order.append(name)
+            if name == "holder":
+                gate.wait(5)
+            inside[0] -= 1
+
+    holder = threading.Thread(target=job, args=("holder", False))
+    holder.start()
+    while not order:
+        time.sleep(0.001)
+    waiters = []
+    for name, first in (("late", False), ("later", False), ("chain", True)):
+        waiters.append(threading.Thread(target=job, args=(name, first)))
+        waiters[-1].start()
+        time.sleep(0.05)
+    gate.set()
+    for thread in [holder] + waiters:
+        thread.join(5)
+    assert most[0] == 1
+    assert order == ["holder", "chain", "late", "later"]
+    with pytest.raises(BenchError):
+        puf_model.Slots(0)
 
 
 def test_draw_split_covers_the_grid_once():

@@ -69,7 +69,7 @@ def run(env):
 
     def values(job):
         cap, longer, part = job
-        deck = puf_model.draw_deck(header, netlist, code, period_at, step_cap=cap, points=part, longer=longer)
+        deck = puf_model.draw_deck(header, netlist, code, step_cap=cap, points=part, longer=longer)
         name = f"draw_{cap}" + ("_long" if longer > 1 else "") + ("" if part is None else f"_{part[0]}")
         return puf_model.run_deck(work, name, deck, "draw")
 
@@ -82,7 +82,8 @@ def run(env):
         found = dict(zip(jobs, pool.map(values, jobs.values())))
 
     def rows(run):
-        merged = puf_model.merge_draws([found[key] for key in found if key[0] == run])
+        merged = puf_model.with_periods(puf_model.merge_draws([found[key] for key in found if key[0] == run]),
+                                        period_at)
         return [dfdf for dfdf, _, _ in puf_model.draw_rows(merged, puf_model.PAIRS_PER_DECK)]
 
     rows_by_cap = {cap: rows(cap) for cap in CAPS}

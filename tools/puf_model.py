@@ -1,4 +1,6 @@
 """Block simulations at the corner, the fits of the real-number model, then its response statistics."""
+import contextlib
+import heapq
 import math
 import os
 import re
@@ -30,11 +32,16 @@ GRID = [(temp, vdd) for vdd in SUPPLIES for temp in FIT_TEMPS]
 ENROL = (25, 1.8)
 DRAW_GRID = [(temp, vdd) for vdd in SUPPLIES for temp in (-40, 25, 125)]
 CHECKS = [(50, 1.7), (-10, 1.9), (100, 1.65)]
+# the ring deck's points after the enrolment one, in three decks of about the same simulated time
+# (a point's time goes as the supply's inverse cube)
+RING_GROUPS = (tuple((temp, 1.62) for temp in FIT_TEMPS),
+               tuple((temp, 1.8) for temp in FIT_TEMPS if (temp, 1.8) != ENROL) + ((100, 1.65), (50, 1.7)),
+               tuple((temp, 1.98) for temp in FIT_TEMPS) + ((-10, 1.9),))
 
-# mismatch draws: each seed's pairs kept over the draw grid, its points split over two decks
+# mismatch draws: each seed's pairs kept over the draw grid, its points in one deck a supply
 DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
-DRAW_SPLIT = ((0, 1, 2, 6), (3, 4, 5, 7, 8))
+DRAW_SPLIT = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
 DRAW_DECKS_AT_ONCE = 6
 # simulated time of a draw point at each supply, whatever the ring's speed. The first rising edge
 # and two whole periods after it fit with about 10% to spare at -40 c in ss.
@@ -124,8 +131,19 @@ def trim_lines(code_text, vdd_text):
     return lines
 
 
-def ring_deck(header, netlist, points):
-    """The ring in its array context, trimmed at 25 c, then a tran at each point."""
+def ring_deck(header, netlist, points, code=None, first=None, indices=None):
+    """The ring in its array context at each listed point.
+
+    With no code the deck first runs the production trim at 25 c and prints trim_code. With no
+    first period the first point runs 300 ns and its period sets the others' stop; a given first
+    is the period at the enrolment point, from an earlier deck. indices are the numbers that the
+    points' figures are printed under (default 0, 1, ...).
+    """
+    indices = list(range(len(points))) if indices is None else list(indices)
+    if len(indices) != len(points):
+        raise BenchError("one index a ring point")
+    if first is not None and first <= 0:
+        raise BenchError(f"first period {first} not positive")
     lines = ["ring in its array context, vbulk trimmed at 25 c", f".include {header}", f".include {netlist}",
              "xa en outa vbulk vdd 0 ro", "xma outa outl 0 muxa vdd 0 mux2", "cmuxa muxa 0 5f",
              "xloads outl vbulk vdd 0 ro_load rings=127",
@@ -140,24 +158,32 @@ def ring_deck(header, netlist, points):
     lines += [".control", "option itl1=500", "option klu", "save v(muxa) v(vbulk) v(xa.n10)"]
 
     # production trim
-    lines += ["option temp=25", "alter vdd dc = 1.8", "set best = 99", "set best_code = 0",
-              "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"]
-    lines += ["  " + line for line in trim_lines("$code", "1.8")]
-    lines += ["  op", f"  let miss = abs(1.8 - v(vbulk) - {FBB_TARGET})", "  if miss < $best",
-              "    set best = \"$&miss\"", "    set best_code = $code", "  end", "  destroy all", "end",
-              "let trim_code = $best_code", "echo \"ring: trim_code = $&trim_code\""]
+    if code is None:
+        lines += ["option temp=25", "alter vdd dc = 1.8", "set best = 99", "set best_code = 0",
+                  "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"]
+        lines += ["  " + line for line in trim_lines("$code", "1.8")]
+        lines += ["  op", f"  let miss = abs(1.8 - v(vbulk) - {FBB_TARGET})", "  if miss < $best",
+                  "    set best = \"$&miss\"", "    set best_code = $code", "  end", "  destroy all", "end",
+                  "let trim_code = $best_code", "echo \"ring: trim_code = $&trim_code\""]
+        code_text = "$best_code"
+    else:
+        code_text = str(int(code))
 
-    # each point: two periods of start, three measured; the first point's period sets the
-    # others' stop, scaled by the supply's cube and a margin for the drift
-    for index, (temp, vdd) in enumerate(points):
+    # each point: two periods of start, three measured; the first period sets every stop,
+    # scaled by the supply's cube and a margin for the drift
+    for k, (index, (temp, vdd)) in enumerate(zip(indices, points)):
         half = vdd / 2
         lines += [f"* point {index}", f"option temp={temp}", f"alter vdd dc = {vdd}",
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
-        lines += trim_lines("$best_code", str(vdd))
-        if index == 0:
+        lines += trim_lines(code_text, str(vdd))
+        sets_first = first is None and k == 0
+        if sets_first:
             lines.append("let stop = 300n")
         else:
-            lines.append(f"let stop = 6 * first * {(points[0][1] / vdd) ** 3 * 1.15:.5g}")
+            if first is not None:
+                lines.append(f"let first = {first:.9g}")
+            reference = ENROL[1] if first is not None else points[0][1]
+            lines.append(f"let stop = 6 * first * {(reference / vdd) ** 3 * 1.15:.5g}")
         lines += [f"tran 0.1n $&stop 0 {STEP_CAP}",
                   f"meas tran r2 when v(muxa)={half} rise=2", f"meas tran r5 when v(muxa)={half} rise=5",
                   "meas tran vb avg v(vbulk) from=r2 to=r5",
@@ -166,22 +192,23 @@ def ring_deck(header, netlist, points):
                   "let period = (r5 - r2)/3", f"let fbb = {vdd} - vb",
                   f"echo \"ring: period{index} = $&period\"", f"echo \"ring: fbb{index} = $&fbb\"",
                   f"echo \"ring: slew{index} = $&slew\""]
-        if index == 0:
+        if sets_first:
             lines.append("let first = period")
             lines.append("set first = \"$&first\"")
         lines.append("destroy all")
-        if index == 0:
+        if sets_first:
             lines.append("let first = $first")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, points=None, longer=1):
+def draw_deck(header, netlist, code, step_cap=DRAW_STEP_CAP, points=None, longer=1):
     """Ring pairs of one mismatch draw at the trimmed code, each listed point of the draw grid run
     for its supply's DRAW_TIME, or longer times that.
 
     Points keep their index in the grid, so the decks of one draw add up to the grid. The ring
-    deck's period at each point is printed beside the edges, to count the periods between them.
+    deck's period at each point, which counts the periods between the edges, is added to the
+    deck's values afterwards (with_periods), so the draws need not wait for the ring deck.
     """
     indices = range(len(DRAW_GRID)) if points is None else points
     rings = [f"{side}{pair}" for pair in range(PAIRS_PER_DECK) for side in "ab"]
@@ -206,7 +233,6 @@ def draw_deck(header, netlist, code, periods, step_cap=DRAW_STEP_CAP, points=Non
                   f"alter ven pwl = [ 0 0 1n 0 1.1n {vdd} ]"]
         lines += trim_lines(str(code), str(vdd))
         lines.append(f"tran 0.1n {longer * DRAW_TIME[vdd]:.4g} 0 {step_cap}")
-        lines.append(f"echo \"draw: p{index}_period = {periods[(temp, vdd)]:.6g}\"")
         # echo prints 6 digits, so the span from the second edge to the last is printed on its own
         for ring in rings:
             for rise in ("1", "2", "last"):
@@ -235,6 +261,32 @@ def merge_draws(parts):
         for name, value in part.items():
             if name in merged and merged[name] != value:
                 raise BenchError(f"the decks of one draw differ in {name}: {merged[name]} and {value}")
+            merged[name] = value
+    return merged
+
+
+def with_periods(values, periods):
+    """A draw's values with the ring deck's period at each draw point, as p<index>_period; raises
+    if a point has no period or the values already hold one."""
+    result = dict(values)
+    for index, point in enumerate(DRAW_GRID):
+        name = f"p{index}_period"
+        if name in result:
+            raise BenchError(f"the draw's values already hold {name}")
+        if point not in periods:
+            raise BenchError(f"no ring period at {point[0]} C, {point[1]} V")
+        result[name] = float(f"{periods[point]:.6g}")
+    return result
+
+
+def merge_ring(enrol, groups):
+    """The ring figures of the enrolment deck and the group decks; raises if a figure is printed
+    twice, or a group deck printed a trim code of its own."""
+    merged = dict(enrol)
+    for group in groups:
+        for name, value in group.items():
+            if name in merged:
+                raise BenchError(f"ring figure {name} printed by two decks")
             merged[name] = value
     return merged
 
@@ -751,6 +803,37 @@ def log(message):
     print(message, file=sys.stderr)
 
 
+class Slots:
+    """At most count ngspice runs at once. A waiting run marked first goes ahead of the others,
+    and runs of one mark start in the order that they asked."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise BenchError(f"{count} slots")
+        self.free = count
+        self.waiting = []
+        self.turn = 0
+        self.lock = threading.Condition()
+
+    @contextlib.contextmanager
+    def held(self, first=False):
+        with self.lock:
+            self.turn += 1
+            ticket = (0 if first else 1, self.turn)
+            heapq.heappush(self.waiting, ticket)
+            while self.free == 0 or self.waiting[0] != ticket:
+                self.lock.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.lock.notify_all()
+        try:
+            yield
+        finally:
+            with self.lock:
+                self.free += 1
+                self.lock.notify_all()
+
+
 def run(env):
     work = Path(env["SIGNOFF_DIR"])
     header_path = env["SIGNOFF_HEADER"]
@@ -760,53 +843,84 @@ def run(env):
     check_netlist(netlist)
     header_text = Path(header_path).read_text()
     netlist_text = Path(netlist).read_text()
-    slots = threading.BoundedSemaphore(DRAW_DECKS_AT_ONCE)
+    slots = Slots(DRAW_DECKS_AT_ONCE)
 
-    def deck(name, text, tag):
-        with slots:
+    def deck(name, text, tag, first=False):
+        with slots.held(first):
             return run_deck(work, name, text, tag)
 
-    # pfd, pump, switch edges, capacitor and latch at the corner, one deck after another beside the ring
-    def blocks():
+    # pfd, pump, switch edges, capacitor and latch at the corner, in four chains beside the ring
+    def pfd_chain():
+        pfd = deck("pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd", first=True)
+        return {"reset_s": need(pfd, ["reset_s"])[0]}
+
+    def pump_chain():
         found = {}
-        pfd = deck("pfd", pfd_deck(header_path, netlist, corner_vdd), "pfd")
-        found["reset_s"] = need(pfd, ["reset_s"])[0]
         found["icp"], found["mismatch"] = pump_figures(deck("pump", pump_deck(header_path, netlist, corner_vdd),
-                                                            "pump"))
+                                                            "pump", first=True))
         drawn = []
         for seed in PUMP_SEEDS:
             (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
             drawn.append(pump_figures(deck(f"pump_{seed}", pump_deck(work / f"header_{seed}.sp", netlist,
-                                                                      corner_vdd), "pump"))[1])
+                                                                      corner_vdd), "pump", first=True))[1])
         found["pump_sigma"], found["pump_slope_sigma"] = pump_spread(found["mismatch"], drawn)
         found["dc_null"] = dc_null(found["mismatch"])
-        edges = deck("edge", edge_deck(header_path, netlist, corner_vdd, edge_codes(found["dc_null"])), "edge")
+        edges = deck("edge", edge_deck(header_path, netlist, corner_vdd, edge_codes(found["dc_null"])), "edge",
+                     first=True)
         found["edge_charge"] = edge_charge(edges, found["dc_null"])
-        found["cint"] = cint_value(deck("cint", cint_deck(header_path, netlist, mim_line(netlist_text)), "cint"))
+        return found
+
+    def cint_chain():
+        return {"cint": cint_value(deck("cint", cint_deck(header_path, netlist, mim_line(netlist_text)), "cint",
+                                        first=True))}
+
+    def latch_chain():
+        found = {}
         latch_header = work / f"header_{LATCH_SEED}.sp"
         latch_header.write_text(mismatch_header(header_text, LATCH_SEED))
         found["latch_offset"] = latch_offsets(deck("latch_systematic",
-                                                   latch_deck(header_path, netlist, corner_vdd, 1), "latch"), 1)[0]
-        found["latch_sigma"] = latch_sigma(deck("latch", latch_deck(latch_header, netlist, corner_vdd), "latch"),
-                                           found["latch_offset"])
+                                                   latch_deck(header_path, netlist, corner_vdd, 1), "latch",
+                                                   first=True), 1)[0]
+        found["latch_sigma"] = latch_sigma(deck("latch", latch_deck(latch_header, netlist, corner_vdd), "latch",
+                                                first=True), found["latch_offset"])
         return found
 
-    side = ThreadPoolExecutor(1)
+    # enough threads for every deck to wait on a slot; the slots bound the ngspice runs
+    pool = ThreadPoolExecutor(4 + len(RING_GROUPS) + len(DRAW_SEEDS) * len(DRAW_SPLIT) + 2)
     try:
-        block_run = side.submit(blocks)
+        block_runs = [pool.submit(chain) for chain in (pump_chain, latch_chain, pfd_chain, cint_chain)]
         return ring_and_model(work, header_path, header_text, netlist_text, netlist, corner_vdd, corner_temp,
-                              block_run, deck)
+                              block_runs, deck, pool)
     finally:
-        side.shutdown(wait=True)
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
-def ring_and_model(work, header_path, header_text, netlist_text, netlist, corner_vdd, corner_temp, block_run,
-                   deck):
-    """The ring, its mismatch draws and noise, then the model on them and the block figures of block_run."""
-    # ring over the fit grid and the check points
+def ring_and_model(work, header_path, header_text, netlist_text, netlist, corner_vdd, corner_temp, block_runs,
+                   deck, pool):
+    """The ring, its mismatch draws and noise, then the model on them and the block figures of block_runs."""
+    # the trim and the enrolment point first, since every draw needs the code; then the other
+    # points of the fit grid and the check points in groups, beside the draws
     points = [ENROL] + [p for p in GRID if p != ENROL] + CHECKS
-    ring = deck("ring", ring_deck(header_path, netlist, points), "ring")
-    code = int(need(ring, ["trim_code"])[0])
+    enrol = deck("ring_enrol", ring_deck(header_path, netlist, [ENROL]), "ring", first=True)
+    code = int(need(enrol, ["trim_code"])[0])
+    first = need(enrol, ["period0"])[0]
+    for seed in DRAW_SEEDS:
+        (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
+
+    def draw(task):
+        seed, part = task
+        text = draw_deck(work / f"header_{seed}.sp", netlist, code, points=DRAW_SPLIT[part])
+        return deck(f"draw_{seed}_{part}", text, "draw")
+
+    def ring_group(group):
+        indices = [points.index(point) for point in group]
+        return deck(f"ring_{indices[0]}", ring_deck(header_path, netlist, group, code=code, first=first,
+                                                     indices=indices), "ring")
+
+    # the draws are the longest decks, so they take the slots first
+    draw_runs = [pool.submit(draw, (seed, part)) for seed in DRAW_SEEDS for part in range(len(DRAW_SPLIT))]
+    ring_runs = [pool.submit(ring_group, group) for group in RING_GROUPS]
+    ring = merge_ring(enrol, [run.result() for run in ring_runs])
     periods = need(ring, [f"period{k}" for k in range(len(points))])
     fbbs = need(ring, [f"fbb{k}" for k in range(len(points))])
     slews = need(ring, [f"slew{k}" for k in range(len(points))])
@@ -825,30 +939,18 @@ def ring_and_model(work, header_path, header_text, netlist_text, netlist, corner
     at_point = [fit_points.index(point) for point in response_points]
     noise_points = [(t, v, fbbs[k], fit_freqs[k]) for (t, v), k in zip(response_points, at_point)]
 
-    # mismatch draws, each kept over the draw grid, beside the stage noise and the devices' flicker.
-    # The decks of one draw read the same netlist and seed, so the kit draws the same devices in each
-    # (merge_draws checks it).
-    period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
-    for seed in DRAW_SEEDS:
-        (work / f"header_{seed}.sp").write_text(mismatch_header(header_text, seed))
+    # the stage noise and the devices' flicker, beside the last draws. The decks of one draw read
+    # the same netlist and seed, so the kit draws the same devices in each (merge_draws checks it).
     pmos, nmos = stage_devices(netlist_text)
-
-    def job(task):
-        if task == "noise":
-            return deck("noise", noise_deck(header_path, netlist, noise_points), "noise")
-        if task == "flicker":
-            return deck("flicker", flicker_deck(header_path, netlist, pmos, nmos, noise_points), "flicker")
-        seed, part = task
-        text = draw_deck(work / f"header_{seed}.sp", netlist, code, period_at, points=DRAW_SPLIT[part])
-        return deck(f"draw_{seed}_{part}", text, "draw")
-
-    tasks = [(seed, part) for seed in DRAW_SEEDS for part in range(len(DRAW_SPLIT))] + ["noise", "flicker"]
-    with ThreadPoolExecutor(DRAW_DECKS_AT_ONCE) as pool:
-        results = list(pool.map(job, tasks))
-    noise, flicker = results[-2:]
-    parts = results[:-2]
+    noise_run = pool.submit(deck, "noise", noise_deck(header_path, netlist, noise_points), "noise")
+    flicker_run = pool.submit(deck, "flicker", flicker_deck(header_path, netlist, pmos, nmos, noise_points),
+                              "flicker")
+    period_at = {point: 1 / surface(freq_coef, *point) for point in DRAW_GRID}
+    parts = [run.result() for run in draw_runs]
+    noise, flicker = noise_run.result(), flicker_run.result()
     split = len(DRAW_SPLIT)
-    deck_values = [merge_draws(parts[k * split:(k + 1) * split]) for k in range(len(DRAW_SEEDS))]
+    deck_values = [with_periods(merge_draws(parts[k * split:(k + 1) * split]), period_at)
+                   for k in range(len(DRAW_SEEDS))]
     draws, starts, steps, sums = [], [], [], []
     offsets = {"p": [], "n": []}
     for values in deck_values:
@@ -887,7 +989,9 @@ def ring_and_model(work, header_path, header_text, netlist_text, netlist, corner
             f"pmos {1e6 * device_flicker[0]:.1f} uV, nmos {1e6 * device_flicker[1]:.1f} uV, "
             f"pair df/f {1e6 * flickers[-1]:.2f} ppm")
 
-    found = block_run.result()
+    found = {}
+    for block_run in block_runs:
+        found.update(block_run.result())
     icp, cint = found["icp"], found["cint"]
     log(f"pump: dc null at code {found['dc_null']:.2f}, drawn mismatch {100 * found['pump_sigma']:.3f}% rms "
         f"at code 8 and {100 * found['pump_slope_sigma']:.4f}% a code; switch-edge charge "
