@@ -8,14 +8,14 @@ from block simulations at the same corner, made in the same run of the
 equations (``model/cunora_equations.svh``) and its parameter file reader
 (``model/cunora_params.svh``).
 
-=========================  ===============================================
-file                       use
-=========================  ===============================================
-``model/puf_stats.sv``     response statistics over many instances
-``model/cunora_model.sv``  clocked model of the analog macro for the
-                           controller's testbench
-``model/cunora_offset.sv`` comparison offset after trim, for the pump bench
-=========================  ===============================================
+============================  ===============================================
+file                          use
+============================  ===============================================
+``model/puf_stats.sv``        response statistics over many instances
+``model/cunora_model.sv``     clocked model of the analog macro for the
+                              controller's testbench
+``model/cunora_offset.sv``    comparison offset after trim, for the pump bench
+============================  ===============================================
 
 Equations
 ---------
@@ -100,12 +100,15 @@ parameter              simulation in the bench                        netlist
 ``f(T, V)``            ring with its mux2, a bank of 127 disabled      schematic
                        rings on VBulk and vbulk_gen, VBulk trimmed at
                        25 C by the production procedure, 15 points
-``w_a``, ``w_b``       6 ring pairs from seeds 101 to 103, 2 pairs a   schematic
-                       seed in two decks side by side, each point of
-                       the draw grid run for a fixed time at a 10 ps
-                       cap; the sensitivities by least squares on the
-                       pairs' threshold sums that the kit drew, the
-                       spreads from all 744 drawn loop devices
+``w_a``, ``w_b``       6 ring pairs from seeds 101 to 103, 2 pairs a  schematic
+                       seed in three decks (one a supply) side by
+                       side, each point of the draw grid run for a
+                       fixed time at a 20 ps cap, while the ring's
+                       other points run beside them in three decks of
+                       their own; the sensitivities by least squares
+                       on the pairs' threshold sums that the kit
+                       drew, the spreads from all 744 drawn loop
+                       devices
 ``s``                  first edges of those pairs at the mux outputs   schematic
 ``t_rst``              pfd with a and b rising together, pump as load  extracted
 ``Icp``, ``e(code)``   pump currents at vref at each code              extracted
@@ -119,11 +122,11 @@ pump spread            the same at seeds 301 to 304, each pump's       extracted
 ``C_int``              the cp cell's MIM capacitor at 0.9 V, ``.ac``   extracted
                        at 1 MHz
 ``V_os``               trip point of a latch without mismatch, and of  extracted
-                       4 latches from seed 201 for the sigma about it,
-                       each on the macro's input loading (C_int set
-                       through the pump's reset pass gate and
-                       released, vref through 1 kohm and 10 pF),
-                       by bisection
+                       4 latches from seed 201 for the sigma about
+                       it, each on the macro's input loading (C_int
+                       set through the pump's reset pass gate and
+                       released, vref through 1 kohm and 10 pF), by
+                       bisection
 ``sigma_T``            ``.noise`` of one stage with its next two, at   schematic
                        each response point
 flicker                ``.noise`` of one loop pmos and one loop nmos   schematic
@@ -135,7 +138,7 @@ A draw point runs for a fixed simulated time whatever the ring's speed:
 ring at -40 C in ss gives its first rising edge and two whole periods after
 it, with about 10% to spare. Each ring's period is the mean over the whole
 periods between its second rising edge and its last one, counted by the ring
-run's period at that point. The time and the 10 ps cap are checked by the
+run's period at that point. The time and the 20 ps cap are checked by the
 ``draw_step`` bench (see the step convergence record).
 
 The agreement row compares ``f(T, V)`` with the same ring at 50 C and 1.7 V,
