@@ -37,6 +37,10 @@ rtl-test:
 # the other configurations (the drawn cells' and the array's) run beside cunora's, which sets
 # the length of the run
 CELL_CONFIGS := $(filter-out signoff/cunora.toml,$(RUN_CONFIGS))
+# cunora's runs in flight: one more than the 8 cores, since the whole runs take priority where
+# the system allows it; the three planted faults run last with a share each (each ran at -j 2
+# of the default 8 in the CI run of 9767f68)
+CUNORA_JOBS := 9
 
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
@@ -45,8 +49,8 @@ signoff: rtl layout
 	  signoff run -j 1 --out build/signoff/$$name $$config > build/logs/signoff_$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$name"; \
 	done; \
-	echo "== signoff run signoff/cunora.toml"; \
-	signoff run signoff/cunora.toml || status=1; \
+	echo "== signoff run -j $(CUNORA_JOBS) signoff/cunora.toml"; \
+	signoff run -j $(CUNORA_JOBS) signoff/cunora.toml || status=1; \
 	for entry in $$pids; do \
 	  pid=$${entry%%:*}; name=$${entry#*:}; \
 	  wait $$pid || status=1; \

@@ -36,12 +36,12 @@ rvb2 vb2in vb2 1k
 rvb1 vb1in vb1 1k
 rvb0 vb0in vb0 1k
 
-* host: pd released at 0.2 us, reset, one start two clk after ready (1.23 us), between clk edges
+* host: pd released at 0.2 us, reset, one start two clk after ready (0.87 us), between clk edges
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vpdin pdin 0 pwl(0 0 20n {vdd} 200n {vdd} 200.1n 0)
 rpd pdin pd 500
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
-vstart start 0 pwl(0 0 1.28u 0 1.2801u {vdd} 1.32u {vdd} 1.3201u 0)
+vstart start 0 pwl(0 0 0.92u 0 0.9201u {vdd} 0.96u {vdd} 0.9601u 0)
 
 * controller
 aadc [clk rst_n pd start dec] [d_clk d_rst_n d_pd d_start d_dec] to_logic
@@ -154,8 +154,8 @@ option itl1=500
 save v(xcore.vcp) v(dec) v(resp) v(resp_valid) v(latch_clk) v(en0) v(en1) v(trim_mode)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(ready) i(vdd) v(vdd) v(a) v(b)
 option klu
-* the second bit leaves near 6.97 us with 16-clk trim windows
-tran 1n 6.05u 0 25p uic
+* the second bit leaves near 5.61 us, and is read 10 ns later
+tran 1n 5.66u 0 25p uic
 write whole.raw
 
 meas tran vdd_avg avg v(vdd) from=50n to=100n

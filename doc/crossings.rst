@@ -33,8 +33,8 @@ plan sets for it, so no case was added as a row.
      - ff_hot_rhigh
      - ss_cold_rlow
    * - startup, settle_us
-     - 10 us (osc_startup), and the 2 us wake
-     - 0.27
+     - 10 us (osc_startup), and the 0.64 us wake
+     - 0.28
      - 0.20
      - 0.20
      - 0.20
@@ -105,10 +105,13 @@ plan sets for it, so no case was added as a row.
      - 0
      - 0
 
-The start-up at ss_cold_hv (0.27 us) is the longest seen at these corners, and
-the controller's 2 us wake keeps a margin of seven over it. The pump's
-power-down leakage at fast and hot corners (0.62 uA at most) is its largest
-share of the power-down budget. The latch offset in these runs is the
-systematic one with the macro's source impedances, without mismatch; its
-spread is in the datasheet. These figures come from ``make crossings`` in a
-fresh clone of commit c227024 (10 minutes, exit 0).
+The start-up at ss_cold_hv (0.28 us) is the longest seen at these corners
+and at the three CI corners, and the controller's wake of 32 clk (0.64 us)
+is 2.3 times it. The pump's power-down leakage at fast and hot corners (0.62
+uA at most) is its largest share of the power-down budget. The latch offset
+in these runs is the systematic one with the macro's source impedances,
+without mismatch; its spread is in the datasheet. These figures come from
+``make crossings`` in a fresh clone of commit 961e5c5 (13 minutes, exit 0),
+on the ring with nmos 1.68/0.6 and wire estimates. Against the run on the
+ring before it (commit c227024) only the start-up moved in the digits shown
+(0.27 us there).

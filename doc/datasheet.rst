@@ -47,7 +47,7 @@ Ports
        is idle, driven from clk
    * - ready
      - out
-     - high 52 clk edges after pd and rst_n are released
+     - high 34 clk edges after pd and rst_n are released
    * - resp, resp_valid
      - out
      - response bit k and a one-clk strobe, pair 0 first
@@ -58,9 +58,10 @@ Ports
 Operation
 ---------
 
-After pd falls with clk running, the controller counts 50 clk (1 us) for VBulk and the
-pump bias to settle, then raises ready. The slowest start-up met so far is
-0.45 us (block benches at the crossings of the ranges). Each start runs the pump trim and then
+After pd falls with clk running, the controller counts 32 clk (0.64 us) for VBulk and the
+pump bias to settle, then raises ready. The slowest start-up of the ring is
+0.28 us (ss, 1.98 V, -40 C, one of the block benches at the crossings of the
+ranges, schematic), so the wake is 2.3 times it. Each start runs the pump trim and then
 the 64 pairs.
 
 The trim runs ring A of pair 0 alone into both PFD inputs, for the first

@@ -200,9 +200,10 @@ the six process and supply points it had left out.
      - CI took 52 minutes against the 30-minute aim, and the step cap of L2
        makes the whole and pump runs dearer.
      - medium
-     - The wake is cut from 500 to 100 clk (2 us), and later to 50 clk
-       (1 us), from the worst start-up figure of 0.45 us at every corner and
-       crossing; KLU is used in the
+     - The wake is cut from 500 to 100 clk (2 us), later to 50 clk (1 us)
+       from the worst start-up figure of 0.45 us at every corner and
+       crossing, and to 32 clk (0.64 us) from the landed ring's worst of
+       0.28 us (``make crossings``); KLU is used in the
        whole and pump runs; the pump bench holds ring A0 alone as
        transistors. Each bench's CPU time is budgeted in the README.
      - The README's bench timings and the CI time.

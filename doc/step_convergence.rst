@@ -69,6 +69,15 @@ the whole bench. At 25 ps vcp ends 587, 774 and 926 mV above vref at
 ss_cold, tt and ff_hot, and at ss_cold the gathered phase (5.99 ns) is 16
 times the start offset.
 
+A tighter truncation tolerance does not replace the cap on the landed ring
+either. One draw deck of the ``puf_model`` bench (seed 101, tt, the three
+1.8 V points, two pairs), run by hand in ngspice with a 100 ps cap and
+``trtol`` at 1, 0.3, 0.1 and 0.03 (ngspice's default is 7), put the pairs'
+df/f up to 0.054, 0.042, 0.031 and 0.012 points off the 10 ps figure with
+6,523, 11,159, 17,275 and 25,537 time points, where the 20 ps cap is 0.0027
+points off with 18,786: at about the same number of steps, the tolerance
+leaves the pair's figure ten times further off than the cap.
+
 Before the ring change this deck took its threshold from the supply at time
 zero, which is 0 V under the supply ramp, so that record read the crossings
 at 0 V. It is not carried over.
@@ -97,10 +106,11 @@ Mismatch draws of the model
 (two ring pairs with mismatch, each over the nine points of the draw grid,
 each point for its fixed simulated time) at 25, 20, 10 and 5 ps, and once
 more at the bench's cap with twice the time a point, and prints the largest
-change of a pair's df/f against the next finer cap. Schematic, ``signoff sim
-signoff/cunora.toml draw_step --corner tt`` and ``--corner ss_cold,ff_hot -j
-1`` in the working tree of the ring with nmos 1.68/0.6, before the bench's
-cap moved to 20 ps (so the last row is at 10 ps).
+change of a pair's df/f against the next finer cap. Schematic, ``make
+draw_step`` in a fresh clone of commit 953e460 (19 minutes, exit 0), on the
+ring with nmos 1.68/0.6. The first three rows are those of the earlier run
+in the working tree before the bench's cap moved to 20 ps, to the digits
+shown; that run took its longer run at 10 ps (0.0010, 0.0008 and 0.0008%).
 
 .. list-table::
    :header-rows: 1
@@ -121,10 +131,10 @@ cap moved to 20 ps (so the last row is at 10 ps).
      - 0.0203%
      - 0.0271%
      - 0.0139%
-   * - 10 ps, twice the time a point
-     - 0.0010%
-     - 0.0008%
-     - 0.0008%
+   * - 20 ps, twice the time a point
+     - 0.0049%
+     - 0.0022%
+     - 0.0027%
 
 The 10 ps against 5 ps figure comes from one pair at the 1.62 V points, where
 5 ps reads +0.015, -0.007 and -0.020% off a value on which 10 ps, 20 ps and
@@ -147,10 +157,105 @@ these caps, well inside the model's 2% agreement row, so the ring deck keeps
 Other benches
 -------------
 
-The ring runs of ``osc_tc`` and ``startup`` cap the step at 20 ps, below the
-25 ps that the pair run supports. ``pair_mc`` compares the two rings of a
-mismatched pair at three points, as the draw decks do, and runs at their
-10 ps cap. ``pfd_clear`` runs at
+``osc_tc`` compares one ring's frequency at the row temperature with its
+frequency at 25 C, so a step error common to both runs cancels. Its ring
+runs cap the step at 25 ps. The run at every corner and at the four points
+of the grid's extremes, ``signoff sim signoff/cunora.toml osc_tc --corner
+tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,125`` in working trees of
+commit 961e5c5 with the deck's cap set to 25 and to 12.5 ps, against the 20
+ps figures of the CI run of commit 9767f68 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, point
+     - freq_error_pct at 25 ps
+     - at 20 ps
+     - at 12.5 ps
+   * - tt, -40 C, 1.62 V
+     - 5.090
+     - 5.091
+     - 5.095
+   * - tt, -40 C, 1.98 V
+     - 5.523
+     - 5.517
+     - 5.502
+   * - tt, 125 C, 1.62 V
+     - 6.632
+     - 6.636
+     - 6.640
+   * - tt, 125 C, 1.98 V
+     - 6.061
+     - 6.052
+     - 6.043
+   * - ss, -40 C, 1.62 V
+     - 3.317
+     - 3.319
+     - 3.323
+   * - ss, -40 C, 1.98 V
+     - 8.000
+     - 7.989
+     - 7.975
+   * - ss, 125 C, 1.62 V
+     - 3.679
+     - 3.681
+     - 3.684
+   * - ss, 125 C, 1.98 V
+     - 9.549
+     - 9.541
+     - 9.534
+   * - ff, -40 C, 1.62 V
+     - 5.587
+     - 5.590
+     - 5.593
+   * - ff, -40 C, 1.98 V
+     - 4.378
+     - 4.369
+     - 4.355
+   * - ff, 125 C, 1.62 V
+     - 7.272
+     - 7.275
+     - 7.280
+   * - ff, 125 C, 1.98 V
+     - 4.791
+     - 4.782
+     - 4.768
+
+At 25 ps every figure lies within 0.03 points (0.5%) of its value at 12.5
+ps.
+
+``startup`` keeps its 20 ps cap. Its figure is the end of the last ring
+period that lies more than 0.1% off the final one, so a step error moves it
+by whole periods. The same runs at 25 and 12.5 ps (``signoff sim
+signoff/cunora.toml startup --corner tt,ss_cold,ff_hot -j 1``, working trees
+of commit 961e5c5, schematic) against the CI run of commit 9767f68 at 20 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us at 25 ps
+     - at 20 ps
+     - at 12.5 ps
+   * - tt
+     - 0.2442
+     - 0.2442
+     - 0.2442
+   * - ss_cold
+     - 0.2986
+     - 0.2494
+     - 0.2494
+   * - ff_hot
+     - 0.1797
+     - 0.1576
+     - 0.1576
+
+At 25 ps the figure moves by one period at ss_cold and ff_hot (20% and 14%),
+while 20 ps gives the 12.5 ps figure at every corner.
+
+``pair_mc`` compares the two rings of a
+mismatched pair at three points, as the draw decks do, and runs at 10 ps,
+half their cap. ``pfd_clear`` runs at
 10 ps and again at 5 ps in every run, and prints the change of its charge
 figures as ``step_change_pct`` (0.02% at tt).
 

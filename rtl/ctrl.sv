@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module ctrl #(
-  parameter int T_WAKE = 50,
+  parameter int T_WAKE = 32,
   parameter int N_TRIM = 16,
   parameter int N_EVAL = 64,
   parameter int N_CLEAR = 4,

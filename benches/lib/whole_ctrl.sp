@@ -106,7 +106,7 @@ vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vpdin pdin 0 pwl(0 0 20n {vdd} 200n {vdd} 200.1n 0)
 rpd pdin pd 500
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
-vstart start 0 pwl(0 0 1.28u 0 1.2801u {vdd} 1.32u {vdd} 1.3201u 0)
+vstart start 0 pwl(0 0 0.92u 0 0.9201u {vdd} 0.96u {vdd} 0.9601u 0)
 vdecin decin 0 {dec_level*vdd}
 rdec decin dec 1k
 .param dec_level = 0
@@ -117,7 +117,7 @@ set step_cap = 1n
 option itl1=500
 option klu
 save i(vctrl) v(vdd) v(en0) v(ready) v(cp_rst)
-tran 1n 5u 0 $step_cap uic
+tran 1n 4.64u 0 $step_cap uic
 
 meas tran vdd_avg avg v(vdd) from=50n to=100n
 let half = vdd_avg/2
@@ -126,7 +126,7 @@ meas tran t_ready when v(ready)=$half rise=1
 meas tran t_on when v(en0)=$half rise=5
 meas tran t_off when v(en0)=$half fall=5
 meas tran i_ctrl avg i(vctrl) from=t_on to=t_off
-meas tran i_idle avg i(vctrl) from=t_ready to=1.27u
+meas tran i_idle avg i(vctrl) from=t_ready to=0.91u
 let idd_ctrl_ua = i_ctrl*1e6
 let idle_ctrl_ua = i_idle*1e6
 let ctrl_ready_us = t_ready*1e6

@@ -2,7 +2,7 @@
 
 module logic_tb;
 
-  localparam int T_WAKE = 50;
+  localparam int T_WAKE = 32;
   localparam int N_TRIM = 16;
   localparam int N_EVAL = 64;
   localparam int N_CLEAR = 4;
