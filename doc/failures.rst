@@ -489,3 +489,19 @@ Big-deck chain held back by a lower priority
    so the powerdown runs had not started 31 minutes in. That run (a fresh
    clone of commit a88de0d) was stopped. The deck that holds the slot now
    runs at normal priority.
+
+CI still past 45 minutes with the draw decks at 20 ps
+   The clean-clone CI run of commit 9767f68 took 50.6 minutes (about 299
+   CPU-minutes by the run folders). The whole runs ended at 35.6 minutes;
+   one needs about 27 CPU-minutes (26.4 at tt for 6.05 us at 25 ps, run by
+   hand beside other runs). The pump ran a step below them and held its
+   slots, so the rows after it started late: startup, the last long runs,
+   ended at 43.6 minutes, and only then did the nmos-length fault's three
+   puf_model runs start, two at a time, for 6.9 minutes; each puf_model run
+   spent 3 of its 7.6 minutes in its ring deck before the first draw deck.
+   Fixed: the puf_model bench runs the trim and the enrolment point first and
+   then every other deck side by side (2.2 minutes at tt, same figures to six
+   digits); the wake is 32 clk, so the whole runs are 0.39 us shorter; the
+   osc_tc runs take a 25 ps cap, which the step convergence record supports;
+   the whole runs raise their own priority where permitted; and cunora's
+   runs go nine at a time.

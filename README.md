@@ -229,7 +229,7 @@ complete in this round, and the table says so.
 | `make layout` | 9767f68 | under 1 | 0 | within `make test` |
 | `make pair_mc` | 9767f68 | 40 | 2 | **stopped**: its ss_cold puf_model run passed its 20-minute limit while it ran at the lowest priority beside the CI run; the same commands were then run by hand (the ss_cold puf_model run alone, the 90 samples at `-j 5` in 17 minutes, then `tools/pair_stats.py`), with the figures under Results |
 | `make demo` | 9767f68 | | | **not completed**: started at the lowest priority beside the CI run and stopped after 40 minutes to free the cores; the CI run's whole bench at tt is the same run and met function_tt |
-| `make draw_step` | | | | not run as a target in this round; its bench was run in the working tree (`signoff sim signoff/cunora.toml draw_step --corner tt`, then `--corner ss_cold,ff_hot -j 1`) with the figures in the step convergence record |
-| `make crossings` | | | | not run in this round; `doc/crossings.rst` is from the ring before |
+| `make draw_step` | 953e460 | 19 | 0 | the step convergence record of the draw decks at tt, ss_cold and ff_hot, in `doc/step_convergence.rst` |
+| `make crossings` | 961e5c5 | 13 | 0 | `doc/crossings.rst` on this ring: start-up 0.28 us at worst (ss, 1.98 V, -40 C); the other figures as on the ring before |
 | `make array_address_full` | 7e9da6f | | | **not completed**: stopped after 27 minutes to free memory for CI; its last full result, on the ring before, is on the pending list |
 | `make plots` | 9767f68 | under 1 | 0 | the three datasheet plots from the CI run, matplotlib from PyPI on PYTHONPATH |
