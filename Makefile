@@ -37,9 +37,9 @@ rtl-test:
 # the other configurations (the drawn cells' and the array's) run beside cunora's, which sets
 # the length of the run
 CELL_CONFIGS := $(filter-out signoff/cunora.toml,$(RUN_CONFIGS))
-# cunora's runs in flight: one more than the 8 cores, since the whole runs take priority where
-# the system allows it; the three planted faults run last with a share each (each ran at -j 2
-# of the default 8 in the CI run of 9767f68)
+# cunora's runs in flight: one more than the 8 cores, since the whole runs and the big-deck chain
+# (tools/locked_run.py) take priority where the system allows it; the three planted faults run
+# last with a share each (each ran at -j 2 of the default 8 in the CI run of 9767f68)
 CUNORA_JOBS := 9
 
 signoff: rtl layout

@@ -141,8 +141,8 @@ here, since the review of the completed specification below uses R1 to R9.
      - ``array_address`` row on six addresses that set and clear every
        select bit (0 errors in the CI run of 484769a). ``make
        array_address_full`` on all 64 gave 0 errors in the first landing,
-       but 60 quiet errors of 64 in a fresh clone of c227024 (listed on the
-       pending list; cause not yet found).
+       60 quiet errors of 64 in a fresh clone of c227024 (cause not found),
+       and 0 errors on the landed ring (fresh clone of d02998b).
 
 Review of the first landing
 ---------------------------

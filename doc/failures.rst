@@ -399,7 +399,7 @@ CI past its 45 minutes
    484769a took 41.5 minutes (exit 0): the pump runs cost 45.7 CPU-minutes
    and ended at 15.1 minutes, and the whole runs at 37.1.
 
-Quiet errors on the full array (open)
+Quiet errors on the full array
    ``make array_address_full`` (all 64 addresses at tt, schematic) in a fresh
    clone of commit c227024 gave 60 address errors of 64, all quiet errors: a
    or b went low in the 12 ns after the select moved to the next address,
@@ -407,8 +407,11 @@ Quiet errors on the full array (open)
    order and trim errors were 0, and the CI deck's six addresses (0, 1, 21,
    42, 62, 63) pass. The first landing's full run gave 0 errors; since then
    the trim path and the mux roots changed. Which 60 addresses failed is not
-   known, since the run keeps no waveforms, and the cause is not found. It
-   stays on the pending list.
+   known, since the run keeps no waveforms. On the ring with nmos 1.68/0.6,
+   whose deck has 44 ns windows, the same target in a fresh clone of commit
+   d02998b gave 0 errors of every kind (134 minutes, exit 0), so the row left
+   the pending list. The cause on the ring before was not found, and a
+   full-array run is the check to repeat after any change to the array.
 
 Ring attempt for stability: nmos 1.68/0.6 and wire estimates
    The landed ring's nmos (0.84/0.3) carried 17% of a pair's variance at 25 C
@@ -503,5 +506,8 @@ CI still past 45 minutes with the draw decks at 20 ps
    then every other deck side by side (2.2 minutes at tt, same figures to six
    digits); the wake is 32 clk, so the whole runs are 0.39 us shorter; the
    osc_tc runs take a 25 ps cap, which the step convergence record supports;
-   the whole runs raise their own priority where permitted; and cunora's
-   runs go nine at a time.
+   the whole runs and the big-deck chain raise their own priority where
+   permitted; and cunora's runs go nine at a time. A first CI try without
+   the chain's priority was stopped after 4 minutes, when the array's wiring
+   deck, which holds the one memory slot, ran at 47% of a core beside six
+   pump runs.

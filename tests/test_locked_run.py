@@ -72,3 +72,20 @@ def test_one_slot_then_none(tmp_path):
     second = locked_run.BigDeckSlot(tmp_path).__enter__()
     assert second.handle.name == first.handle.name
     second.__exit__(None, None, None)
+
+
+def test_raise_priority_asks_for_a_higher_priority(monkeypatch):
+    asked = []
+    monkeypatch.setattr(locked_run.os, "nice", lambda step: asked.append(step) or 0)
+    assert locked_run.raise_priority("x") is True
+    assert asked == [-5]
+
+
+def test_raise_priority_not_permitted_keeps_going(monkeypatch, capsys):
+    def refuse(step):
+        if step < 0:
+            raise PermissionError("not permitted")
+        return 0
+    monkeypatch.setattr(locked_run.os, "nice", refuse)
+    assert locked_run.raise_priority("bench.py") is False
+    assert "bench.py: priority left as it was" in capsys.readouterr().err

@@ -110,20 +110,3 @@ def test_missing_edge_margin_fails(tmp_path):
     (tmp_path / "whole.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     with pytest.raises(whole_run.BenchError):
         whole_run.finish(tmp_path, "whole", Done(0), whole_run.MAIN_FIGURES)
-
-
-def test_raise_priority_asks_for_a_higher_priority(monkeypatch):
-    asked = []
-    monkeypatch.setattr(whole_run.os, "nice", lambda step: asked.append(step) or 0)
-    assert whole_run.raise_priority() is True
-    assert asked == [-5]
-
-
-def test_raise_priority_not_permitted_keeps_going(monkeypatch, capsys):
-    def refuse(step):
-        if step < 0:
-            raise PermissionError("not permitted")
-        return 0
-    monkeypatch.setattr(whole_run.os, "nice", refuse)
-    assert whole_run.raise_priority() is False
-    assert "not permitted" in capsys.readouterr().err

@@ -141,23 +141,7 @@ def main(argv=None):
     return 0
 
 
-# The whole runs are the longest of a CI run and set its length, so they go ahead of the benches
-# beside them where the system lets a process raise its own priority (as root); elsewhere they
-# keep the priority they were started with, and only the run's length changes.
-PRIORITY_STEP = -5
-
-
-def raise_priority(step=PRIORITY_STEP):
-    """Raises this process's priority by step; returns whether it could."""
-    try:
-        os.nice(step)
-    except PermissionError:
-        print(f"whole_run.py: priority left as it was (nice {os.nice(0)}), not permitted to raise it",
-              file=sys.stderr)
-        return False
-    return True
-
-
 if __name__ == "__main__":
-    raise_priority()
+    # the whole runs are the longest of a CI run and set its length
+    locked_run.raise_priority("whole_run.py")
     sys.exit(main())

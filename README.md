@@ -56,7 +56,7 @@ pump bench's priority only.
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
-| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); all 64 not yet run on this ring (pending list) | tt | CI run |
+| array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); all 64 with 0 errors of every kind in `make array_address_full` (fresh clone of d02998b) | tt | CI run |
 | offset_trimmed | 0.1% | 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the puf_model bench puts the switch-edge term at 0.005 to 0.010% | every corner, 8 samples | CI run |
 | ones | 45 to 55% | 48.68 / 49.02 / 49.12% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 49.76 / 49.77 / 49.79% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
@@ -86,8 +86,7 @@ or more before its window ends (`edge_margin_ns`).
 
 The pair Monte Carlo (30 mismatched ring pairs at each corner with the
 supply held at 1.8 V for enrolment, 10 ps cap, schematic, `tools/pair_stats.py`;
-the commands of `make pair_mc` in a fresh clone of 9767f68, run by hand after
-the target stopped) checks the model pair by pair. Each pair's df/f at
+`make pair_mc` in a fresh clone of c060063, 28 minutes, exit 0) checks the model pair by pair. Each pair's df/f at
 enrolment, 125 C and 1.98 V, and -40 C and 1.62 V is predicted from its own
 drawn thresholds with the model's sensitivities at that corner, from draws
 that the fit never saw.
@@ -227,9 +226,9 @@ complete in this round, and the table says so.
 | `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
 | `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
 | `make layout` | 9767f68 | under 1 | 0 | within `make test` |
-| `make pair_mc` | 9767f68 | 40 | 2 | **stopped**: its ss_cold puf_model run passed its 20-minute limit while it ran at the lowest priority beside the CI run; the same commands were then run by hand (the ss_cold puf_model run alone, the 90 samples at `-j 5` in 17 minutes, then `tools/pair_stats.py`), with the figures under Results |
-| `make demo` | 9767f68 | | | **not completed**: started at the lowest priority beside the CI run and stopped after 40 minutes to free the cores; the CI run's whole bench at tt is the same run and met function_tt |
+| `make pair_mc` | c060063 | 28 | 0 | the pair Monte Carlo under Results, the same figures as the commands run by hand in a clone of 9767f68 |
+| `make demo` | c060063 | 24 | 0 | function_tt met: bits 1 then 0, trim code 7, 180.7 uA evaluating (135.5 analog, 45.2 in the gates) |
 | `make draw_step` | 953e460 | 19 | 0 | the step convergence record of the draw decks at tt, ss_cold and ff_hot, in `doc/step_convergence.rst` |
 | `make crossings` | 961e5c5 | 13 | 0 | `doc/crossings.rst` on this ring: start-up 0.28 us at worst (ss, 1.98 V, -40 C); the other figures as on the ring before |
-| `make array_address_full` | 7e9da6f | | | **not completed**: stopped after 27 minutes to free memory for CI; its last full result, on the ring before, is on the pending list |
+| `make array_address_full` | d02998b | 134 | 0 | all 64 addresses: 0 address, quiet, toggle, order and trim errors (the array and its deck are unchanged since; the deck drives the enables itself, without the controller) |
 | `make plots` | 9767f68 | under 1 | 0 | the three datasheet plots from the CI run, matplotlib from PyPI on PYTHONPATH |
