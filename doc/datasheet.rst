@@ -145,7 +145,7 @@ The table gives the expected bit error rate at the worst point, the mean over
 trim) of the share of bits off enrolment, with its sampling spread. It comes
 from the model, with the rings from the schematic and the pfd, cp and latch
 from their extracted layout (puf_model in the clean-clone CI run of commit
-9767f68).
+008de65).
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,8 @@ Frequency error over temperature
 
 The specification's frequency-error row (6% against 25 C at the same process
 and supply) is not met. With the production trim at 25 C, the worst error is
-9.54% at ss, 1.98 V and 125 C, 7.27% at ff_hot and 6.64% at tt (osc_tc at
-every corner in the CI run of 9767f68, schematic). The ring's drift from 25 C
+9.55% at ss, 1.98 V and 125 C, 7.27% at ff_hot and 6.63% at tt (osc_tc at
+every corner in the CI run of 008de65, schematic, 25 ps cap). The ring's drift from 25 C
 changes sign with supply: at 1.62 V the pmos is threshold-limited and the
 ring speeds up when hot, at 1.98 V it is mobility-limited and slows down.
 
@@ -327,31 +327,31 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
    * - Ring frequency
      - tt, 1.8 V, 25 C, trimmed
      - 33.2 MHz
-     - CI run of 9767f68, osc_tc
+     - CI run of 008de65, osc_tc
    * - Ring frequency
      - ss, 1.62 V / ff, 1.98 V, 25 C, trimmed
      - 21.0 / 47.5 MHz
-     - CI run of 9767f68, osc_tc
+     - CI run of 008de65, osc_tc
    * - Frequency error against 25 C
      - 1.8 V, -40 to 125 C, every process
      - 4.1% at most
-     - CI run of 9767f68, osc_tc
+     - CI run of 008de65, osc_tc
    * - Frequency error against 25 C
      - 1.62 V and 1.98 V, -40 to 125 C, every process
-     - 9.54% at most, over the specification's 6%
-     - CI run of 9767f68, osc_tc
+     - 9.55% at most, over the specification's 6%
+     - CI run of 008de65, osc_tc
    * - Forward bias fbb
      - every process, supply and temperature, trimmed
      - 0.095 to 0.259 V
-     - CI run of 9767f68, osc_tc
+     - CI run of 008de65, osc_tc
    * - Well current of the array
      - ff, 1.98 V, 125 C
      - 6.0 uA
-     - CI run of 9767f68, osc_tc
+     - CI run of 008de65, osc_tc
    * - Settling after pd falls
      - ring within 0.1% of its final frequency
      - 0.24 us (tt), 0.25 us (ss_cold), 0.16 us (ff_hot)
-     - CI run of 9767f68, startup
+     - CI run of 008de65, startup
    * - Pump current
      - code 8, least over vcp 0.6 to 1.2 V, tt / ss_cold / ff_hot, extracted
      - 10.02 / 7.51 / 12.83 uA
@@ -360,11 +360,11 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 0.6 to 1.2 V, 8 mismatch samples, tt / ss_cold / ff_hot, extracted core
      - 0.61 / 0.48 / 0.69% at most; the trimmed code is the best DC code at
        vref in 22 of the 24 samples and 1 LSB from it in two at tt
-     - CI run of 9767f68, pump
+     - CI run of 008de65, pump
    * - Pump match before trim
      - code 8, as above
      - 3.02 / 3.21 / 2.05% at most
-     - CI run of 9767f68, pump
+     - CI run of 008de65, pump
    * - Latch trip point
      - macro's input loading, no mismatch, tt / ss_cold / ff_hot, extracted
      - +16.5 / +12.4 / +21.4 mV, about 0.2 trim LSB
@@ -391,57 +391,57 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 0.22 / 0.24 / 0.20 LSB (3.46 mV LSB at tt)
      - CI run of 484769a, vbulk_codes
    * - Supply current, evaluating
-     - tt, controller's routed gates included (45.4 uA of it), extracted core
-     - 180.9 uA
-     - CI run of 9767f68, whole
+     - tt, controller's routed gates included (45.2 uA of it), extracted core
+     - 180.7 uA
+     - CI run of 008de65, whole
    * - Supply current, power-down
      - ff, 1.98 V, 125 C, controller's gates included (0.40 uA of it)
      - 5.77 uA
-     - CI run of 9767f68, powerdown
+     - CI run of 008de65, powerdown
    * - Ones in the response
      - 32 instances, 2,048 bits, tt / ss_cold / ff_hot, model
      - 48.68 / 49.02 / 49.12%
-     - CI run of 9767f68, puf_model
+     - CI run of 008de65, puf_model
    * - Inter-chip Hamming distance
      - 496 instance pairs, tt / ss_cold / ff_hot, model
      - 49.76 / 49.77 / 49.79%
-     - CI run of 9767f68, puf_model
+     - CI run of 008de65, puf_model
    * - Bit error rate, no screening
      - expected over 1,024 instances, against enrolment at 25 C and 1.8 V,
        worst of -40 to 125 C and 1.62 to 1.98 V, tt / ss_cold / ff_hot,
        model, jitter and flicker from .noise estimates
      - 3.00 / 3.10 / 3.01%, worst at 125 C and 1.98 V, sampling spread 0.07
        points
-     - CI run of 9767f68, puf_model
+     - CI run of 008de65, puf_model
    * - Bit error rate, screened
      - at most 1/8 of the pairs masked, as above
      - 3.22 / 3.30 / 3.12% (stretch target 2%, missed; pending)
-     - CI run of 9767f68, puf_model
+     - CI run of 008de65, puf_model
    * - Comparison offset after trim
      - 8 mismatch samples, tt / ss_cold / ff_hot, model with extracted pump
        figures
      - 0.0009 / 0.0011 / 0.0003% of f at most
-     - CI run of 9767f68, pump
+     - CI run of 008de65, pump
    * - Model frequency against transistors
      - three points outside the fit, tt / ss_cold / ff_hot
      - 0.072 / 0.082 / 0.062%
-     - CI run of 9767f68, puf_model
+     - CI run of 008de65, puf_model
    * - Controller timing
      - stock flow, sky130hd, 20 ns clock, 5% derate, slow / fast
-     - +0.840 / +0.098 ns worst slack, no routing or antenna violation
-     - CI run of 9767f68
+     - +0.711 / +0.102 ns worst slack, no routing or antenna violation
+     - CI run of 008de65
    * - Ring pair spread
      - 25 C, 1.8 V, 30 mismatch samples, tt / ss_cold / ff_hot
      - 0.346 / 0.353 / 0.336% sigma (10 ps cap)
-     - the commands of make pair_mc, fresh clone of 9767f68
+     - make pair_mc, fresh clone of c060063
 
 The evaluating current includes the controller's routed gates from a
-gate-level run beside the analog one (45.4 uA against the controller's
+gate-level run beside the analog one (45.2 uA against the controller's
 50 uA budget); the same gate netlist is in the power-down figure.
 
 The plots are made by ``make plots`` (tools/plots.py). The first two come
 from the values of osc_tc at each corner in the clean-clone CI run of
-commit 9767f68, on the schematic, and the bit error plot under Response
+commit 008de65, on the schematic, and the bit error plot under Response
 stability from the model logs of puf_model in the same run. The corner name
 gives the process, and the legend the supply of each curve.
 

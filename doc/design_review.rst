@@ -446,5 +446,8 @@ calculation, before the ring was changed.
      - The draw decks run a fixed simulated time a point, osc_tc measures
        rises 2 to 6 in a fixed 400 ns, pair_mc runs fixed windows, and the
        startup run is 2 us. The whole bench keeps its 25 ps cap (50 ps is
-       5.5% off at tt), so a longer evaluation window was not taken.
-     - The clean-clone CI time and the bench timings in the README.
+       5.5% off at tt), so a longer evaluation window was not taken. The
+       puf_model bench runs its decks side by side, the wake is 32 clk, and
+       the whole runs and the big-deck chain take priority.
+     - The clean-clone CI time (38.3 minutes for commit 008de65) and the
+       bench timings in the README.

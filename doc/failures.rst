@@ -490,8 +490,8 @@ Big-deck chain held back by a lower priority
    step below the whole runs. The array's wiring deck then ran at half speed
    while it held the one memory slot that the three powerdown runs wait for,
    so the powerdown runs had not started 31 minutes in. That run (a fresh
-   clone of commit a88de0d) was stopped. The deck that holds the slot now
-   runs at normal priority.
+   clone of commit a88de0d) was stopped. The deck that holds the slot then
+   ran at normal priority, and now raises its own (next entry).
 
 CI still past 45 minutes with the draw decks at 20 ps
    The clean-clone CI run of commit 9767f68 took 50.6 minutes (about 299
@@ -508,6 +508,9 @@ CI still past 45 minutes with the draw decks at 20 ps
    osc_tc runs take a 25 ps cap, which the step convergence record supports;
    the whole runs and the big-deck chain raise their own priority where
    permitted; and cunora's runs go nine at a time. A first CI try without
-   the chain's priority was stopped after 4 minutes, when the array's wiring
+   the chain's priority was stopped after 3 minutes, when the array's wiring
    deck, which holds the one memory slot, ran at 47% of a core beside six
-   pump runs.
+   pump runs. The clean-clone CI run of commit 008de65 then took 38.3
+   minutes (exit 0, about 275 CPU-minutes): the whole runs ended at 26.5
+   minutes, the big-deck chain at 30.7, the startup runs at 33.5, and the
+   fault's three puf_model runs side by side at 38.3.

@@ -224,8 +224,10 @@ Results
 -------
 
 Figures from the puf_model runs of the clean-clone CI run of commit
-9767f68, rings, muxes and bias from the schematic, pfd, cp and latch from
-their extracted layout. The statistics come from the model.
+008de65 (the same to every digit printed as in the run of 9767f68, before
+the bench ran its decks side by side), rings, muxes and bias from the
+schematic, pfd, cp and latch from their extracted layout. The statistics
+come from the model.
 
 =================== ======= ======= ======= =========
 figure              tt      ss_cold ff_hot  limit

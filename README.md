@@ -38,21 +38,20 @@ that runs one of them uses its extracted netlist; the rings, muxes and well
 bias stay schematic with estimated wire loads. The array's wiring row has a
 configuration of its own (`signoff/array.toml`), since its deck holds all 128
 rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
-"CI run" is the clean-clone `.ci/run` of commit 9767f68 with an empty HOME
-(50.6 minutes, exit 0, with two make targets at the lowest priority beside
-it): cunora SIGNOFF OPEN with only the pending rows open, and array, cp,
-latch and pfd SIGNOFF PASS. The commits after it change the records and the
-pump bench's priority only.
+"CI run" is the clean-clone `.ci/run` of commit 008de65 with an empty HOME
+(38.3 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
+the pending rows open, and array, cp, latch and pfd SIGNOFF PASS. The
+commits after it change the records only.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| osc_freq_error | 6% | **out of reach**, worst 9.54% (6.64 / 9.54 / 7.27% at tt / ss_cold / ff_hot); bound 8.07% for one law of temperature and 6.64% per process (`make freq_bound`), schematic | ss, 1.98 V, 125 C | CI run |
+| osc_freq_error | 6% | **out of reach**, worst 9.55% (6.63 / 9.55 / 7.27% at tt / ss_cold / ff_hot, 25 ps cap); bound 8.07% for one law of temperature and 6.64% per process (`make freq_bound`), schematic | ss, 1.98 V, 125 C | CI run |
 | vbulk_window | 0 to 0.4 V | 0.095 to 0.259 V (schematic) | every row point | CI run |
 | osc_startup | 10 us | 0.24 / 0.25 / 0.16 us at tt / ss_cold / ff_hot, schematic | | CI run |
 | cp_match_trimmed | 2% | 0.61 / 0.48 / 0.69% worst over 8 samples at tt / ss_cold / ff_hot (extracted core); trimmed code on the best dc code at vref in 22 of 24 samples, 1 LSB off in two at tt | every corner, 8 samples | CI run |
 | cp_match_untrimmed | reported | up to 3.02% (tt), 3.21% (ss_cold), 2.05% (ff_hot) | every corner, 8 samples | CI run |
 | idd_pd | 10 uA | 5.77 uA (ff), 1.26 uA (tt) and 0.47 uA (ss) with the controller's routed gates (0.40, 0.036 and 0.014 uA); rings, muxes and bias schematic, pfd, cp and latch extracted | 1.98 V, 125 C | CI run |
-| idd_eval | 600 uA | 180.9 uA at tt: 135.5 uA analog (extracted core) and 45.4 uA in the controller's routed gates from a gate-level run | tt | CI run |
+| idd_eval | 600 uA | 180.7 uA at tt: 135.5 uA analog (extracted core) and 45.2 uA in the controller's routed gates from a gate-level run | tt | CI run |
 | function_tt, function | 0 errors | 0 at tt, ss_cold and ff_hot (extracted core); bits 1 then 0, trim codes 7, 7 and 8 | every corner | CI run |
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
@@ -66,8 +65,8 @@ pump bench's priority only.
 | logic_bench | 0 failures | 0 | tt | CI run |
 | logic_reset | 0 unknowns | 0 | tt | CI run |
 | flow_violations | 0 | 0 (routing DRC 0, antenna nets 0) | stock flow, sky130hd | CI run |
-| flow_slack_slow | 0 ns | +0.840 ns (hold at ss_n40C_1v60; setup +9.88 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | CI run |
-| flow_slack_fast | 0 ns | +0.098 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | CI run |
+| flow_slack_slow | 0 ns | +0.711 ns (hold at ss_n40C_1v60; setup +10.26 ns there) | ss_100C_1v60 and ss_n40C_1v60, 5% derate | CI run |
+| flow_slack_fast | 0 ns | +0.102 ns (hold at ff_n40C_1v95) | ff_n40C_1v95 and ff_100C_1v95, 5% derate | CI run |
 
 The whole bench prints each pair's frequency difference and start offset at
 the PFD (CI run, extracted core):
@@ -131,8 +130,8 @@ sky130hd into `build/flow`, with CORNERS slow and fast, a hold margin of
 with its extracted parasitics at four Liberty corners and converts the routed
 netlist to a subcircuit on the kit's cell SPICE. The bench fails if that
 subcircuit differs from the committed `benches/lib/ctrl_gates.sp`, which the
-powerdown deck includes. The routed netlist holds 367 cells with devices (31 flops among them), 72 tap
-cells and 549 fill cells, which have none. The kit's delay cells are kept out
+powerdown deck includes. The routed netlist holds 373 cells with devices (31 flops among them), 72 tap
+cells and 566 fill cells, which have none. The kit's delay cells are kept out
 of hold repair, because each drew about 1 uA at ss with its input low. The powerdown deck drives the
 gates as the macro has them in power-down (pd high, clk held low, rst_n high
 and start low from the host), and they draw 0.40 uA at ff, 125 C and 1.98 V
@@ -140,10 +139,10 @@ with the controller's outputs in their reset levels (CI run).
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| ss_100C_1v60 (repaired) | 10.660 ns | 0.852 ns |
-| ss_n40C_1v60 | 9.878 ns | 0.840 ns |
-| ff_n40C_1v95 (repaired) | 14.134 ns | 0.098 ns |
-| ff_100C_1v95 | 14.134 ns | 0.118 ns |
+| ss_100C_1v60 (repaired) | 11.172 ns | 0.811 ns |
+| ss_n40C_1v60 | 10.259 ns | 0.711 ns |
+| ff_n40C_1v95 (repaired) | 14.227 ns | 0.102 ns |
+| ff_100C_1v95 | 14.225 ns | 0.119 ns |
 
 Every open row is on `signoff/pending` with its reason, and `make test` prints
 that list at the end.
@@ -176,43 +175,43 @@ PyPI and `.ci/run` installs it; `make plots` also needs matplotlib.
 
 ## Bench timings
 
-From the clean-clone CI run of commit 9767f68 (50.6 minutes, 303.7
-CPU-minutes user and 3.6 system by `time`). Two make targets (`pair_mc` and
-`demo`, in other clones) ran beside it at the lowest priority, so these times
-are longer than a run alone. CPU-minutes per bench are the summed CPU time of
-every process whose working folder was that bench's run folder, read every 5
-seconds (`/proc`), so a process shorter than that is missed; "minutes" is the
-span from the first run's start to the last run's end, from the run folders'
-times. signoff starts runs in the order of the rows, longest first, eight at a
-time; the array, cp, latch and pfd configurations run beside cunora's. In
-that run the pump and puf_model commands ran a step below the whole runs
-(nice 5); the pump bench has since gone back to normal priority, since its
-lower priority held back every bench after it.
+From the clean-clone CI run of commit 008de65 (38.3 minutes, 279.9
+CPU-minutes user and 4.0 system by `time`, nothing else running).
+CPU-minutes per bench are the summed CPU time of every process whose working
+folder was that bench's run folder, read every 5 seconds (`/proc`), so a
+process shorter than that is missed; "minutes" is the span from the first
+run's start to the last run's end, from the run folders' times. signoff
+starts runs in the order of the rows, longest first, nine at a time for
+cunora (`CUNORA_JOBS` in the Makefile); the array, cp, latch and pfd
+configurations run beside cunora's, one run at a time each. The whole runs
+and the big-deck chain (`tools/locked_run.py`: the array's wiring deck, then
+the three powerdown runs, which share one memory slot) raise their own
+priority by 5 where the system permits it (as root here); the puf_model
+command lowers its own by 5; the rest run at normal priority.
 
 | configuration: bench | runs | CPU-minutes | minutes (from start) | time-out |
 |---|---|---|---|---|
-| cunora: whole | 3, and the controller's gate run beside the tt one | 102.0 | 34.9 (0.7 to 35.6), 6.05 us at a 25 ps cap | 90 |
-| cunora: pump | 24 (8 samples, 3 corners) | 56.9 | 24.0 (0.7 to 24.7) | 40 |
-| cunora: puf_model | 3 | 37.9 | 13.4 (19.7 to 33.1), eighteen draw decks six at a time | 20 |
-| cunora: powerdown | 3, one at a time (9.8 GB each) | 13.4 | 15.7 (24.5 to 40.2) | 30 |
-| cunora: osc_tc | 36 | 20.5 | 7.1 (30.5 to 37.6) | 10 |
-| cunora: startup | 3 | 13.5 | 6.6 (37.0 to 43.6) | 20 |
-| cunora: flow, pfd_clear | 1, 3 | 1.3, 3.8 | 2.0, 1.5 | 10, 5 |
+| cunora: whole | 3, and the controller's gate run beside the tt one | 87.2 | 26.0 (0.5 to 26.5), 5.66 us at a 25 ps cap | 90 |
+| cunora: pump | 24 (8 samples, 3 corners) | 55.9 | 19.1 (0.5 to 19.6) | 40 |
+| cunora: puf_model | 3 | 34.4 | 9.9 (17.7 to 27.6), each with up to six decks at once | 20 |
+| cunora: powerdown | 3, one at a time (9.7 GB each) | 11.9 | 12.3 (18.4 to 30.7) | 30 |
+| cunora: osc_tc | 36 | 16.6 | 6.0 (23.3 to 29.3) | 10 |
+| cunora: startup | 3 | 13.1 | 4.6 (28.9 to 33.5) | 20 |
+| cunora: flow, pfd_clear | 1, 3 | 1.2, 3.5 | 1.7, 1.2 | 10, 5 |
 | cunora: logic, load_check, vbulk_codes | 1, 6, 3 | under 0.1 | under 0.2 | 2, 5, 5 |
-| cunora faults: ro_nmos_length (puf_model) | 3 | 29.3 | 6.9 (43.7 to 50.6) | 20 |
-| cunora faults: load_check, logic | 7 | under 0.1 | 0.1 | |
-| array: array_address | 1 (7.7 GB) | 14.9 | 16.7 (0.7 to 17.4) | 45 |
-| latch, pfd, cp: their benches and layout checks | 7 | 2.5 | 3.0 (0.7 to 3.7) | 5 to 10 |
-| unit tests, controller test, layout, before signoff | | about 1 | 0.7 | |
+| cunora faults: ro_nmos_length (puf_model) | 3, side by side | 34.0 | 4.8 (33.5 to 38.3) | 20 |
+| cunora faults: load_check, logic | 7 | under 0.1 | under 0.1 | |
+| array: array_address | 1 (7.7 GB) | 14.5 | 14.7 (0.5 to 15.2) | 45 |
+| latch, pfd, cp: their benches and layout checks | 7 | 2.2 | 4.3 (0.5 to 4.8) | 5 to 10 |
+| unit tests, controller test, layout, before signoff | | about 1 | 0.5 | |
 
-The run is over the 45 minutes that CI may take. The whole runs ended at
-35.6 minutes, but the benches after the pump in row order started late
-(startup at 37.0 minutes), and the nmos-length fault's three puf_model runs
-followed for 6.9 minutes. The CI run of commit 26b06ee, with the wake at 100
-clk, the draw decks at 10 ps and no priorities, took 51.5 minutes, with
-`make array_address_full` beside it for its last 21 minutes; its whole runs
-ended at 43.6 minutes. The last commit has not been timed in a CI run of
-its own.
+The whole runs end at 26.5 minutes and the big-deck chain at 30.7; the three
+startup runs, the last rows to start, end at 33.5, and the nmos-length
+fault's three puf_model runs follow (with nine runs in flight signoff gives
+each fault three, so the three corners run side by side). The CI run of
+commit 9767f68, with the wake at 50 clk, the ring deck of puf_model ahead of
+its draws, no raised priorities and eight runs in flight, took 50.6 minutes;
+`doc/failures.rst` has the account.
 
 ## Make targets from a fresh clone
 
@@ -222,13 +221,13 @@ complete in this round, and the table says so.
 
 | target | clone | minutes | exit | outcome |
 |---|---|---|---|---|
-| `make test` | 9767f68 | 50.6 | 0 | the clean-clone CI run above, over the 45 minutes that CI may take |
+| `make test` | 008de65 | 38.3 | 0 | the clean-clone CI run above |
 | `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
 | `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
-| `make layout` | 9767f68 | under 1 | 0 | within `make test` |
+| `make layout` | 008de65 | under 1 | 0 | within `make test` |
 | `make pair_mc` | c060063 | 28 | 0 | the pair Monte Carlo under Results, the same figures as the commands run by hand in a clone of 9767f68 |
 | `make demo` | c060063 | 24 | 0 | function_tt met: bits 1 then 0, trim code 7, 180.7 uA evaluating (135.5 analog, 45.2 in the gates) |
 | `make draw_step` | 953e460 | 19 | 0 | the step convergence record of the draw decks at tt, ss_cold and ff_hot, in `doc/step_convergence.rst` |
 | `make crossings` | 961e5c5 | 13 | 0 | `doc/crossings.rst` on this ring: start-up 0.28 us at worst (ss, 1.98 V, -40 C); the other figures as on the ring before |
 | `make array_address_full` | d02998b | 134 | 0 | all 64 addresses: 0 address, quiet, toggle, order and trim errors (the array and its deck are unchanged since; the deck drives the enables itself, without the controller) |
-| `make plots` | 9767f68 | under 1 | 0 | the three datasheet plots from the CI run, matplotlib from PyPI on PYTHONPATH |
+| `make plots` | 008de65 | under 1 | 0 | the three datasheet plots from the CI run, in its clone, matplotlib from PyPI on PYTHONPATH |
