@@ -42,6 +42,7 @@ RING_GROUPS = (tuple((temp, 1.62) for temp in FIT_TEMPS),
 DRAW_SEEDS = (101, 102, 103)
 PAIRS_PER_DECK = 2
 DRAW_SPLIT = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
+# ngspice runs of one bench run at once, draw decks and every other deck alike
 DRAW_DECKS_AT_ONCE = 6
 # simulated time of a draw point at each supply, whatever the ring's speed. The first rising edge
 # and two whole periods after it fit with about 10% to spare at -40 c in ss.
@@ -1084,6 +1085,7 @@ def main():
 
 
 if __name__ == "__main__":
-    # a step below the whole runs, which set the length of a CI run
+    # a step below the other benches: its many decks at once must not slow the whole runs and the
+    # big-deck chain, which set the length of a CI run
     os.nice(5)
     sys.exit(main())

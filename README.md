@@ -41,7 +41,8 @@ rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
 "CI run" is the clean-clone `.ci/run` of commit 008de65 with an empty HOME
 (38.3 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
 the pending rows open, and array, cp, latch and pfd SIGNOFF PASS. The
-commits after it change the records only.
+commits after it change records and comments only; a second clean-clone CI
+run, of commit 880a743, took 37.9 minutes with the same verdicts.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -222,6 +223,7 @@ complete in this round, and the table says so.
 | target | clone | minutes | exit | outcome |
 |---|---|---|---|---|
 | `make test` | 008de65 | 38.3 | 0 | the clean-clone CI run above |
+| `make test` | 880a743 | 37.9 | 0 | a second clean-clone CI run, with the records of the first; the same verdicts |
 | `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
 | `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
 | `make layout` | 008de65 | under 1 | 0 | within `make test` |
