@@ -217,8 +217,12 @@ its draws, no raised priorities and eight runs in flight, took 50.6 minutes;
 ## Make targets from a fresh clone
 
 The make targets were run from fresh clones with an empty HOME on the ring
-with nmos 1.68/0.6, except where the table says otherwise. Some did not
-complete in this round, and the table says so.
+with nmos 1.68/0.6, each alone or beside other make targets but never beside
+a timed CI run; all ended with exit 0. The clone named is the commit that
+was run; the ring, the array and the benches that a target runs are
+unchanged since, except that the wake became 32 clk after the runs of ring
+sweep, freq_bound, draw_step, crossings and array_address_full, none of
+which holds the controller.
 
 | target | clone | minutes | exit | outcome |
 |---|---|---|---|---|
