@@ -82,8 +82,8 @@ alter v2 dc = b2*$v_row
 alter v1 dc = b1*$v_row
 alter v0 dc = b0*$v_row
 * both runs measure rises 2 to 6 in the same 400 ns, which holds rise 6 at ss, -40 c and 1.62 v
-* with a period to spare; at the 25 ps cap the row is within 0.03 points of 12.5 ps at every
-* corner (step convergence record)
+* with a period to spare; at the 25 ps cap the row is within 0.03 points of 12.5 ps at -40 and
+* 125 c, 1.62 and 1.98 v, at every corner (step convergence record; other points not run there)
 save v(outa) v(vbulk) i(vwell)
 tran 0.1n 400n 0 25p
 meas tran ta when v(outa)=$v_row/2 rise=2
