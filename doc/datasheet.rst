@@ -418,10 +418,13 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
      - 3.22 / 3.30 / 3.12% (stretch target 2%, missed; pending)
      - CI run of 008de65, puf_model
    * - Comparison offset after trim
-     - 8 mismatch samples, tt / ss_cold / ff_hot, model with extracted pump
-       figures
-     - 0.0009 / 0.0011 / 0.0003% of f at most
-     - CI run of 008de65, pump
+     - at enrolment (25 C, 1.8 V), tt / ss_cold / ff_hot, model with
+       extracted pfd, cp and latch figures
+     - about 0.013 / 0.009 / 0.007% of f, the sum of the residual,
+       switch-edge and latch terms (puf_model); the residual term alone is
+       0.0009 / 0.0011 / 0.0003% at most over 8 samples (pump)
+     - puf_model, one signoff sim run a corner (Real-number model, section
+       Terms of the comparison offset); CI run of 008de65, pump
    * - Model frequency against transistors
      - three points outside the fit, tt / ss_cold / ff_hot
      - 0.072 / 0.082 / 0.062%

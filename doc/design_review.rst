@@ -395,6 +395,12 @@ third review below.
        fingers about the down pair's centre.
      - ``vbulk_trim_dnl`` (0.20 to 0.24 LSB), ``pfd_clear``, ``whole``
        (``idd_ctrl_ua``), ``signoff run signoff/cp.toml``.
+   * - R10
+     - The datasheet and README gave the residual term alone as the
+       comparison offset after trim, about a tenth of the sum.
+     - medium
+     - Both give the sum of the four terms, 0.013 / 0.009 / 0.007%.
+     - ``puf_model`` (offset terms).
 
 Reading of the revised plan
 ---------------------------
