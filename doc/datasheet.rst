@@ -420,11 +420,11 @@ row; "sim" is ``signoff sim signoff/cunora.toml BENCH``.
    * - Comparison offset after trim
      - at enrolment (25 C, 1.8 V), tt / ss_cold / ff_hot, model with
        extracted pfd, cp and latch figures
-     - about 0.013 / 0.009 / 0.007% of f, the sum of the residual,
-       switch-edge and latch terms (puf_model); the residual term alone is
-       0.0009 / 0.0011 / 0.0003% at most over 8 samples (pump)
-     - puf_model, one signoff sim run a corner (Real-number model, section
-       Terms of the comparison offset); CI run of 008de65, pump
+     - about 0.013 / 0.0095 / 0.0076% of f, the sum of the residual,
+       switch-edge and latch terms (puf_model; Real-number model, section
+       Terms of the comparison offset); the residual term alone is 0.0009 /
+       0.0011 / 0.0003% at most over 8 samples (pump)
+     - CI run of e8c91c2, puf_model and pump
    * - Model frequency against transistors
      - three points outside the fit, tt / ss_cold / ff_hot
      - 0.072 / 0.082 / 0.062%

@@ -399,7 +399,7 @@ third review below.
      - The datasheet and README gave the residual term alone as the
        comparison offset after trim, about a tenth of the sum.
      - medium
-     - Both give the sum of the four terms, 0.013 / 0.009 / 0.007%.
+     - Both give the sum of the four terms, 0.013 / 0.0095 / 0.0076%.
      - ``puf_model`` (offset terms).
 
 Reading of the revised plan

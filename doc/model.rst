@@ -191,8 +191,9 @@ Each term's share of the comparison offset at enrolment, and the block
 figures behind it, from one run a corner of ``signoff sim
 signoff/cunora.toml puf_model --corner tt`` (and ``--corner ss_cold``,
 ``--corner ff_hot``) of the bench as described here, rings, muxes and bias
-from the schematic, pfd, cp and latch from their extracted layout. The
-shares come from the model, the block figures from the bench's decks.
+from the schematic, pfd, cp and latch from their extracted layout; the CI run
+of commit e8c91c2 printed the same figures. The shares come from the model,
+the block figures from the bench's decks.
 
 ============================= ========= ========= =========
 figure                        tt        ss_cold   ff_hot
@@ -208,7 +209,7 @@ DC null (code)                7.15      7.44      7.75
 ============================= ========= ========= =========
 
 The switch-edge term is the largest at every corner. All four add to about
-0.013% at tt, 0.009% at ss_cold and 0.007% at ff_hot, under the
+0.013% at tt, 0.0095% at ss_cold and 0.0076% at ff_hot, under the
 specification's 0.1%, because the phase that a pair gathers grows with the
 square of the window while a fixed charge a cycle grows only with it. The
 drawn pumps differ from the nominal one mainly by an offset, nearly the same

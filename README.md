@@ -42,7 +42,9 @@ rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
 (38.3 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
 the pending rows open, and array, cp, latch and pfd SIGNOFF PASS. The
 commits after it change records and comments only; a second clean-clone CI
-run, of commit 880a743, took 37.9 minutes with the same verdicts.
+run, of commit 880a743, took 37.9 minutes with the same verdicts, and a third,
+of commit e8c91c2, 41.3 minutes (299 CPU-minutes of user time against 280 for
+the same work in the run of 008de65), with the same verdicts and worst figures.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -57,7 +59,7 @@ run, of commit 880a743, took 37.9 minutes with the same verdicts.
 | load_check (own) | 10% | 2.46% worst (schematic) | ff_hot, 125 C | CI run |
 | pfd_clear (own) | 0 errors | 0 at every corner (extracted pfd and cp) | every corner | CI run |
 | array_address (own, `signoff/array.toml`) | 0 errors | 0 of 6 addresses (schematic); all 64 with 0 errors of every kind in `make array_address_full` (fresh clone of d02998b) | tt | CI run |
-| offset_trimmed | 0.1% | residual term alone: 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the comparison offset, the sum of the residual, switch-edge and latch terms, is about 0.013 / 0.009 / 0.007% (model with extracted pfd, cp and latch) | every corner, 8 samples; the sum at enrolment | CI run; the sum from puf_model, one signoff sim run a corner |
+| offset_trimmed | 0.1% | residual term alone: 0.0009% (tt), 0.0011% (ss_cold), 0.0003% (ff_hot) worst over 8 samples (model with the extracted pump's figures); the comparison offset, the sum of the residual, switch-edge and latch terms, is about 0.013 / 0.0095 / 0.0076% (puf_model, model with extracted pfd, cp and latch) | every corner, 8 samples; the sum at enrolment | CI run; the sum from the CI run of e8c91c2 |
 | ones | 45 to 55% | 48.68 / 49.02 / 49.12% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
 | hd_inter | 45 to 55% | 49.76 / 49.77 / 49.79% (model, first 32 instances) | tt / ss_cold / ff_hot | CI run |
 | ber | 5% | 3.00 / 3.10 / 3.01% expected over 1,024 instances, sampling spread 0.07 points (model, jitter and flicker from .noise estimates at each point) | worst of -40 to 125 C, 1.62 to 1.98 V (125 C, 1.98 V) | CI run |
