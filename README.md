@@ -41,10 +41,11 @@ rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
 "CI run" is the clean-clone `.ci/run` of commit 008de65 with an empty HOME
 (38.3 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
 the pending rows open, and array, cp, latch and pfd SIGNOFF PASS. The
-commits after it change records and comments only; a second clean-clone CI
-run, of commit 880a743, took 37.9 minutes with the same verdicts, and a third,
-of commit e8c91c2, 41.3 minutes (299 CPU-minutes of user time against 280 for
-the same work in the run of 008de65), with the same verdicts and worst figures.
+commits after it change records, comments and documents only. Later
+clean-clone CI runs of the same code took 37.9 minutes (880a743), 41.3
+(e8c91c2) and 43.6 (8f563c9), with the same verdicts and worst figures; their
+user time, 280 to 308 CPU-minutes for the same work, shows the host's speed
+moving the time by about 15%.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
