@@ -43,6 +43,7 @@ rpd pdin pd 500
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
 vstart start 0 pwl(0 0 0.92u 0 0.9201u {vdd} 0.96u {vdd} 0.9601u 0)
 
+* the controller image is copied into the run folder and named bare, as ngspice lowercases sim_args
 * controller
 aadc [clk rst_n pd start dec] [d_clk d_rst_n d_pd d_start d_dec] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -53,7 +54,7 @@ actrl [d_clk d_rst_n d_pd d_start d_dec] [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_
 + d_en51 d_en52 d_en53 d_en54 d_en55 d_en56 d_en57 d_en58 d_en59 d_en60 d_en61 d_en62 d_en63 d_s5
 + d_s4 d_s3 d_s2 d_s1 d_s0 d_trim_mode d_pfd_en d_cp3 d_cp2 d_cp1 d_cp0 d_cp_rst d_latch_clk d_ready
 + d_resp d_resp_valid d_done] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=300p
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["{{COSIM}}"] delay=300p
 adac [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11 d_en12 d_en13 d_en14
 + d_en15 d_en16 d_en17 d_en18 d_en19 d_en20 d_en21 d_en22 d_en23 d_en24 d_en25 d_en26 d_en27 d_en28
 + d_en29 d_en30 d_en31 d_en32 d_en33 d_en34 d_en35 d_en36 d_en37 d_en38 d_en39 d_en40 d_en41 d_en42

@@ -89,3 +89,29 @@ def test_raise_priority_not_permitted_keeps_going(monkeypatch, capsys):
     monkeypatch.setattr(locked_run.os, "nice", refuse)
     assert locked_run.raise_priority("bench.py") is False
     assert "bench.py: priority left as it was" in capsys.readouterr().err
+
+
+def test_cosim_image_copied_and_named_bare(tmp_path):
+    # a clone path with capitals, which ngspice would lowercase inside sim_args
+    source = tmp_path / "Clone" / "build" / "ctrl_cosim.vvp"
+    source.parent.mkdir(parents=True)
+    source.write_bytes(b"#! vvp image\n")
+    work = tmp_path / "Clone" / "Run"
+    work.mkdir()
+    assert locked_run.cosim_image(source, work) == "ctrl_cosim.vvp"
+    assert (work / "ctrl_cosim.vvp").read_bytes() == b"#! vvp image\n"
+    # an image already in the run folder is named, not copied onto itself
+    assert locked_run.cosim_image(work / "ctrl_cosim.vvp", work) == "ctrl_cosim.vvp"
+    assert (work / "ctrl_cosim.vvp").read_bytes() == b"#! vvp image\n"
+
+
+def test_cosim_image_with_capital_name_fails(tmp_path):
+    image = tmp_path / "Ctrl.vvp"
+    image.write_bytes(b"")
+    with pytest.raises(ValueError):
+        locked_run.cosim_image(image, tmp_path)
+
+
+def test_cosim_image_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        locked_run.cosim_image(tmp_path / "ctrl_cosim.vvp", tmp_path / "run")

@@ -340,7 +340,7 @@ def test_run_known(tmp_path, monkeypatch):
     assert "vpdin pdin 0 dc 0" in trim_deck
     assert "option klu" in trim_deck and "tran 0.1n 2u 0 100p" in trim_deck
     assert "ctrl #(.T_WAKE(2)) core (" in (work / "ctrl_cosim_awake.sv").read_text()
-    assert str(work / "ctrl_cosim_awake.vvp") in trim_deck
+    assert 'sim_args=["ctrl_cosim_awake.vvp"]' in trim_deck
 
 
 def test_run_from_power_down(tmp_path, monkeypatch):
@@ -350,7 +350,7 @@ def test_run_from_power_down(tmp_path, monkeypatch):
     trim_deck = (work / "pump.sp").read_text()
     assert "vpdin pdin 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)" in trim_deck
     assert "tran 0.1n 5.9u 0 50p" in trim_deck and "option klu" not in trim_deck
-    assert str(tmp_path / "ctrl_cosim.vvp") in trim_deck
+    assert 'sim_args=["ctrl_cosim.vvp"]' in trim_deck and (work / "ctrl_cosim.vvp").is_file()
 
 
 def test_run_trim_past_stop(tmp_path, monkeypatch):

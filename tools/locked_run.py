@@ -33,6 +33,23 @@ def build_deck(bench_text, header, netlist, root, pdk_root=None):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
+def cosim_image(image, work):
+    """The name by which a deck in work gives ngspice's d_cosim the controller image.
+
+    ngspice lowercases the sim_args string, so a path with a capital letter in
+    it names a file that is not there and the run goes on without a controller.
+    The image is copied into work, ngspice's working folder, and named bare.
+    """
+    image, work = Path(image), Path(work)
+    if image.name != image.name.lower():
+        raise ValueError(f"controller image {image.name} has a capital letter, which ngspice lowercases")
+    if not image.is_file():
+        raise ValueError(f"controller image {image} is missing")
+    if image.resolve() != (work / image.name).resolve():
+        (work / image.name).write_bytes(image.read_bytes())
+    return image.name
+
+
 def parse_figures(output, names):
     """The named figures from ngspice's output; raises if one is missing or not finite."""
     if re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):

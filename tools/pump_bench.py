@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import locked_run  # noqa: E402
 import pump_match  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pump" / "pump.sp"
@@ -446,7 +447,7 @@ def run(env, skew_ff=0.0, from_power_down=False, solver="klu", step_cap=STEP_CAP
         "SKEW_CAP": f"{skew_ff}f",
         "START_TIME": f"{timing['start_time'] * 1e6:g}u",
         "STOP_TIME": f"{timing['stop_time'] * 1e6:g}u",
-        "COSIM": image,
+        "COSIM": locked_run.cosim_image(image, work),
         "HALF": vdd / 2,
         "SWEEPS": sweep_block(vdd),
     })

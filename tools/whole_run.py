@@ -75,7 +75,7 @@ def ctrl_deck(header, netlist, pdk_root, step_cap=None, dec_level=None):
 
 def replace_once(text, old, new):
     if text.count(old) != 1:
-        raise BenchError(f"the gate deck does not hold {old!r} exactly once")
+        raise BenchError(f"the deck does not hold {old!r} exactly once")
     return text.replace(old, new)
 
 
@@ -119,7 +119,8 @@ def main(argv=None):
         if not args.ctrl_only:
             if not COSIM.is_file():
                 raise BenchError(f"{COSIM.relative_to(ROOT)} is missing (make rtl)")
-            runs["whole"] = start(work, "whole", locked_run.build_deck(MAIN.read_text(), header, netlist, ROOT))
+            deck = locked_run.build_deck(MAIN.read_text(), header, netlist, ROOT)
+            runs["whole"] = start(work, "whole", replace_once(deck, "{{COSIM}}", locked_run.cosim_image(COSIM, work)))
         ctrl = finish(work, "ctrl", runs["ctrl"][0], CTRL_FIGURES) if gates else None
         if args.ctrl_only:
             figures = ctrl

@@ -43,6 +43,7 @@ xcp up upb dn dnb cp3 cp2 cp1 cp0 cp_rst pd vref vcp vdd 0 cp
 xlatch vcp vref latch_clk dec vdd 0 latch
 cdec dec 0 5f
 
+* the controller image is copied into the run folder and named bare, as ngspice lowercases sim_args
 * controller
 aadc [clk rst_n pd start dec] [d_clk d_rst_n d_pd d_start d_dec] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
