@@ -514,3 +514,15 @@ CI still past 45 minutes with the draw decks at 20 ps
    minutes (exit 0, about 275 CPU-minutes): the whole runs ended at 26.5
    minutes, the big-deck chain at 30.7, the startup runs at 33.5, and the
    fault's three puf_model runs side by side at 38.3.
+
+Controller image lost in a clone path with a capital letter
+   ``make demo`` in a fresh clone at ``/work/mkC`` (commit e537814) failed:
+   ngspice opened ``/work/mkc/build/rtl/ctrl_cosim.vvp``, found nothing,
+   warned that the co-simulator had 0 inputs and 0 outputs, and ran the whole
+   deck without a controller, so no measurement was made. ngspice 45
+   lowercases the ``sim_args`` string of a d_cosim model, so an absolute path
+   with a capital letter names a file that is not there; the pump bench
+   passed such a path too. Every earlier run had been in a lowercase path.
+   Fixed: the whole and pump benches copy the controller image into the run
+   folder, ngspice's working folder, and name it without a path; an image
+   name with a capital letter fails the run.
