@@ -522,7 +522,8 @@ Controller image lost in a clone path with a capital letter
    deck without a controller, so no measurement was made. ngspice 45
    lowercases the ``sim_args`` string of a d_cosim model, so an absolute path
    with a capital letter names a file that is not there; the pump bench
-   passed such a path too. Every earlier run had been in a lowercase path.
+   passed such a path too. The clean-clone CI runs of e8c91c2 and 8f563c9
+   ran in ``/work/ci1`` and ``/work/ci2``, which have no capital letter.
    Fixed: the whole and pump benches copy the controller image into the run
    folder, ngspice's working folder, and name it without a path; an image
    name with a capital letter fails the run.
