@@ -41,11 +41,20 @@ rings. "sim" is `signoff sim signoff/cunora.toml BENCH` at the named corners;
 "CI run" is the clean-clone `.ci/run` of commit 008de65 with an empty HOME
 (38.3 minutes, exit 0, nothing else running): cunora SIGNOFF OPEN with only
 the pending rows open, and array, cp, latch and pfd SIGNOFF PASS. The
-commits after it change records, comments and documents only. Later
-clean-clone CI runs of the same code took 37.9 minutes (880a743), 41.3
-(e8c91c2) and 43.6 (8f563c9), with the same verdicts and worst figures; their
-user time, 280 to 308 CPU-minutes for the same work, shows the host's speed
-moving the time by about 15%.
+commits after it change records, comments and documents, and, from dbd2999,
+how the whole and pump benches name the controller image (the design failure
+of a clone path with a capital letter). Later clean-clone CI runs took 37.9
+minutes (880a743), 41.3 (e8c91c2), 43.6 (8f563c9) and 51.5 (57a9aa7, in
+`/work/FinalCI`), all exit 0 with the same verdicts and worst figures. The
+last run is over the 45 minutes that CI must stay under. Its user time was
+376.6 CPU-minutes, against 280 to 308 for the same work before. Its three
+whole runs, the longest, which start in the first minute, ended at 34.3
+minutes, against 26.5 in the run of 008de65. A fifth more user time for
+the same work points to a slower host. The one change to the runs since,
+copying the controller image, is a file copy a run. After the whole runs
+came puf_model (to 38.5 minutes), osc_tc, the startup rows (39 to 45.5) and
+the three planted faults (45.5 to 51.5), in the order that signoff runs
+them.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -219,24 +228,30 @@ its draws, no raised priorities and eight runs in flight, took 50.6 minutes;
 
 ## Make targets from a fresh clone
 
-The make targets were run from fresh clones with an empty HOME on the ring
-with nmos 1.68/0.6, each alone or beside other make targets but never beside
-a timed CI run; all ended with exit 0. The clone named is the commit that
-was run; the ring, the array and the benches that a target runs are
-unchanged since, except that the wake became 32 clk after the runs of ring
-sweep, freq_bound, draw_step, crossings and array_address_full, none of
-which holds the controller.
+Every make target was run from a fresh clone with an empty HOME, beside
+other make targets but never beside a timed CI run. The clone named is the
+commit that was run. Since e537814 only the whole and pump benches have
+changed, and only in how they name the controller image (see the design
+failures, a clone path with a capital letter). No target below except `make
+demo` runs either bench. The `make demo` run in `/work/mkC` failed on that fault, and
+the row after it is the run of the fix; in the same clone, `signoff sim
+signoff/cunora.toml pump_from_pd --corner tt` took 5 minutes, exit 0, trim
+code 7. `make ring_sweep` rewrote
+`doc/ring_sweep.rst` byte for byte as committed. `make crossings`, `make
+draw_step` and `make pair_mc` printed the figures of `doc/crossings.rst`, of
+`doc/step_convergence.rst` (draws) and of the pair Monte Carlo table under
+Results, to the digits that these show.
 
 | target | clone | minutes | exit | outcome |
 |---|---|---|---|---|
-| `make test` | 008de65 | 38.3 | 0 | the clean-clone CI run above |
-| `make test` | 880a743 | 37.9 | 0 | a second clean-clone CI run, with the records of the first; the same verdicts |
-| `make ring_sweep` | e51a42b | 39 | 0 | `doc/ring_sweep.rst` written for the new ring (the ring is unchanged since) |
-| `make freq_bound` | e51a42b | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
-| `make layout` | 008de65 | under 1 | 0 | within `make test` |
-| `make pair_mc` | c060063 | 28 | 0 | the pair Monte Carlo under Results, the same figures as the commands run by hand in a clone of 9767f68 |
-| `make demo` | c060063 | 24 | 0 | function_tt met: bits 1 then 0, trim code 7, 180.7 uA evaluating (135.5 analog, 45.2 in the gates) |
-| `make draw_step` | 953e460 | 19 | 0 | the step convergence record of the draw decks at tt, ss_cold and ff_hot, in `doc/step_convergence.rst` |
-| `make crossings` | 961e5c5 | 13 | 0 | `doc/crossings.rst` on this ring: start-up 0.28 us at worst (ss, 1.98 V, -40 C); the other figures as on the ring before |
-| `make array_address_full` | d02998b | 134 | 0 | all 64 addresses: 0 address, quiet, toggle, order and trim errors (the array and its deck are unchanged since; the deck drives the enables itself, without the controller) |
-| `make plots` | 008de65 | under 1 | 0 | the three datasheet plots from the CI run, in its clone, matplotlib from PyPI on PYTHONPATH |
+| `make test` | 57a9aa7 | 51.5 | 0 | the clean-clone CI run in `/work/FinalCI`, a path with capital letters, nothing else running: cunora SIGNOFF OPEN with only the pending rows open, the other four SIGNOFF PASS; over the 45-minute ceiling on a slow host (above) |
+| `make ring_sweep` | e537814 | 44 | 0 | `doc/ring_sweep.rst` rewritten as committed |
+| `make freq_bound` | e537814 | under 1 | 0 | 8.07% one law, 6.64% curved and straight per process, 4.21% free |
+| `make crossings` | e537814 | 13 | 0 | the figures of `doc/crossings.rst`: start-up 0.28 us at worst (ss, 1.98 V, -40 C) |
+| `make pair_mc` | e537814 | 36 | 0 | the pair Monte Carlo table under Results |
+| `make demo` | e537814 | 18 | 2 | failed in `/work/mkC`: ngspice lowercased the controller image's path, and the whole deck ran without a controller |
+| `make demo` | dbd2999 | 24 | 0 | in `/work/CaseA`: function_tt met, bits 1 then 0, trim code 7, 180.7 uA evaluating (135.5 analog, 45.2 in the gates) |
+| `make draw_step` | e537814 | 19 | 0 | the draw decks' step record in `doc/step_convergence.rst` at tt, ss_cold and ff_hot |
+| `make layout` | e537814 | under 1 | 0 | the GDS of the three drawn cells (pfd, cp, latch), also within `make test` |
+| `make array_address_full` | e537814 | 118 | 0 | all 64 addresses: 0 address, quiet, toggle, order and trim errors (the deck drives the enables itself, without the controller) |
+| `make plots` | 57a9aa7 | under 1 | 0 | the three datasheet plots from the CI run, in its clone, matplotlib from PyPI on PYTHONPATH; the same bytes as committed |
