@@ -54,7 +54,9 @@ the same work points to a slower host. The one change to the runs since,
 copying the controller image, is a file copy a run. After the whole runs
 came puf_model (to 38.5 minutes), osc_tc, the startup rows (39 to 45.5) and
 the three planted faults (45.5 to 51.5), in the order that signoff runs
-them.
+them. 376.6 CPU-minutes over 8 cores is 47 minutes of work alone, so on such
+a host no order of the runs brings CI under 45 minutes; only less work a run
+can.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
