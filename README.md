@@ -234,12 +234,14 @@ Every make target was run from a fresh clone with an empty HOME, beside
 other make targets but never beside a timed CI run. The clone named is the
 commit that was run. Since e537814 only the whole and pump benches have
 changed, and only in how they name the controller image (see the design
-failures, a clone path with a capital letter). No target below except `make
-demo` runs either bench. The `make demo` run in `/work/mkC` failed on that fault, and
-the row after it is the run of the fix; in the same clone, `signoff sim
+failures, a clone path with a capital letter). Of the targets run at
+e537814, only `make demo` runs either bench; puf_model, which `make pair_mc`
+runs, takes only pump_bench's deck-running helpers, which did not change.
+The `make demo` run in `/work/mkC` failed on that fault, and the row after
+it is the run of the fix; in that clone, `/work/CaseA`, `signoff sim
 signoff/cunora.toml pump_from_pd --corner tt` took 5 minutes, exit 0, trim
-code 7. `make ring_sweep` rewrote
-`doc/ring_sweep.rst` byte for byte as committed. `make crossings`, `make
+code 7. `make ring_sweep` rewrote `doc/ring_sweep.rst` byte for byte as
+committed. `make crossings`, `make
 draw_step` and `make pair_mc` printed the figures of `doc/crossings.rst`, of
 `doc/step_convergence.rst` (draws) and of the pair Monte Carlo table under
 Results, to the digits that these show.
